@@ -1,0 +1,31 @@
+.include ../ip/satrel.spice
+.include ../ip/satrel_amp.spice
+.include ../ip/satrel_bias.spice
+.include photodiode.spice
+
+* DEFAULTS
+* A deck sets its own values after this include, and signoff's own .param lines come last.
+.param code=0 test=0 test_start=0 test_at=1u supply_start=1 ramp=10u
+.param gain0={code-2*floor(code/2)} gain1={floor(code/2)}
+
+* SUPPLY
+* supply_start=0 ramps VDD up over ramp, otherwise it is a constant.
+VSUPPLY vdd 0 pwl(0 {vdd*supply_start} {ramp} {vdd})
+
+* PHOTODIODE AND LOADS
+XPD vdd inp satrel_photodiode
+CINN inn 0 10p
+COUTP outp 0 1p
+COUTN outn 0 1p
+
+* PIN DRIVERS
+VGAIN0 gain0_drive 0 {vdd*gain0}
+VGAIN1 gain1_drive 0 {vdd*gain1}
+VTEST test_drive 0 pwl(0 {vdd*test_start} {test_at} {vdd*test_start} {test_at+1n} {vdd*test})
+RGAIN0 gain0_drive gain0 1k
+RGAIN1 gain1_drive gain1 1k
+RTEST test_drive test 1k
+
+* REFERENCE SINK
+IREFERENCE ibias 0 1u
+RREFERENCE ibias 0 100meg

@@ -1,0 +1,27 @@
+.include ../ip/satrel_amp.spice
+.include ../ip/satrel_bias.spice
+
+* DEFAULTS
+.param test=0
+
+* SUPPLY AND TEST PIN
+VSUPPLY vdd 0 {vdd}
+VTEST test_drive 0 {vdd*test}
+RTEST test_drive test 1k
+
+* REFERENCE SINK
+* VMEASURE reads the current that actually leaves the pin, 100 MOhm share included.
+VMEASURE ibias sink dc 0
+IREFERENCE sink 0 1u
+RREFERENCE sink 0 100meg
+
+* BIAS WITH ITS LOADS
+* The amplifier tail and the replica load the copies as in the channel. Inputs and outputs are
+* held at the replica voltage, so INP sits at the common mode and VINP reads what enters it.
+XBIAS vdd 0 ibias test inp ref nbias ref satrel_bias
+XAMP vdd 0 held held outp outn nbias trim satrel_amp
+XCMFB vdd 0 outp outn trim nbias ref satrel_cmfb
+EHOLD held 0 ref 0 1
+VINP held inp dc 0
+EOUTP outp 0 ref 0 1
+EOUTN outn 0 ref 0 1

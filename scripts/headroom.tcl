@@ -1,0 +1,214 @@
+# Saturation margin of every amplifier transistor at the minimum gain code, through a 2 uA
+# ambient step and back.
+#
+# The transistors are found in the netlist that signoff hands over, so extracted cells with
+# renumbered devices are read the same way as schematics. The levels above the leaf cells come
+# from ip/, and the fixture from benches/.
+
+namespace eval headroom {
+    variable amplifier_cells {satrel_amp satrel_pair satrel_cmfb satrel_bias}
+    variable levels {ip/satrel.spice ip/satrel_amp.spice ip/satrel_bias.spice}
+    variable transistor_models {sg13_lv_nmos sg13_lv_pmos}
+}
+
+# Subcircuit name -> list of {instance master}, with continuation lines joined
+proc headroom::parse_netlist {text} {
+    set cells {}
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[string index $line 0] eq "+" && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set current ""
+    foreach line $lines {
+        regsub {\s*;.*$} $line {} line
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        set first [lindex $words 0]
+        if {$first eq ".subckt"} {
+            if {$current ne ""} {
+                error "subcircuit [lindex $words 1] opens inside $current"
+            }
+            set current [lindex $words 1]
+            dict set cells $current {}
+        } elseif {$first eq ".ends"} {
+            set current ""
+        } elseif {$current ne "" && [string index $first 0] eq "x"} {
+            set master ""
+            foreach word [lrange $words 1 end] {
+                if {[string first = $word] >= 0} {
+                    break
+                }
+                set master $word
+            }
+            dict lappend cells $current [list $first $master]
+        }
+    }
+    if {$current ne ""} {
+        error "subcircuit $current has no .ends"
+    }
+    return $cells
+}
+
+# Probe paths of the transistors below an instance, inside amplifier cells only
+proc headroom::transistors {cells master path} {
+    variable amplifier_cells
+    variable transistor_models
+    if {![dict exists $cells $master]} {
+        error "no definition of subcircuit $master"
+    }
+    set found {}
+    foreach instance [dict get $cells $master] {
+        lassign $instance name child
+        if {$child in $transistor_models} {
+            if {$master in $amplifier_cells} {
+                lappend found [list $path.$name n$child]
+            }
+        } elseif {$child in $amplifier_cells || $child eq "satrel"} {
+            lappend found {*}[transistors $cells $child $path.$name]
+        }
+    }
+    return $found
+}
+
+# The deck: code 3, ambient up at 20 us and down at 120 us, each edge 1 us long
+proc headroom::deck {header netlist root devices} {
+    set lines [list "Satrel headroom: saturation margin through the ambient step" \
+        ".include \"$header\"" ".include \"$netlist\""]
+    lappend lines ".include \"[file join $root benches fixture.spice]\"" ".param code=3" "" \
+        "XDUT vdd 0 inp inn outp outn gain0 gain1 test ibias satrel" \
+        "IAMBIENT vdd inp pwl(0 0 20u 0 21u 2u 120u 2u 121u 0)" "" \
+        ".control" "set num_threads=1"
+    set saved {}
+    foreach device $devices {
+        lassign $device path model
+        lappend saved "@n.$path.$model\[vds\]" "@n.$path.$model\[vdss\]"
+    }
+    lappend saved "@n.xdut.xamp.xtp.nsg13_lv_pmos\[ids\]" "@n.xdut.xamp.xtn.nsg13_lv_pmos\[ids\]"
+    lappend lines "save [join $saved]" "tran 100n 220u"
+    set index 0
+    foreach device $devices {
+        lassign $device path model
+        lappend lines "let margin$index = @n.$path.$model\[vds\] - @n.$path.$model\[vdss\]" \
+            "meas tran least$index min margin$index" \
+            "meas tran rest$index find margin$index at=19u" \
+            "meas tran lit$index find margin$index at=119u"
+        incr index
+    }
+    foreach side {p n} {
+        lappend lines "let trim$side = abs(@n.xdut.xamp.xt$side.nsg13_lv_pmos\[ids\])" \
+            "meas tran trim${side}lit find trim$side at=119u"
+    }
+    lappend lines ".endc" ".end"
+    join $lines \n
+}
+
+# ngspice's log -> least margins, each {value device} in volts, and the trim current
+proc headroom::read_log {text devices} {
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(Error|ERROR|Fatal)\y|[Tt]imestep too small|simulation\(s\) aborted} $line]} {
+            error "ngspice failed: [string trim $line]"
+        }
+    }
+    set result {}
+    foreach kind {least rest lit} {
+        set worst ""
+        set index 0
+        foreach device $devices {
+            if {![regexp -line "^$kind$index\\s+=\\s+(\\S+)" $text -> value]} {
+                error "no $kind margin for [lindex $device 0] in the ngspice log"
+            }
+            if {![string is double -strict $value]} {
+                error "$kind margin for [lindex $device 0] is '$value', not a number"
+            }
+            if {$worst eq "" || $value < [lindex $worst 0]} {
+                set worst [list $value [lindex $device 0]]
+            }
+            incr index
+        }
+        if {$worst eq ""} {
+            error "no amplifier transistor was found"
+        }
+        dict set result $kind $worst
+    }
+    set trim ""
+    foreach side {p n} {
+        if {![regexp -line "^trim${side}lit\\s+=\\s+(\\S+)" $text -> value] || ![string is double -strict $value]} {
+            error "no current for trim source $side in the ngspice log"
+        }
+        if {$trim eq "" || $value < $trim} {
+            set trim $value
+        }
+    }
+    dict set result trim $trim
+    return $result
+}
+
+proc headroom::read_file {path} {
+    if {![file readable $path]} {
+        error "can't read $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc headroom::main {} {
+    variable levels
+    global env
+    foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR} {
+        if {![info exists env($name)]} {
+            error "$name is not set; run this through signoff"
+        }
+    }
+    set root [pwd]
+    set text [read_file $env(SIGNOFF_NETLIST)]
+    foreach level $levels {
+        append text \n [read_file [file join $root $level]]
+    }
+    set devices [transistors [parse_netlist $text] satrel xdut]
+    if {![llength $devices]} {
+        error "no amplifier transistor was found in the netlist"
+    }
+    set path [file join $env(SIGNOFF_DIR) headroom.sp]
+    set channel [open $path w]
+    puts $channel [deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root $devices]
+    close $channel
+    if {[catch {exec ngspice -b $path 2>@1} log]} {
+        set log "Error: ngspice exited abnormally\n$log"
+    }
+    set channel [open [file join $env(SIGNOFF_DIR) headroom.log] w]
+    puts $channel $log
+    close $channel
+    puts [join [report [read_log $log $devices] [llength $devices]] \n]
+}
+
+# Figures in mV and uA, as signoff reads them. sat_margin_mv is the least of the two settled
+# points, and step_margin_mv the least anywhere in the run, both edges included.
+proc headroom::report {result count} {
+    set rest [lindex [dict get $result rest] 0]
+    set lit [lindex [dict get $result lit] 0]
+    set lines [list [format "sat_margin_mv = %.4g" [expr {1000*min($rest, $lit)}]]]
+    foreach {name kind} {step_margin_mv least rest_margin_mv rest ambient_margin_mv lit} {
+        lappend lines [format "%s = %.4g" $name [expr {1000*[lindex [dict get $result $kind] 0]}]]
+    }
+    lappend lines [format "trim_ua = %.4g" [expr {1e6*[dict get $result trim]}]]
+    foreach {label kind} {"least margin at rest" rest "least margin with 2 uA" lit "least margin through the step" least} {
+        lappend lines "$label: [lindex [dict get $result $kind] 1]"
+    }
+    lappend lines "$count amplifier transistors"
+}
+
+if {[info script] eq $argv0} {
+    if {[catch headroom::main message]} {
+        puts stderr "headroom: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,112 @@
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. scripts headroom.tcl]
+
+set cases [file join [file dirname [info script]] cases]
+set devices {{xdut.xamp.xpair.x0 nsg13_lv_nmos} {xdut.xamp.xpair.x1 nsg13_lv_nmos}}
+
+proc log_of {values} {
+    set lines {"Circuit: satrel headroom"}
+    foreach kind {least rest lit} {
+        set index 0
+        foreach value $values {
+            lappend lines [format "%-20s=  %s at=  2.0e-05" $kind$index $value]
+            incr index
+        }
+    }
+    lappend lines "trimplit            =  1.400000e-06" "trimnlit            =  2.100000e-06"
+    join $lines \n
+}
+
+# NETLIST
+test finds-amplifier-devices {transistors of amplifier cells, not of switches or logic} -body {
+    set cells [headroom::parse_netlist [headroom::read_file [file join $cases headroom_netlist.spice]]]
+    headroom::transistors $cells satrel xdut
+} -result {{xdut.xamp.xpair.x0 nsg13_lv_nmos} {xdut.xamp.xpair.x1 nsg13_lv_nmos} {xdut.xamp.xtp nsg13_lv_pmos} {xdut.xcmfb.xes nsg13_lv_nmos} {xdut.xbias.xm1 nsg13_lv_pmos}}
+
+test missing-cell {an instance of an undefined cell is an error} -body {
+    headroom::transistors [headroom::parse_netlist ".subckt satrel A\nXAMP A satrel_amp\n.ends"] satrel xdut
+} -returnCodes error -result "no definition of subcircuit satrel_amp"
+
+test open-subckt {a subcircuit without .ends is an error} -body {
+    headroom::parse_netlist ".subckt satrel_pair A B\nX0 A B A A sg13_lv_nmos w=1u"
+} -returnCodes error -match glob -result "*has no .ends"
+
+# DECK
+test margin-sign {the margin is Vds less Vdsat, not the other way round} -body {
+    set deck [headroom::deck header.spice cells.spice /root $devices]
+    expr {[string first "let margin1 = @n.xdut.xamp.xpair.x1.nsg13_lv_nmos\[vds\] - @n.xdut.xamp.xpair.x1.nsg13_lv_nmos\[vdss\]" $deck] >= 0}
+} -result 1
+
+# WORST DEVICE
+test worst-second {the lower margin wins when it comes second} -body {
+    set result [headroom::read_log [log_of {1.2e-01 4.5e-02}] $devices]
+    list [dict get $result least] [dict get $result trim]
+} -result {{4.5e-02 xdut.xamp.xpair.x1} 1.400000e-06}
+
+test worst-first {the lower margin wins when it comes first} -body {
+    dict get [headroom::read_log [log_of {4.5e-02 1.2e-01}] $devices] least
+} -result {4.5e-02 xdut.xamp.xpair.x0}
+
+test negative-margin {a device out of saturation reports a negative margin} -body {
+    dict get [headroom::read_log [log_of {-3.0e-02 1.2e-01}] $devices] least
+} -result {-3.0e-02 xdut.xamp.xpair.x0}
+
+test report-units {volts become millivolts and amperes microamperes} -body {
+    set result [headroom::read_log [log_of {1.2e-01 4.5e-02}] $devices]
+    lrange [headroom::report $result 2] 0 4
+} -result {{sat_margin_mv = 45} {step_margin_mv = 45} {rest_margin_mv = 45} {ambient_margin_mv = 45} {trim_ua = 1.4}}
+
+# The static figure takes the lower of the two settled points, whichever it is, and the step
+# figure may be lower than both.
+proc split_log {rest lit least} {
+    set lines {}
+    foreach {kind values} [list least $least rest $rest lit $lit] {
+        set index 0
+        foreach value $values {
+            lappend lines [format "%-20s=  %s" $kind$index $value]
+            incr index
+        }
+    }
+    lappend lines "trimplit = 1.0e-06" "trimnlit = 2.0e-06"
+    join $lines \n
+}
+
+test static-rest-lower {the rest point is the lower one} -body {
+    set result [headroom::read_log [split_log {3.0e-02 9.0e-02} {8.0e-02 7.0e-02} {1.0e-02 6.0e-02}] $devices]
+    lrange [headroom::report $result 2] 0 1
+} -result {{sat_margin_mv = 30} {step_margin_mv = 10}}
+
+test static-lit-lower {the 2 uA point is the lower one} -body {
+    set result [headroom::read_log [split_log {8.0e-02 7.0e-02} {3.0e-02 9.0e-02} {1.0e-02 6.0e-02}] $devices]
+    lrange [headroom::report $result 2] 0 1
+} -result {{sat_margin_mv = 30} {step_margin_mv = 10}}
+
+# INPUTS THAT MUST FAIL
+test missing-margin {a device with no margin in the log is an error} -body {
+    headroom::read_log [string map {"least1" "other1"} [log_of {1.2e-01 4.5e-02}]] $devices
+} -returnCodes error -match glob -result "no least margin for xdut.xamp.xpair.x1*"
+
+test garbled-margin {a failed measure is an error, not a zero} -body {
+    headroom::read_log [string map {"4.5e-02" "failed"} [log_of {1.2e-01 4.5e-02}]] $devices
+} -returnCodes error -match glob -result "*is 'failed', not a number"
+
+test ngspice-error {an error line in the log is an error} -body {
+    headroom::read_log "Error: unknown subckt\n[log_of {1.2e-01 4.5e-02}]" $devices
+} -returnCodes error -match glob -result "ngspice failed*"
+
+test missing-trim {no trim current is an error} -body {
+    headroom::read_log [string map {"trimnlit" "other"} [log_of {1.2e-01 4.5e-02}]] $devices
+} -returnCodes error -match glob -result "no current for trim source n*"
+
+test no-signoff {the command exits non-zero outside signoff} -body {
+    set saved [array get ::env SIGNOFF_*]
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+    set code [catch {exec tclsh [file join [file dirname [info script]] .. scripts headroom.tcl]} message]
+    array set ::env $saved
+    set code
+} -result 1
+
+cleanupTests
