@@ -1,10 +1,3 @@
-# Saturation margin of every amplifier transistor at the minimum gain code, through a 2 uA
-# ambient step and back.
-#
-# The transistors are found in the netlist that signoff hands over, so extracted cells with
-# renumbered devices are read the same way as schematics. The levels above the leaf cells come
-# from ip/, and the fixture from benches/.
-
 namespace eval headroom {
     variable amplifier_cells {satrel_amp satrel_pair satrel_cmfb satrel_bias}
     variable levels {ip/satrel.spice ip/satrel_amp.spice ip/satrel_bias.spice}
@@ -56,7 +49,9 @@ proc headroom::parse_netlist {text} {
     return $cells
 }
 
-# Probe paths of the transistors below an instance, inside amplifier cells only
+# Probe paths of the transistors below an instance, inside amplifier cells only. They are read
+# from the netlist that signoff hands over, so an extracted cell's renumbered devices are found
+# the same way as a schematic's.
 proc headroom::transistors {cells master path} {
     variable amplifier_cells
     variable transistor_models

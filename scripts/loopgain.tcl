@@ -1,11 +1,3 @@
-# Loop gain from a double-injection break, and its phase margin.
-#
-# The deck writes one line per frequency: f, va, vb, d, each complex as a real and an imaginary
-# column, with ngspice's wrdata repeating f before every vector. va is the driver side of the
-# break and vb the load side under voltage injection; d is the share of a unit current injection
-# that flows into the driver side. With Tv = -va/vb and Ti = d/(1-d), the loop gain is
-# T = (Tv Ti - 1)/(Tv + Ti + 2).
-
 namespace eval loopgain {}
 
 proc loopgain::cmul {a b} {
@@ -36,7 +28,10 @@ proc loopgain::degrees {a} {
     expr {atan2([lindex $a 1], [lindex $a 0])*180.0/acos(-1)}
 }
 
-# One line of numbers into {f T}
+# One line of the deck's wrdata into {f T}. The line holds f and three complex vectors, with f
+# repeated before each: va on the driver side and vb on the load side of the break under voltage
+# injection, and d, the share of a unit current injection that flows into the driver side.
+# Tv = -va/vb and Ti = d/(1-d) give the loop gain T = (Tv Ti - 1)/(Tv + Ti + 2).
 proc loopgain::combine {line number} {
     if {[llength $line] != 9} {
         error "line $number: expected 9 columns (f and three complex vectors), found [llength $line]"

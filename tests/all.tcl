@@ -1,11 +1,8 @@
-# Runs every test file here and fails on any failure not listed as a known miss.
-#
-# A known miss is a row 'tests:FILE:CASE reason' in signoff/pending. It is printed, does not fail
-# the run, and must be removed once the case passes.
-
 set here [file dirname [file normalize [info script]]]
 set pending [file join $here .. signoff pending]
 
+# A known miss is a row 'tests:FILE:CASE reason' in signoff/pending. It is printed and does not
+# fail the run, and its row must go once the case passes.
 set known {}
 if {[file readable $pending]} {
     set channel [open $pending]

@@ -1,0 +1,110 @@
+# Satrel
+
+Satrel is a microwatt photodiode receiver channel for wrist-worn PPG chips on IHP SG13G2. It is a fully differential shunt-feedback transimpedance amplifier with 120 dBOhm at its highest gain. The gain is set by switched rhigh feedback branches, and a production test mode injects a known current into the input. It runs from 1.08 to 1.32 V over -10 to 70 C and draws about 16 uW at 1.2 V.
+
+The channel is built as first-cut transistors on sg13_lv devices, the kit's rhigh and cap_cmim. Nothing is drawn yet, so every figure below comes from the schematic netlists.
+
+## Block diagram
+
+```
+                 VDD
+                  |                 GAIN0 GAIN1
+   IBIAS --> satrel_bias            |     |
+   TEST  --> (satrel_injsw) -- 0.1 uA to INP, or to REF while TEST is low
+                  | NBIAS     +---- satrel_fbnet ----+
+                  v           | 1 M + 1.2 pF, 330 k  |
+   INP  ----+-----------------+ and 82 k switched    +---- OUTN
+            |  satrel_amp                            |
+            |  satrel_pair, rhigh loads,             |
+            |  PMOS trim sources, NMOS tail          |
+   INN  ----+-----------------+                      +---- OUTP
+                  ^ TRIM      +----------------------+       |
+                  |                                          |
+              satrel_cmfb <-- averaged outputs --------------+
+              replica REF, diode-loaded error amplifier
+```
+
+The INP device drives OUTN, and each side's network returns from the output to its input, so V(OUTP) - V(OUTN) = +I Zt for a current I sourced into INP.
+
+## Results
+
+Every row of the specification at the typical, slow and fast corners. "Where" is the corner (and gain code) of the worst figure.
+
+<!-- results -->
+Written by scripts/results.tcl from `signoff run signoff/satrel.toml` (signoff 1.6c), run by .ci/run on a clean clone of commit b698940 on 2026-12-23, schematic netlists.
+
+| Row | Worst figure | Limit | Where | Status |
+|---|---|---|---|---|
+| Transimpedance from a 100 nA photocurrent pulse, code 0, typical corner | 119.34 dBOhm | at least 114, at most 126 dBOhm | tt | met on the schematic |
+| Transimpedance from a 100 nA photocurrent pulse, code 0 | 115.74 dBOhm | at least 114, at most 126 dBOhm | fast | met on the schematic |
+| Transimpedance at 1 kHz, maximum gain code | 115.75 dBOhm | at least 114, at most 126 dBOhm | fast code=0 | met on the schematic |
+| -3 dB bandwidth with the 10 pF photodiode, every gain code | 64.925 kHz | at least 40 kHz | slow code=0 | met on the schematic |
+| -3 dB bandwidth, stretch | 64.925 kHz | at least 80 kHz | slow code=0 | missed on the schematic (stretch) |
+| Minimum gain code below maximum | 25.573 dB | at least 20 dB | slow | met on the schematic |
+| Input-referred current noise, 10 Hz to 40 kHz, code 0, no ambient, noiseless photodiode | 64.702 pA | at most 80 pA | fast | met on the schematic |
+| Input-referred current noise, stretch | 64.702 pA | at most 50 pA | fast | missed on the schematic (stretch) |
+| Settling to 1% after a 2 uA ambient step, minimum gain code | 1.6469 us | at most 50 us | fast | met on the schematic |
+| Least Vds - Vdsat of any amplifier transistor, minimum gain code, with no ambient and with 2 uA | 27.92 mV | at least 0 mV | fast | met on the schematic |
+| Largest closed gain-switch resistance as a share of the smallest branch, minimum gain code, with no ambient and with 2 uA | 0.69316 % | at most 5 % | slow | met on the schematic |
+| Phase margin of the transimpedance loop, every gain code | 84.598 deg | at least 45 deg | slow code=3 | met on the schematic |
+| Phase margin of the common-mode loop, every gain code | 76.483 deg | at least 45 deg | fast code=0 | met on the schematic |
+| Outputs settled after the supply ramp | 30.179 us | at most 100 us | slow | met on the schematic |
+| Test current against one tenth of the reference, under mismatch | 1.5925 % | at least -5, at most 5 % | slow sample 15 | met on the schematic |
+| Injector leakage into the input at 70 C, TEST low, no ambient | 1.1152 pA | at most 100 pA | fast temp=70 | met on the schematic |
+| Power at 1.2 V, reference branch included | 16.069 uW | at most 30 uW | tt | met on the schematic |
+| Model -3 dB bandwidth against the transistors, every gain code | none | at most 15 % |  | not measured |
+| Pulse amplitude after an ambient-light step against before, long synthetic PPG record on the model | none | at most 1 % |  | not measured (stretch) |
+| Least Vds - Vdsat of any amplifier transistor through a 2 uA ambient step and back, minimum gain code | 27.89 mV | at least 0 mV | fast | met on the schematic |
+| Current of the weaker trim source with 2 uA of ambient, minimum gain code | 1.843 uA | at least 0 uA | fast | met on the schematic |
+<!-- /results -->
+
+The test-current row ran 30 mismatch samples at each corner. The stretch rows gate nothing. Rows that are not met, and parts not built yet, are listed with their reasons in signoff/pending, which CI prints.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V, VSS is the substrate |
+| INP | input | photodiode input (anode), a virtual ground at the input common mode |
+| INN | input | matching input, 10 pF to VSS on the bench |
+| OUTP, OUTN | output | differential output, 1 pF each on the bench |
+| GAIN0, GAIN1 | digital input | each high level adds its branch, code = 2 GAIN1 + GAIN0 |
+| TEST | digital input | high steers one tenth of the reference current into INP |
+| IBIAS | current input | 1 uA drawn out of the pin by the reference |
+
+| Code | Branches | Rf (nominal) | Zt (nominal) |
+|---|---|---|---|
+| 0 | 1 MOhm | 1 MOhm | 120.0 dBOhm |
+| 1 | + 330 kOhm | 248 kOhm | 107.9 dBOhm |
+| 2 | + 82 kOhm | 75.8 kOhm | 97.6 dBOhm |
+| 3 | both | 61.6 kOhm | 95.8 dBOhm |
+
+## Getting started
+
+Two commands do all the set-up on a fresh machine. Each checks for its tools first and installs Tcl and ngspice from Debian where they are missing.
+
+```
+make sim CORNER=tt      # every bench at one corner (tt, slow or fast), printed bench by bench
+make test               # what CI runs: the script tests, then signoff run, whole
+```
+
+`make testmode CODE=n` prints the differential output step that a tester reads when TEST rises at gain code n.
+
+The project needs these tools:
+
+- `signoff`, the sign-off command installed on the machine. It simulates the benches at every corner and holds each figure to the limits in signoff/satrel.limits.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+- ngspice with OSDI (the kit's PSP and r3_cmc models), and Tcl 8.6 with tcltest.
+- The IHP SG13G2 PDK under PDK_ROOT.
+
+`make mc`, `make layout`, `make lvs`, `make pex` and `make model` stop with a message until their parts are built.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| ip/ | one block per SPICE file |
+| benches/ | ngspice decks, the bench fixture and photodiode |
+| scripts/ | the headroom command bench, the loop-gain arithmetic and the results table writer |
+| signoff/ | the configuration, the locked limits and the pending list |
+| tests/ | tests of scripts/, with their inputs in tests/cases/ |
+| doc/ | the design review table and notes on design failures |
