@@ -3,8 +3,8 @@ Satrel ambient: settling after a 2 uA ambient step at code 3, and the closed swi
 .param code=3
 
 XDUT vdd 0 inp inn outp outn gain0 gain1 test ibias satrel
-IAMBIENT vdd inp pwl(0 0 20u 0 21u 2u)
-IHOLD vdd inp dc 0 ac 1
+ISTEP vdd inp pwl(0 0 20u 0 21u 2u)
+ISIGNAL vdd inp dc 0 ac 1
 
 .control
 set num_threads=1
@@ -30,7 +30,8 @@ let dark82p = abs(v(xdut.xfb.b82p) - v(inp))/abs(v(outn) - v(xdut.xfb.b82p))
 let dark330n = (330/82)*abs(v(xdut.xfb.b330n) - v(inn))/abs(v(outp) - v(xdut.xfb.b330n))
 let dark82n = abs(v(xdut.xfb.b82n) - v(inn))/abs(v(outp) - v(xdut.xfb.b82n))
 
-alter @IHOLD[dc] = 2u
+alterparam ambient=2u
+reset
 ac lin 1 1k 1k
 let lit330p = (330/82)*abs(v(xdut.xfb.b330p) - v(inp))/abs(v(outn) - v(xdut.xfb.b330p))
 let lit82p = abs(v(xdut.xfb.b82p) - v(inp))/abs(v(outn) - v(xdut.xfb.b82p))

@@ -5,7 +5,7 @@
 
 * DEFAULTS
 * A deck sets its own values after this include, and signoff's own .param lines come last.
-.param code=0 test=0 test_start=0 test_at=1u supply_start=1 ramp=10u
+.param code=0 ambient=0 test=0 test_start=0 test_at=1u supply_start=1 ramp=10u
 .param gain0={code-2*floor(code/2)} gain1={floor(code/2)}
 
 * SUPPLY
@@ -13,7 +13,7 @@
 VSUPPLY vdd 0 pwl(0 {vdd*supply_start} {ramp} {vdd})
 
 * PHOTODIODE AND LOADS
-XPD vdd inp satrel_photodiode
+XPD vdd inp satrel_photodiode ambient={ambient}
 CINN inn 0 10p
 COUTP outp 0 1p
 COUTN outn 0 1p
