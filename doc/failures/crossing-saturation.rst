@@ -9,8 +9,9 @@ at fast transistors, 1.32 V and 70 C with the wcs resistor and capacitor corner 
 Cause
 -----
 
-That crossing pairs the lowest Vgs (fast transistors, hot) with the highest network resistance
-(84 kOhm instead of 42 kOhm), so the drop grows to about 170 mV while Vgs stays near 0.26 V.
+That crossing pairs the lowest Vgs (fast transistors, hot) with high passives. The code-3
+network is then about 70 kOhm instead of the 42 kOhm of the fast corner, so the drop grows from
+about 84 mV to 140 mV.
 The review predicted this case. Settling at the crossing is still 1.6 us, because the device
 is only at the edge of triode.
 
