@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any design work by working concrete cases through it at the worst
 corner, and a second reading of the plan added one more case (the last row below). Each case is
 kept here with the fix we made and the bench or run that now covers it. Figures come from
-``signoff run signoff/satrel.toml`` run by .ci/run on a clean clone of commit b698940, on the
+``signoff run signoff/satrel.toml`` run by .ci/run on a clean clone of commit 4e0cf40, on the
 schematic netlists, unless the row names another run.
 
 .. list-table::

@@ -2,9 +2,10 @@ INP device out of saturation at the fast and high-passive crossing
 ===================================================================
 
 At code 3 with 2 uA of ambient the INP device's Vds is its Vgs less the drop across the code-3
-network. The headroom bench keeps 124 mV of margin at slow and 38 mV at fast. A run outside CI
-at fast transistors, 1.32 V and 70 C with the wcs resistor and capacitor corner found the device
-1.3 mV out of saturation, with 115 mV at rest.
+network. The headroom bench keeps 124 mV of margin at slow and 38 mV at fast. The same bench,
+run with signoff sim outside CI at a scratch corner of fast transistors, 1.32 V and 70 C with
+the wcs resistor and capacitor corner, found the device 1.3 mV out of saturation, with 115 mV
+at rest.
 
 Cause
 -----

@@ -17,4 +17,5 @@ Fix
 
 Every switch uses 4 um fingers (PMOS 32/0.5 um in eight fingers, NMOS 8/0.5 um in two). The
 worst closed switch is then 1.09 kOhm at slow with a 0.6 V input common mode, against the 2 kOhm
-budget. Layout must keep the fingers at 4 um.
+budget (a block-level deck of the network alone). In the whole channel the ambient bench reads
+at most 0.69% of the 82 kOhm branch. Layout must keep the fingers at 4 um.

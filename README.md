@@ -31,7 +31,7 @@ The INP device drives OUTN, and each side's network returns from the output to i
 Every row of the specification at the typical, slow and fast corners. "Where" is the corner (and gain code) of the worst figure.
 
 <!-- results -->
-Written by scripts/results.tcl from `signoff run signoff/satrel.toml` (signoff 1.6c), run by .ci/run on a clean clone of commit b698940 on 2026-12-23, schematic netlists.
+Written by scripts/results.tcl from `signoff run signoff/satrel.toml` (signoff 1.6c), run by .ci/run on a clean clone of commit 4e0cf40 on 2026-12-23, schematic netlists.
 
 | Row | Worst figure | Limit | Where | Status |
 |---|---|---|---|---|
