@@ -43,7 +43,7 @@ schematic netlists, unless the row names another run.
        plan's sizes was far lower than the plan assumed, so the input devices were resized to
        6/2 um for a Vgs near 0.33 V (doc/failures/input-pair-vgs.rst).
      - Row saturation: with 2 uA at code 3 the INP device keeps 124 mV at slow and 38 mV at
-       fast (headroom bench logs). At the crossing (ff, 1.32 V, 70 C, wcs passives), run
+       fast (per-device margins in the headroom logs of that run). At the crossing (ff, 1.32 V, 70 C, wcs passives), run
        outside CI from a scratch configuration, it is 1.3 mV out of saturation, so that case
        is listed in signoff/pending.
    * - Test-ratio budget too thin for fixed samples that must all pass
