@@ -24,8 +24,6 @@ proc results::rows {text} {
     return $rows
 }
 
-
-
 if {[info script] eq $argv0} {
     if {[llength $argv] != 2} {
         puts stderr "usage: tclsh scripts/results.tcl TABLE RUN (RUN names the run that made the table)"

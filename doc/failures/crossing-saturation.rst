@@ -12,8 +12,7 @@ Cause
 
 That crossing pairs the lowest Vgs (fast transistors, hot) with high passives. The code-3
 network is then about 70 kOhm instead of the 42 kOhm of the fast corner, so the drop grows from
-about 84 mV to 140 mV.
-The review predicted this case. Settling at the crossing is still 1.6 us, because the device
+about 84 mV to 140 mV. The review predicted this case. Settling at the crossing is still 1.6 us, because the device
 is only at the edge of triode.
 
 Fix

@@ -20,6 +20,6 @@ Fix
 Each input device is now 6/2 um, drawn as two 3/2 um fingers. W/L of 1.5 at 4 uA gives a Vgs
 of about 0.33 V at typical and runs at 15 to 18 S/A. A first try at 5/0.5 um had the right Vgs
 but only 2.5 um2 of gate, and its 1/f noise put the fast corner at 79.2 pA against the 80 pA
-limit in the first whole signoff run. The longer device holds the same Vgs with almost five times the area. The replica follows
-at the same density (1.5/2 um at 1 uA). The least margins at code 3 with 2 uA come from the
+limit in the first whole signoff run. The longer device holds the same Vgs with almost five
+times the area. The replica follows at the same density (1.5/2 um at 1 uA). The least margins at code 3 with 2 uA come from the
 headroom bench.
