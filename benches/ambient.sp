@@ -8,7 +8,7 @@ ISIGNAL vdd inp dc 0 ac 1
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(inp) v(inn) v(xdut.xfb.b330p) v(xdut.xfb.b82p) v(xdut.xfb.b330n) v(xdut.xfb.b82n)
+save v(outp) v(outn) v(inp) v(inn) v(xdut.xfb.b333p) v(xdut.xfb.b56p) v(xdut.xfb.b333n) v(xdut.xfb.b56n)
 
 * SETTLING
 tran 50n 120u
@@ -22,22 +22,22 @@ print settle_us
 
 * CLOSED SWITCHES
 * Each switch carries its branch's current, so the drop across the switch over the drop across
-* the branch is its resistance as a share of that branch. The 330 kOhm branch's share is scaled
-* to the 82 kOhm one by the length ratio of the two equal-width resistors.
+* the branch is its resistance as a share of that branch. The 333 kOhm branch is six of the
+* 56 kOhm branch's units, so its share is scaled by six.
 ac lin 1 1k 1k
-let dark330p = (330/82)*abs(v(xdut.xfb.b330p) - v(inp))/abs(v(outn) - v(xdut.xfb.b330p))
-let dark82p = abs(v(xdut.xfb.b82p) - v(inp))/abs(v(outn) - v(xdut.xfb.b82p))
-let dark330n = (330/82)*abs(v(xdut.xfb.b330n) - v(inn))/abs(v(outp) - v(xdut.xfb.b330n))
-let dark82n = abs(v(xdut.xfb.b82n) - v(inn))/abs(v(outp) - v(xdut.xfb.b82n))
+let dark333p = 6*abs(v(xdut.xfb.b333p) - v(inp))/abs(v(outn) - v(xdut.xfb.b333p))
+let dark56p = abs(v(xdut.xfb.b56p) - v(inp))/abs(v(outn) - v(xdut.xfb.b56p))
+let dark333n = 6*abs(v(xdut.xfb.b333n) - v(inn))/abs(v(outp) - v(xdut.xfb.b333n))
+let dark56n = abs(v(xdut.xfb.b56n) - v(inn))/abs(v(outp) - v(xdut.xfb.b56n))
 
 alterparam ambient=2u
 reset
 ac lin 1 1k 1k
-let lit330p = (330/82)*abs(v(xdut.xfb.b330p) - v(inp))/abs(v(outn) - v(xdut.xfb.b330p))
-let lit82p = abs(v(xdut.xfb.b82p) - v(inp))/abs(v(outn) - v(xdut.xfb.b82p))
-let lit330n = (330/82)*abs(v(xdut.xfb.b330n) - v(inn))/abs(v(outp) - v(xdut.xfb.b330n))
-let lit82n = abs(v(xdut.xfb.b82n) - v(inn))/abs(v(outp) - v(xdut.xfb.b82n))
-compose shares values ac1.dark330p ac1.dark82p ac1.dark330n ac1.dark82n lit330p lit82p lit330n lit82n
+let lit333p = 6*abs(v(xdut.xfb.b333p) - v(inp))/abs(v(outn) - v(xdut.xfb.b333p))
+let lit56p = abs(v(xdut.xfb.b56p) - v(inp))/abs(v(outn) - v(xdut.xfb.b56p))
+let lit333n = 6*abs(v(xdut.xfb.b333n) - v(inn))/abs(v(outp) - v(xdut.xfb.b333n))
+let lit56n = abs(v(xdut.xfb.b56n) - v(inn))/abs(v(outp) - v(xdut.xfb.b56n))
+compose shares values ac1.dark333p ac1.dark56p ac1.dark333n ac1.dark56n lit333p lit56p lit333n lit56n
 let switch_pct = 100*vecmax(shares)
 print switch_pct
 .endc

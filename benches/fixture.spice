@@ -27,5 +27,7 @@ RGAIN1 gain1_drive gain1 1k
 RTEST test_drive test 1k
 
 * REFERENCE SINK
-IREFERENCE ibias 0 1u
-RREFERENCE ibias 0 100meg
+* VIBIAS reads the current that leaves the pin, the 100 MOhm share included.
+VIBIAS ibias sink dc 0
+IREFERENCE sink 0 1u
+RREFERENCE sink 0 100meg

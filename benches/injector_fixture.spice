@@ -10,10 +10,8 @@ VTEST test_drive 0 {vdd*test}
 RTEST test_drive test 1k
 
 * REFERENCE SINK
-* VMEASURE reads the current that actually leaves the pin, 100 MOhm share included.
-VMEASURE ibias sink dc 0
-IREFERENCE sink 0 1u
-RREFERENCE sink 0 100meg
+IREFERENCE ibias 0 1u
+RREFERENCE ibias 0 100meg
 
 * BIAS WITH ITS LOADS
 * The amplifier tail and the replica load the copies as in the channel. Inputs and outputs are

@@ -7,7 +7,9 @@ XDUT vdd 0 inp inn outp outn gain0 gain1 test ibias satrel
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 100n 100u
+
+* A 50 ns step limit, as in the inject bench, carries the run through the TEST edge.
+tran 100n 100u 0 50n
 let vdiff = v(outp) - v(outn)
 meas tran before avg vdiff from=30u to=40u
 meas tran after avg vdiff from=90u to=100u

@@ -8,9 +8,9 @@ XRLP VDD OUTP VSS rhigh w=0.5e-6 l=253.5e-6 m=1 b=0 ; 750 kOhm
 XRLN VDD OUTN VSS rhigh w=0.5e-6 l=253.5e-6 m=1 b=0 ; 750 kOhm
 
 * TRIM SOURCES
-* Five 1/2 um units against the two of the common-mode diode, so each trim is 2.5 times the diode current
-XTP OUTP TRIM VDD VDD sg13_lv_pmos w=5u l=2u ng=5 m=1 ad=1.1p as=1.1p pd=8.2u ps=8.2u ; long L for low 1/f and ro
-XTN OUTN TRIM VDD VDD sg13_lv_pmos w=5u l=2u ng=5 m=1 ad=1.1p as=1.1p pd=8.2u ps=8.2u ; long L for low 1/f and ro
+* Five 1.5/3 um units against the two of the common-mode diode, so each trim is 2.5 times the diode current
+XTP OUTP TRIM VDD VDD sg13_lv_pmos w=7.5u l=3u ng=5 m=1 ad=1.53p as=2.04p pd=8.04u ps=10.72u ; 22 um2 halves their 1/f, and the trim gate pole stays well past the 1.5 MHz crossover
+XTN OUTN TRIM VDD VDD sg13_lv_pmos w=7.5u l=3u ng=5 m=1 ad=1.53p as=2.04p pd=8.04u ps=10.72u ; as XTP
 
 * TAIL MIRROR
 XTD NBIAS NBIAS VSS VSS sg13_lv_nmos w=4u l=1u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 1 uA unit, weak inversion for a low Vdsat

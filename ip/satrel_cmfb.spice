@@ -18,8 +18,8 @@ XRH HEAD VSS VSS rhigh w=0.5e-6 l=67.6e-6 m=1 b=0 ; 200 kOhm, tail headroom
 XES SIDE SENSE COMMON VSS sg13_lv_nmos w=4u l=1u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; weak inversion for gm
 XER TRIM REF COMMON VSS sg13_lv_nmos w=4u l=1u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XET COMMON NBIAS VSS VSS sg13_lv_nmos w=8u l=1u ng=2 m=1 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; two tail units, 2 uA
-XLS SIDE SIDE VDD VDD sg13_lv_pmos w=2u l=2u ng=2 m=1 ad=0.38p as=0.68p pd=2.76u ps=5.36u ; balances the diode side
-XLD TRIM TRIM VDD VDD sg13_lv_pmos w=2u l=2u ng=2 m=1 ad=0.38p as=0.68p pd=2.76u ps=5.36u ; two of the trim units
+XLS SIDE SIDE VDD VDD sg13_lv_pmos w=3u l=3u ng=2 m=1 ad=0.51p as=1.02p pd=4.04u ps=8.08u ; balances the diode side
+XLD TRIM TRIM VDD VDD sg13_lv_pmos w=3u l=3u ng=2 m=1 ad=0.51p as=1.02p pd=4.04u ps=8.08u ; two of the trim units
 
 * WIRE LOADS
 XCWS SENSE VSS cparasitic c=5f

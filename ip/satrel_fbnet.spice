@@ -12,37 +12,77 @@ XI1P gain1_bar GAIN1 VDD VDD sg13_lv_pmos w=2u l=0.25u ng=1 m=1 ad=0.68p as=0.68
 XB1N gain1_true gain1_bar VSS VSS sg13_lv_nmos w=1u l=0.25u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as XI0N
 XB1P gain1_true gain1_bar VDD VDD sg13_lv_pmos w=2u l=0.25u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; as XI0P
 
+* RESISTOR SEGMENTS
+* Every branch is a chain of the same 0.5/17.06 um rhigh unit of 55.6 kOhm, as drawn in one
+* array, so the 18:6:1 ratios hold over process, temperature and the heads' resistance.
+
 * INP SIDE
-XRFP OUTN INP VSS rhigh w=0.5e-6 l=308.7e-6 m=1 b=0 ; 1 MOhm, one width for all branches so the ratios track
+XRFP1 OUTN rfp1 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0 ; Rf, 18 units for 1.0 MOhm
+XRFP2 rfp1 rfp2 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
+XRFP3 rfp2 rfp3 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
+XRFP4 rfp3 rfp4 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
+XRFP5 rfp4 rfp5 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
+XRFP6 rfp5 rfp6 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
+XRFP7 rfp6 rfp7 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
+XRFP8 rfp7 rfp8 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
+XRFP9 rfp8 rfp9 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
+XRFP10 rfp9 rfp10 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
+XRFP11 rfp10 rfp11 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
+XRFP12 rfp11 rfp12 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
+XRFP13 rfp12 rfp13 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
+XRFP14 rfp13 rfp14 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
+XRFP15 rfp14 rfp15 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
+XRFP16 rfp15 rfp16 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
+XRFP17 rfp16 rfp17 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
+XRFP18 rfp17 INP VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
 XCFP INP OUTN cap_cmim w=28.2u l=28.2u ; 1.2 pF, bottom plate on the output to keep its substrate load off INP
-XR330P OUTN b330p VSS rhigh w=0.5e-6 l=101.8e-6 m=1 b=0 ; 330 kOhm, 0.5 um like Rf
-XR82P OUTN b82p VSS rhigh w=0.5e-6 l=25.22e-6 m=1 b=0 ; 82 kOhm, 0.5 um like Rf
+XRAP1 OUTN rap1 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0 ; GAIN0 branch, 6 units for 333 kOhm
+XRAP2 rap1 rap2 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
+XRAP3 rap2 rap3 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
+XRAP4 rap3 rap4 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
+XRAP5 rap4 rap5 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
+XRAP6 rap5 b333p VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
+XRBP1 OUTN b56p VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0 ; GAIN1 branch, one unit keeps the code-3 drop inside the input device's margin
 
 * INN SIDE
-XRFN OUTP INN VSS rhigh w=0.5e-6 l=308.7e-6 m=1 b=0 ; 1 MOhm, copy of XRFP
-XCFN INN OUTP cap_cmim w=28.2u l=28.2u ; 1.2 pF, copy of XCFP
-XR330N OUTP b330n VSS rhigh w=0.5e-6 l=101.8e-6 m=1 b=0 ; 330 kOhm, copy of XR330P
-XR82N OUTP b82n VSS rhigh w=0.5e-6 l=25.22e-6 m=1 b=0 ; 82 kOhm, copy of XR82P
+XRFN1 OUTP rfn1 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0 ; copy of the INP side
+XRFN2 rfn1 rfn2 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
+XRFN3 rfn2 rfn3 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
+XRFN4 rfn3 rfn4 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
+XRFN5 rfn4 rfn5 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
+XRFN6 rfn5 rfn6 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
+XRFN7 rfn6 rfn7 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
+XRFN8 rfn7 rfn8 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
+XRFN9 rfn8 rfn9 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
+XRFN10 rfn9 rfn10 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
+XRFN11 rfn10 rfn11 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
+XRFN12 rfn11 rfn12 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
+XRFN13 rfn12 rfn13 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
+XRFN14 rfn13 rfn14 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
+XRFN15 rfn14 rfn15 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
+XRFN16 rfn15 rfn16 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
+XRFN17 rfn16 rfn17 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
+XRFN18 rfn17 INN VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
+XCFN INN OUTP cap_cmim w=28.2u l=28.2u ; copy of XCFP
+XRAN1 OUTP ran1 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
+XRAN2 ran1 ran2 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
+XRAN3 ran2 ran3 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
+XRAN4 ran3 ran4 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
+XRAN5 ran4 ran5 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
+XRAN6 ran5 b333n VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
+XRBN1 OUTP b56n VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
 
 * BRANCH SWITCHES
 * Fingers are kept at 4 um because the PMOS model loses accuracy above about 12 um per
 * finger. The shared inner diffusion (drain) faces INP or INN to keep the input load small.
 * Note that an off PMOS switch passes about 0.15 nA of gate current into INP or INN at ff, 70 C.
-XS330PN INP gain0_true b330p VSS sg13_lv_nmos w=8u l=0.5u ng=2 m=1 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; carries the low input common mode, L past the short-channel threshold rise
-XS330PP INP gain0_bar b330p VDD sg13_lv_pmos w=32u l=0.5u ng=8 m=1 ad=6.08p as=7.28p pd=35.04u ps=43.64u ; carries 0.6-0.75 V at ss, cold, 1.08 V where it sits near threshold
-XS82PN INP gain1_true b82p VSS sg13_lv_nmos w=8u l=0.5u ng=2 m=1 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; same as the 330 kOhm switch so the code steps match
-XS82PP INP gain1_bar b82p VDD sg13_lv_pmos w=32u l=0.5u ng=8 m=1 ad=6.08p as=7.28p pd=35.04u ps=43.64u ; under 1.2 kOhm worst case against the 2 kOhm limit
-XS330NN INN gain0_true b330n VSS sg13_lv_nmos w=8u l=0.5u ng=2 m=1 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; mirror of XS330PN
-XS330NP INN gain0_bar b330n VDD sg13_lv_pmos w=32u l=0.5u ng=8 m=1 ad=6.08p as=7.28p pd=35.04u ps=43.64u ; mirror of XS330PP
-XS82NN INN gain1_true b82n VSS sg13_lv_nmos w=8u l=0.5u ng=2 m=1 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; mirror of XS82PN
-XS82NP INN gain1_bar b82n VDD sg13_lv_pmos w=32u l=0.5u ng=8 m=1 ad=6.08p as=7.28p pd=35.04u ps=43.64u ; mirror of XS82PP
-
-* WIRE LOADS
-XCWO1 OUTN VSS cparasitic c=5f ; runs along the resistor array
-XCWO2 OUTP VSS cparasitic c=5f ; as XCWO1
-XCWG1 gain0_bar VSS cparasitic c=5f ; gate lines cross to both sides
-XCWG2 gain0_true VSS cparasitic c=5f ; as XCWG1
-XCWG3 gain1_bar VSS cparasitic c=5f ; as XCWG1
-XCWG4 gain1_true VSS cparasitic c=5f ; as XCWG1
+XS333PN INP gain0_true b333p VSS sg13_lv_nmos w=8u l=0.5u ng=2 m=1 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; carries the low input common mode, L past the short-channel threshold rise
+XS333PP INP gain0_bar b333p VDD sg13_lv_pmos w=32u l=0.5u ng=8 m=1 ad=6.08p as=7.28p pd=35.04u ps=43.64u ; carries 0.6-0.75 V at ss, cold, 1.08 V where it sits near threshold
+XS56PN INP gain1_true b56p VSS sg13_lv_nmos w=8u l=0.5u ng=2 m=1 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; same as the GAIN0 switch so both branches see one resistance
+XS56PP INP gain1_bar b56p VDD sg13_lv_pmos w=32u l=0.5u ng=8 m=1 ad=6.08p as=7.28p pd=35.04u ps=43.64u ; under 1.2 kOhm worst case, 2.2% of the 56 kOhm branch
+XS333NN INN gain0_true b333n VSS sg13_lv_nmos w=8u l=0.5u ng=2 m=1 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; mirror of XS333PN
+XS333NP INN gain0_bar b333n VDD sg13_lv_pmos w=32u l=0.5u ng=8 m=1 ad=6.08p as=7.28p pd=35.04u ps=43.64u ; mirror of XS333PP
+XS56NN INN gain1_true b56n VSS sg13_lv_nmos w=8u l=0.5u ng=2 m=1 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; mirror of XS56PN
+XS56NP INN gain1_bar b56n VDD sg13_lv_pmos w=32u l=0.5u ng=8 m=1 ad=6.08p as=7.28p pd=35.04u ps=43.64u ; mirror of XS56PP
 
 .ends satrel_fbnet

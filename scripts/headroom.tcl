@@ -1,10 +1,11 @@
 namespace eval headroom {
     variable amplifier_cells {satrel_amp satrel_pair satrel_cmfb satrel_bias}
     variable levels {ip/satrel.spice ip/satrel_amp.spice ip/satrel_bias.spice}
+    variable leaves {ip/satrel_pair.spice ip/satrel_cmfb.spice ip/satrel_fbnet.spice ip/satrel_injsw.spice}
     variable transistor_models {sg13_lv_nmos sg13_lv_pmos}
 }
 
-# Subcircuit name -> list of {instance master}, with continuation lines joined
+# Subcircuit name -> list of {instance master nodes}, with continuation lines joined
 proc headroom::parse_netlist {text} {
     set cells {}
     set lines {}
@@ -33,14 +34,14 @@ proc headroom::parse_netlist {text} {
         } elseif {$first eq ".ends"} {
             set current ""
         } elseif {$current ne "" && [string index $first 0] eq "x"} {
-            set master ""
+            set positional {}
             foreach word [lrange $words 1 end] {
                 if {[string first = $word] >= 0} {
                     break
                 }
-                set master $word
+                lappend positional $word
             }
-            dict lappend cells $current [list $first $master]
+            dict lappend cells $current [list $first [lindex $positional end] [lrange $positional 0 end-1]]
         }
     }
     if {$current ne ""} {
@@ -51,7 +52,8 @@ proc headroom::parse_netlist {text} {
 
 # Probe paths of the transistors below an instance, inside amplifier cells only. They are read
 # from the netlist that signoff hands over, so an extracted cell's renumbered devices are found
-# the same way as a schematic's.
+# the same way as a schematic's. A device whose drain and source are one net is a dummy, which
+# has no Vds to judge, so it is left out.
 proc headroom::transistors {cells master path} {
     variable amplifier_cells
     variable transistor_models
@@ -60,9 +62,12 @@ proc headroom::transistors {cells master path} {
     }
     set found {}
     foreach instance [dict get $cells $master] {
-        lassign $instance name child
+        lassign $instance name child nodes
         if {$child in $transistor_models} {
-            if {$master in $amplifier_cells} {
+            if {[llength $nodes] != 4} {
+                error "transistor $path.$name has [llength $nodes] nodes, not 4"
+            }
+            if {$master in $amplifier_cells && [lindex $nodes 0] ne [lindex $nodes 2]} {
                 lappend found [list $path.$name n$child]
             }
         } elseif {$child in $amplifier_cells || $child eq "satrel"} {
@@ -145,6 +150,28 @@ proc headroom::read_log {text devices} {
     return $result
 }
 
+# The amplifier transistors of the schematic, which has no dummies. An extracted netlist must
+# give as many active devices, so a dummy that is not shorted, or a device lost in extraction,
+# stops the bench instead of passing unjudged.
+proc headroom::schematic_count {root} {
+    variable levels
+    variable leaves
+    set text ""
+    foreach file [concat $leaves $levels] {
+        append text \n [read_file [file join $root $file]]
+    }
+    llength [transistors [parse_netlist $text] satrel xdut]
+}
+
+proc headroom::check_count {devices expected} {
+    if {![llength $devices]} {
+        error "no amplifier transistor was found in the netlist"
+    }
+    if {[llength $devices] != $expected} {
+        error "found [llength $devices] active amplifier transistors, but the schematic has $expected"
+    }
+}
+
 proc headroom::read_file {path} {
     if {![file readable $path]} {
         error "can't read $path"
@@ -169,9 +196,7 @@ proc headroom::main {} {
         append text \n [read_file [file join $root $level]]
     }
     set devices [transistors [parse_netlist $text] satrel xdut]
-    if {![llength $devices]} {
-        error "no amplifier transistor was found in the netlist"
-    }
+    check_count $devices [schematic_count $root]
     set path [file join $env(SIGNOFF_DIR) headroom.sp]
     set channel [open $path w]
     puts $channel [deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root $devices]

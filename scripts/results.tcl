@@ -30,25 +30,14 @@ if {[info script] eq $argv0} {
         exit 2
     }
     lassign $argv table run
+    source [file join [file dirname [info script]] markers.tcl]
     if {[catch {
         set channel [open $table]
         set rows [results::rows [read $channel]]
         close $channel
-        set channel [open README.md]
-        set readme [read $channel]
-        close $channel
-        set begin [string first "<!-- results -->" $readme]
-        set end [string first "<!-- /results -->" $readme]
-        if {$begin < 0 || $end < $begin} {
-            error "README.md has no results markers"
-        }
-        set block [join [list "<!-- results -->" \
+        markers::splice README.md results [join [list \
             "Written by scripts/results.tcl from $run." "" \
-            "| Row | Worst figure | Limit | Where | Status |" "|---|---|---|---|---|" {*}$rows ""] \n]
-        set readme "[string range $readme 0 [expr {$begin - 1}]]$block[string range $readme $end end]"
-        set channel [open README.md w]
-        puts -nonewline $channel $readme
-        close $channel
+            "| Row | Worst figure | Limit | Where | Status |" "|---|---|---|---|---|" {*}$rows] \n]
     } message]} {
         puts stderr "results: $message"
         exit 1

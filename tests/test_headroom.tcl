@@ -32,6 +32,53 @@ test open-subckt {a subcircuit without .ends is an error} -body {
     headroom::parse_netlist ".subckt satrel_pair A B\nX0 A B A A sg13_lv_nmos w=1u"
 } -returnCodes error -match glob -result "*has no .ends"
 
+# DUMMIES
+# The extracted pair keeps its dummies. Each case replaces the pair of the base netlist.
+proc with_pair {file} {
+    global cases
+    set base [headroom::read_file [file join $cases headroom_netlist.spice]]
+    regsub {\.subckt satrel_pair .*?\.ends\n} $base {} base
+    headroom::parse_netlist "[headroom::read_file [file join $cases $file]]\n$base"
+}
+
+proc pair_devices {cells} {
+    lmap device [headroom::transistors $cells satrel xdut] {
+        if {![string match xdut.xamp.xpair.* [lindex $device 0]]} continue
+        lindex $device 0
+    }
+}
+
+test rail-dummies {dummies with every terminal on VSS are left out} -body {
+    pair_devices [with_pair headroom_pair_rail_dummies.spice]
+} -result {xdut.xamp.xpair.x1 xdut.xamp.xpair.x2 xdut.xamp.xpair.x3 xdut.xamp.xpair.x4}
+
+test shorted-dummies {dummies shorted on a net of their own or on TAIL are left out} -body {
+    pair_devices [with_pair headroom_pair_shorted_dummies.spice]
+} -result {xdut.xamp.xpair.x1 xdut.xamp.xpair.x2 xdut.xamp.xpair.x3 xdut.xamp.xpair.x4}
+
+test open-dummy {a dummy with drain and source apart is counted, so the count check stops it} -body {
+    set found [headroom::transistors [with_pair headroom_pair_open_dummy.spice] satrel xdut]
+    headroom::check_count $found [expr {[llength $found] - 1}]
+} -returnCodes error -match glob -result "found * active amplifier transistors, but the schematic has *"
+
+test count-matches {as many active devices as the schematic passes} -body {
+    set found [headroom::transistors [with_pair headroom_pair_rail_dummies.spice] satrel xdut]
+    headroom::check_count $found [llength $found]
+} -result {}
+
+test count-short {a device lost in extraction is an error} -body {
+    set found [headroom::transistors [with_pair headroom_pair_rail_dummies.spice] satrel xdut]
+    headroom::check_count [lrange $found 1 end] [llength $found]
+} -returnCodes error -match glob -result "found * active amplifier transistors, but the schematic has *"
+
+test schematic-count {the project's schematic gives 31 amplifier transistors} -body {
+    headroom::schematic_count [file normalize [file join [file dirname [info script]] ..]]
+} -result 31
+
+test wrong-node-count {a transistor line with three nodes is an error} -body {
+    headroom::transistors [headroom::parse_netlist ".subckt satrel A\nXAMP A satrel_amp\n.ends\n.subckt satrel_amp A\nX0 A B C sg13_lv_nmos w=1u\n.ends"] satrel xdut
+} -returnCodes error -match glob -result "transistor xdut.xamp.x0 has 3 nodes, not 4"
+
 # DECK
 test margin-sign {the margin is Vds less Vdsat, not the other way round} -body {
     set deck [headroom::deck header.spice cells.spice /root $devices]

@@ -1,0 +1,111 @@
+namespace eval mc {}
+
+# values.csv of a signoff run -> dict corner -> list of {sample value}, for one row
+proc mc::read_values {text row} {
+    set lines [split [string trim $text] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "not a values table: the first line is '[lindex $lines 0]'"
+    }
+    set found {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set cells [split $line ,]
+        if {[llength $cells] != 5} {
+            error "line $number has [llength $cells] cells, not 5: $line"
+        }
+        lassign $cells name where value
+        if {$name ne $row} {
+            continue
+        }
+        if {![regexp {^(\S+) sample (\d+)$} $where -> corner sample]} {
+            error "line $number: '$where' names no corner and sample"
+        }
+        if {![string is double -strict $value]} {
+            error "line $number: '$value' is not a number"
+        }
+        dict lappend found $corner [list $sample $value]
+    }
+    if {![dict size $found]} {
+        error "no sample of row $row"
+    }
+    return $found
+}
+
+# The netlists that the row's samples ran on (schematic, extracted)
+proc mc::netlists {text row} {
+    set kinds {}
+    foreach line [lrange [split [string trim $text] \n] 1 end] {
+        lassign [split $line ,] name where value unit netlist
+        if {$name eq $row} {
+            lappend kinds $netlist
+        }
+    }
+    lsort -unique $kinds
+}
+
+# One corner's samples -> mean, sigma (n - 1), the sample farthest from zero, and the misses
+proc mc::summary {samples low high} {
+    set count [llength $samples]
+    if {$count < 2} {
+        error "$count samples are too few for a sigma"
+    }
+    set sum 0.0
+    set worst {}
+    set misses {}
+    foreach entry $samples {
+        lassign $entry sample value
+        set sum [expr {$sum + $value}]
+        if {![llength $worst] || abs($value) > abs([lindex $worst 1])} {
+            set worst $entry
+        }
+        if {$value < $low || $value > $high} {
+            lappend misses $entry
+        }
+    }
+    set mean [expr {$sum/$count}]
+    set squares 0.0
+    foreach entry $samples {
+        set squares [expr {$squares + ([lindex $entry 1] - $mean)**2}]
+    }
+    dict create count $count mean $mean sigma [expr {sqrt($squares/($count - 1))}] \
+        worst $worst misses $misses
+}
+
+proc mc::table {found low high} {
+    set lines [list "| Corner | Samples | Mean (%) | Sigma (%) | Worst sample | Outside $low to $high % |" \
+        "|---|---|---|---|---|---|"]
+    dict for {corner samples} $found {
+        set result [summary $samples $low $high]
+        lassign [dict get $result worst] sample value
+        set misses [lmap entry [dict get $result misses] {format "sample %d (%.3f %%)" {*}$entry}]
+        if {![llength $misses]} {
+            set misses none
+        }
+        lappend lines [format "| %s | %d | %.3f | %.3f | sample %d, %.3f %% | %s |" $corner \
+            [dict get $result count] [dict get $result mean] [dict get $result sigma] \
+            $sample $value [join $misses ", "]]
+    }
+    join $lines \n
+}
+
+if {[info script] eq $argv0} {
+    if {[llength $argv] != 3} {
+        puts stderr "usage: tclsh scripts/mc.tcl VALUES.csv DOC RUN (RUN names the run that made VALUES.csv)"
+        exit 2
+    }
+    lassign $argv values doc run
+    source [file join [file dirname [info script]] markers.tcl]
+    if {[catch {
+        set channel [open $values]
+        set text [read $channel]
+        close $channel
+        set table [mc::table [mc::read_values $text test_ratio] -5 5]
+        puts $table
+        set netlists [join [mc::netlists $text test_ratio] " and "]
+        markers::splice $doc mc "Written by scripts/mc.tcl from $run, $netlists netlists.\n\n$table\n"
+    } message]} {
+        puts stderr "mc: $message"
+        exit 1
+    }
+}

@@ -2,7 +2,7 @@
 
 Satrel is a microwatt photodiode receiver channel for wrist-worn PPG chips on IHP SG13G2. It is a fully differential shunt-feedback transimpedance amplifier with 120 dBOhm at its highest gain. The gain is set by switched rhigh feedback branches, and a production test mode injects a known current into the input. It runs from 1.08 to 1.32 V over -10 to 70 C and draws about 16 uW at 1.2 V.
 
-The channel is built as first-cut transistors on sg13_lv devices, the kit's rhigh and cap_cmim. Nothing is drawn yet, so every figure below comes from the schematic netlists.
+The channel is built on sg13_lv devices, the kit's rhigh and cap_cmim. The core is drawn in Magic from the kit's device generators: the input pair (satrel_pair), the feedback network with its switches (satrel_fbnet) and the injector switches (satrel_injsw). Every row simulates these three blocks as extracted from their layout. The amplifier's loads and trim sources, the common-mode loop and the bias mirror stay schematic, with estimated wire loads.
 
 ## Block diagram
 
@@ -12,8 +12,8 @@ The channel is built as first-cut transistors on sg13_lv devices, the kit's rhig
    IBIAS --> satrel_bias            |     |
    TEST  --> (satrel_injsw) -- 0.1 uA to INP, or to REF while TEST is low
                   | NBIAS     +---- satrel_fbnet ----+
-                  v           | 1 M + 1.2 pF, 330 k  |
-   INP  ----+-----------------+ and 82 k switched    +---- OUTN
+                  v           | 1 M + 1.2 pF, 333 k  |
+   INP  ----+-----------------+ and 56 k switched    +---- OUTN
             |  satrel_amp                            |
             |  satrel_pair, rhigh loads,             |
             |  PMOS trim sources, NMOS tail          |
@@ -72,39 +72,48 @@ The test-current row ran 30 mismatch samples at each corner. The stretch rows ga
 | TEST | digital input | high steers one tenth of the reference current into INP |
 | IBIAS | current input | 1 uA drawn out of the pin by the reference |
 
-| Code | Branches | Rf (nominal) | Zt (nominal) |
+Every branch is a chain of one 55.6 kOhm rhigh unit (0.5/17.06 um), so the network's ratios are 18:6:1. The network resistance is the ratio's. Zt falls below it at the low-gain codes, because the network feeds signal current forward into the outputs and Zt is close to Rf - 1/gm there (design review, gain steps).
+
+| Code | Branches | Network (nominal) | Network ratio |
 |---|---|---|---|
-| 0 | 1 MOhm | 1 MOhm | 120.0 dBOhm |
-| 1 | + 330 kOhm | 248 kOhm | 107.9 dBOhm |
-| 2 | + 82 kOhm | 75.8 kOhm | 97.6 dBOhm |
-| 3 | both | 61.6 kOhm | 95.8 dBOhm |
+| 0 | 1 MOhm (18 units) | 1 MOhm | 120.0 dBOhm |
+| 1 | + 333 kOhm (6 units) | 250 kOhm | 108.0 dBOhm |
+| 2 | + 55.6 kOhm (1 unit) | 52.6 kOhm | 94.4 dBOhm |
+| 3 | both | 45.5 kOhm | 93.2 dBOhm |
 
 ## Getting started
 
-Two commands do all the set-up on a fresh machine. Each checks for its tools first and installs Tcl and ngspice from Debian where they are missing.
+Two commands do all the set-up on a fresh machine. Each checks for its tools first and installs Tcl, ngspice, Magic, netgen and KLayout from Debian where they are missing.
 
 ```
-make sim CORNER=tt      # every bench at one corner (tt, slow or fast), printed bench by bench
-make test               # what CI runs: the script tests, then signoff run, whole
+make sim CORNER=tt      # every bench at one corner, printed bench by bench
+make test               # what CI runs: layout, the script tests, then signoff run on every configuration
 ```
 
-`make testmode CODE=n` prints the differential output step that a tester reads when TEST rises at gain code n.
+| Target | What it does |
+|---|---|
+| `make layout` | draws the three core blocks into build/gds/ (never committed) |
+| `make lvs` | DRC and the LVS match of each drawn block, through signoff |
+| `make pex` | the extracted netlists, build/extracted/CELL.spice, through signoff |
+| `make mc` | the test-current ratio over 300 fixed-seed mismatch samples at tt, slow and fast, summarised in doc/mismatch.md |
+| `make testmode CODE=n` | the differential output step that a tester reads when TEST rises at gain code n |
+| `make model` | stops with a message: the Verilog-A model is not built yet |
 
 The project needs these tools:
 
-- `signoff`, the sign-off command installed on the machine. It simulates the benches at every corner and holds each figure to the limits in signoff/satrel.limits.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+- `signoff`, the sign-off command installed on the machine. It simulates the benches at every corner, runs DRC, LVS and extraction on the drawn blocks, and holds each figure to the limits in signoff/satrel.limits.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 - ngspice with OSDI (the kit's PSP and r3_cmc models), and Tcl 8.6 with tcltest.
+- Magic, netgen and KLayout with its Python module, which adds the layers that Magic leaves out of rhigh.
 - The IHP SG13G2 PDK under PDK_ROOT.
-
-`make mc`, `make layout`, `make lvs`, `make pex` and `make model` stop with a message until their parts are built.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | ip/ | one block per SPICE file |
+| layout/ | one Magic Tcl script per drawn block, and the rhigh layer fix |
 | benches/ | ngspice decks, the bench fixture and photodiode |
-| scripts/ | the headroom command bench, the loop-gain arithmetic and the results table writer |
-| signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | tests of scripts/, with their inputs in tests/cases/ |
-| doc/ | the design review table and notes on design failures |
+| scripts/ | the headroom command bench, the loop-gain arithmetic, the mismatch summary and the results table writer |
+| signoff/ | the channel's configuration, one analog configuration per drawn block, the locked limits and the pending list |
+| tests/ | tests of scripts/, their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | the design review table, the mismatch record and notes on design failures |
