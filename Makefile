@@ -65,7 +65,7 @@ mc: setup layout
 	signoff sim $(CONFIG) inject --corner tt,slow,fast --samples 300 | tee build/mc/inject.log
 	cp build/signoff/satrel.sim.inject/spec/values.csv build/mc/values.csv
 	tclsh scripts/mc.tcl build/mc/values.csv doc/mismatch.md \
-		"make mc (signoff sim inject --samples 300) on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip benches signoff layout || echo ' with uncommitted changes'), $$(date -u +%Y-%m-%d)"
+		"make mc (signoff sim inject --samples 300) on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip benches layout scripts 'signoff/*.toml' || echo ' with uncommitted changes'), $$(date -u +%Y-%m-%d); signoff printed '$$(grep -o 'Schematic of [^;]*' build/mc/inject.log)', so every other leaf ran extracted"
 
 # CHECKS
 # CI builds every view from source first, then runs every configuration whole. The channel's

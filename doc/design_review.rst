@@ -2,10 +2,18 @@ Design review
 =============
 
 The plan was reviewed before any design work by working concrete cases through it at the worst
-corner, and a second reading of the plan added one more case (the last row below). Each case is
-kept here with the fix we made and the bench or run that now covers it. Figures come from
-``signoff run signoff/satrel.toml`` run by .ci/run on a clean clone of commit 4e0cf40, on the
-schematic netlists, unless the row names another run.
+corner. A second reading of the plan added one case (the common-mode loop and the ambient step),
+and a review of the first cut added the crossings, the gain steps, the test ratio read from the
+whole channel and the faults between the parts. Each case is kept here with the fix we made and
+the bench or run that now covers it.
+
+Figures come from ``signoff run`` on each configuration, run by .ci/run on a clean clone of commit
+bada45e (CI wall time 176 s). Every row there simulates satrel_pair, satrel_fbnet and satrel_injsw
+as extracted from their layout, and the rest of the channel from its SPICE netlist. A row that
+names another run says so.
+
+Plan
+----
 
 .. list-table::
    :header-rows: 1
@@ -22,69 +30,160 @@ schematic netlists, unless the row names another run.
        common-mode loop opens.
      - serious
      - Loads of 750 kOhm, budgeted after the step.
-     - Row trim_after_step (headroom bench) at every corner: the weaker trim keeps 1.84 uA at
-       fast with 2 uA of ambient.
+     - Row trim_after_step at every corner: the weaker trim keeps 1.81 uA at fast with 2 uA of
+       ambient.
    * - Common-mode loop loses its margin at codes 2 and 3
      - For common mode each output sees its input's 10.5 pF through the network, which puts a
        pole and a zero around a 100 kHz crossover at code 3 and leaves 25 to 44 degrees.
      - serious
      - The error amplifier has diode loads, so the trim gate is a low-impedance node and the
-       loop needs no compensation capacitor. It crosses over at 0.7 to 1.5 MHz, above the
+       loop needs no compensation capacitor. It crosses over at 0.5 to 1.5 MHz, above the
        pole and zero that the network makes, with 14 to 15 dB of loop gain. The plan's
-       alternative, a 15 to 20 kHz crossover at code 3, is dropped (see the last row).
-     - Row pm_cm at codes 0 to 3 and every corner: least 76.5 degrees (fast, code 0). At
-       code 3 it is 113 (tt), 108 (slow) and 124 degrees (fast).
+       alternative, a 15 to 20 kHz crossover at code 3, is dropped (see the ambient-step row).
+     - Row pm_cm at codes 0 to 3 and every corner: least 67.1 degrees (fast, code 0). At
+       code 3 it is 117 (tt), 113 (slow) and 119 degrees (fast).
    * - Code-3 drop budgeted at nominal rhigh
      - The INP device's Vds is its Vgs less the network drop. At slow the drop is about 170 mV,
        and at fast transistors with high passives at 70 C it leaves about 133 mV against 120
        to 150 mV of Vdsat.
      - serious
-     - Code-3 network of 61.6 kOhm and 2 kOhm switches, as planned. The kit's Vgs at the
-       plan's sizes was far lower than the plan assumed, so the input devices were resized to
-       6/2 um for a Vgs near 0.33 V (doc/failures/input-pair-vgs.rst).
-     - Row saturation: with 2 uA at code 3 the INP device keeps 124 mV at slow and 38 mV at
-       fast (per-device margins in the headroom logs of that run). At the crossing (ff, 1.32 V, 70 C, wcs passives), run
-       outside CI from a scratch configuration, it is 1.3 mV out of saturation, so that case
-       is listed in signoff/pending.
+     - The kit's Vgs at the plan's sizes was far lower than the plan assumed, so the input
+       devices are 6/2 um (doc/failures/input-pair-vgs.rst). The code-3 network is now
+       45.5 kOhm (see the crossing row below).
+     - Row saturation: with 2 uA at code 3 the INP devices keep 164 mV at slow, 58 mV at fast
+       and 31 mV at fast_wcs (per-device margins in the headroom logs).
    * - Test-ratio budget too thin for fixed samples that must all pass
      - 1% systematic and 1.5% sigma fail a 30-sample set 11% of the time. The 100 MOhm beside
        the IBIAS sink adds up to 0.9% if the ratio uses the programmed 1 uA.
      - moderate
      - Strong-inversion 1.5/15 um units, ten against one, with a self-biased cascode. The
        inject bench divides by the current measured at the pin.
-     - Row test_ratio, 30 samples at each corner: -0.96 to +1.59 %. The 300-sample make mc is
-       not built yet and is listed.
+     - Row test_ratio, 30 samples at each corner: -0.87 to +2.93 %. The systematic part at
+       fast is 1.9%, above the plan's 0.5% (see the in-channel row). make mc runs 300 samples
+       (doc/mismatch.md).
    * - Saturation and switch figures could not be read on extracted cells
      - Extracted netlists renumber devices, and with no ambient the switch carries no current.
      - moderate
      - The headroom command bench finds the transistors in the netlist that signoff hands over.
        Switch resistance comes from small-signal runs at no ambient and at 2 uA, through the
-       labelled branch nodes.
-     - Rows saturation and switch_ratio (largest switch 0.69% of the 82 kOhm branch, at slow).
-       The extracted netlists come with the layout, which is not built yet.
+       branch nodes, which the network's layout labels (b333p, b56p, b333n, b56n).
+     - Rows saturation and switch_ratio on the extracted core: largest switch 2.42% of the
+       56 kOhm branch, at slow_bcs.
    * - gm and open-loop gain stated too high
      - A 4 uA device gives about 100 uS at 70 C, so the loaded gain is about 18 at code 0.
      - minor
-     - No change to the circuit. The loop bench prints the low-frequency loop gain, which is
-       21.8 to 25.6 dB (12 to 19) over the corners. Zt still lands inside its window.
-     - Rows zt_max and gain_range: 115.7 to 122.1 dBOhm at code 0, and 25.6 to 28.3 dB of
+     - No change. The extracted INP devices give 64 to 68 uS (row pair_gm), and the loop
+       bench's low-frequency loop gain is 21.8 to 25.8 dB (12 to 19) over the corners.
+     - Rows zt_max and gain_range: 115.8 to 122.1 dBOhm at code 0, and 28.8 to 33.1 dB of
        range.
    * - Start-up budget too short for a slow common-mode loop
      - A 15 to 20 kHz loop takes about 60 us after the supply ramp.
      - minor
      - The wide loop removes the cause.
-     - Row startup: 30.2 us at slow.
+     - Row startup: 30.1 us at slow.
    * - A slow common-mode loop lets an ambient step push the amplifier out of saturation
      - Slow corner, code 3, 0 to 2 uA. Each trim must shed 1 uA and only the loop can make it.
        With a 17 kHz crossover the common mode peaks about 0.2 V high, past the trims' margin,
        and a falling step takes the tail's headroom instead. A bench of operating points alone
        does not see it.
      - serious
-     - The wide, low-gain loop above absorbs 1 uA per side, and 2 uA of ambient at code 3
-       moves the output common mode by only 20 to 26 mV over the corners (operating points of a
-       scratch deck outside the project, on the tree of commit b698940). The headroom bench now
-       follows every amplifier transistor through a rising and a falling step.
+     - The wide, low-gain loop above absorbs 1 uA per side. The headroom bench follows every
+       amplifier transistor through a rising and a falling step (1 us edges) and reports the
+       least margin anywhere in the run.
      - Row saturation_step of our own configuration, at every corner. At slow, code 3, the
-       trims keep 129 mV with 2 uA and nothing lower through either edge, and the tail keeps
-       212 mV through the falling edge. The least margin through the step is within 0.03 mV
-       of the settled one at every corner.
+       trim sources keep 147 mV (XTP) and 202 mV (XTN) at their least through the step, and the
+       tail 212 mV. The least margin through the step is within 0.03 mV of the settled one at
+       every corner (27.78 against 27.81 mV at fast_wcs).
+
+First cut
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 8 22 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - INP device out of saturation at the low-supply crossing
+     - fast_wcs (ff, 1.08 V, 70 C, wcs passives), code 3, 2 uA: -2.66 mV on the schematic of
+       798616d. Vds is Vgs less the network drop, and the drop does not depend on the common
+       mode.
+     - serious
+     - The GAIN1 branch is one 55.6 kOhm rhigh unit, so code 3 is 45.5 kOhm nominal and drops
+       about 83 mV with 2 uA at fast_wcs instead of 117 mV. Every branch is a chain of the same
+       0.5/17.06 um unit (18, 6 and 1 units), so the ratios also hold in the drawn array. The
+       input device and the REF cascodes are unchanged (doc/failures/crossing-saturation.rst).
+     - Rows saturation and saturation_step at fast_wcs: the INP devices keep 30.7 mV with
+       2 uA, on the extracted pair. The least margin there is 27.8 mV, in the tail mirror's
+       diode (XTD), which does not depend on the ambient.
+   * - Gain steps set by gm as well as by the ratios
+     - The load nodes are the outputs, so the network feeds signal current forward and Zt is
+       close to (Rnet - 1/gm) A/(1 + A). At code 3 Zt is 29.1 kOhm at tt against the 45.5 kOhm
+       network, 46.5 kOhm at slow and 13.6 kOhm at fast (ac bench logs).
+     - moderate
+     - We keep the 8 uA tail and the 6/2 um pair. With 1/gm near 15 kOhm, a code-3 step
+       within 10% of its ratio at fast needs 1/gm under 3 kOhm, about 330 uS per device. That
+       is five times today's gm and at least 16 uA per side in weak inversion, which is more
+       than the 14 uW left under the 30 uW limit. Spending those 14 uW would lift code 3 at
+       fast from 0.44 to an estimated 0.7 of its ratio, and would take headroom from the trim sources.
+       The smaller code-3 network of the crossing row widens the gap (it was 0.58 at fast).
+       The datasheet gives each code's Zt at every corner and its distance from the ratio.
+     - Rows zt_max and gain_range; the tester's window comes from the measured steps (make
+       testmode).
+   * - Noise share of the amplifier
+     - Per-device .noise at tt on 798616d: the two Rf 56% of the noise power, the trim sources
+       22% (mostly 1/f in 5/2 um devices), the input pair 22%.
+     - minor
+     - The trim sources are 7.5/3 um (five 1.5/3 um units) and the common-mode diodes follow
+       at the same L. A 40 um2 device was tried first and took pm_cm at fast, code 0 down to
+       56.8 degrees (signoff sim cmloop at fast, outside CI), so the area stops at 22 um2.
+     - Row noise: 61.5 pA at fast. With the 5/2 um trim sources it was 64.6 pA (signoff sim
+       noise at fast outside CI, schematic, with the new network). The pair's 12 um2 per side
+       is now fixed by its layout.
+   * - Test ratio read with ideal sources holding INP and the outputs
+     - The inject bench replaced the transimpedance loop with controlled sources, so the test
+       path as a tester uses it was never simulated.
+     - moderate
+     - The inject bench runs the whole channel at code 0. TEST rises, then a known 100 nA
+       pulse follows in the same sample, and the ratio of the two differential steps times
+       100 nA is held against one tenth of the current measured at the IBIAS pin. The leakage
+       bench still holds INP at the common mode, because leakage is a current into a held node.
+     - Row test_ratio, 30 samples: mean and sigma 0.62 and 0.61% (tt), 0.58 and 0.65% (slow),
+       1.86 and 0.59% (fast); worst 2.93% (fast, sample 21). make mc on bada45e, 300 samples
+       at each corner: all 900 inside, worst 3.55% (fast, sample 149), sigma 0.63 to 0.68%
+       (doc/mismatch.md).
+   * - Extracted pair's dummies would fail the saturation rows
+     - A shorted dummy has Vds = 0 and a positive Vdsat.
+     - serious
+     - The headroom bench leaves out any device whose drain and source are one net, and stops
+       unless it finds as many active amplifier transistors as the schematic has (31). Every
+       dummy is drawn with all of its terminals on VSS, so LVS drops it.
+     - Headroom tests with rail-tied, shorted and open dummies; 31 devices found at every
+       corner on the extracted pair.
+   * - Planted faults in a drawn block change nothing that is simulated
+     - Once a block is drawn, its rows simulate the extraction of the unchanged layout.
+     - serious
+     - The circuit fault exchanges the error amplifier's inputs in satrel_cmfb, which stays
+       schematic. The layout fault puts a pair finger's gate on INN in the layout script and
+       rebuilds with make layout.
+     - Faults check: saturation fails on the cmfb fault, LVS fails on the layout fault.
+   * - A model fitted to the channel's own AC meets model_bw by construction
+     - Fit two poles to the whole channel's response and compare the fit with the same
+       response.
+     - serious
+     - Not built yet. The model takes its parameters from block runs and is compared with the
+       whole channel.
+     - model_bw, listed in signoff/pending.
+   * - CI would not build what the drawn rows need
+     - make test ran only the models configuration, with no layout drawn.
+     - moderate
+     - make test draws the layout first and runs signoff on every configuration in signoff/.
+     - .ci/run on a clean clone.
+   * - A tail-tracking headroom element makes the crossing worse
+     - Lowering the tail node lowers Vgs through body effect, 10 to 35 mV less margin.
+     - moderate
+     - Not used. The crossing is mended by the network alone.
+     - saturation at fast_wcs.

@@ -32,18 +32,6 @@ proc mc::read_values {text row} {
     return $found
 }
 
-# The netlists that the row's samples ran on (schematic, extracted)
-proc mc::netlists {text row} {
-    set kinds {}
-    foreach line [lrange [split [string trim $text] \n] 1 end] {
-        lassign [split $line ,] name where value unit netlist
-        if {$name eq $row} {
-            lappend kinds $netlist
-        }
-    }
-    lsort -unique $kinds
-}
-
 # One corner's samples -> mean, sigma (n - 1), the sample farthest from zero, and the misses
 proc mc::summary {samples low high} {
     set count [llength $samples]
@@ -102,8 +90,7 @@ if {[info script] eq $argv0} {
         close $channel
         set table [mc::table [mc::read_values $text test_ratio] -5 5]
         puts $table
-        set netlists [join [mc::netlists $text test_ratio] " and "]
-        markers::splice $doc mc "Written by scripts/mc.tcl from $run, $netlists netlists.\n\n$table\n"
+        markers::splice $doc mc "Written by scripts/mc.tcl from $run.\n\n$table\n"
     } message]} {
         puts stderr "mc: $message"
         exit 1

@@ -1,6 +1,6 @@
 namespace eval results {}
 
-proc results::rows {text} {
+proc results::rows {text netlist} {
     set rows {}
     foreach line [split $text \n] {
         if {![string match "|*" $line] || [string match "|---*" $line] || [string match "| Row |*" $line]} {
@@ -11,12 +11,14 @@ proc results::rows {text} {
             error "a table row has [llength $cells] cells, not 8: $line"
         }
         lassign $cells row limit worst unit where least greatest status
+        set used $netlist
         if {$worst eq ""} {
             set worst "none"
+            set used "none"
         } else {
             set worst "$worst $unit"
         }
-        lappend rows "| $row | $worst | $limit $unit | $where | $status |"
+        lappend rows "| $row | $worst | $limit $unit | $where | $used | $status |"
     }
     if {![llength $rows]} {
         error "no rows in the table"
@@ -25,19 +27,22 @@ proc results::rows {text} {
 }
 
 if {[info script] eq $argv0} {
-    if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh scripts/results.tcl TABLE RUN (RUN names the run that made the table)"
+    if {[llength $argv] < 3 || [llength $argv] % 2 != 1} {
+        puts stderr "usage: tclsh scripts/results.tcl RUN TABLE NETLIST ... (RUN names the run that made the tables)"
         exit 2
     }
-    lassign $argv table run
+    set run [lindex $argv 0]
     source [file join [file dirname [info script]] markers.tcl]
     if {[catch {
-        set channel [open $table]
-        set rows [results::rows [read $channel]]
-        close $channel
+        set rows {}
+        foreach {table netlist} [lrange $argv 1 end] {
+            set channel [open $table]
+            lappend rows {*}[results::rows [read $channel] $netlist]
+            close $channel
+        }
         markers::splice README.md results [join [list \
             "Written by scripts/results.tcl from $run." "" \
-            "| Row | Worst figure | Limit | Where | Status |" "|---|---|---|---|---|" {*}$rows] \n]
+            "| Row | Worst figure | Limit | Where | Netlist | Status |" "|---|---|---|---|---|---|" {*}$rows] \n]
     } message]} {
         puts stderr "results: $message"
         exit 1

@@ -29,10 +29,6 @@ test no-sample-number {a where without a sample is an error} -body {
     mc::read_values "$header\ntest_ratio,tt,0.5,%,extracted" test_ratio
 } -returnCodes error -result "line 2: 'tt' names no corner and sample"
 
-test netlist-kinds {the netlists of the row's samples, each once} -body {
-    mc::netlists "$header\ntest_ratio,tt sample 1,0.5,%,extracted\npower,tt,16,uW,schematic\ntest_ratio,tt sample 2,0.4,%,extracted" test_ratio
-} -result extracted
-
 # STATISTICS
 test known-mean-sigma {1, 2 and 3 give a mean of 2 and a sigma of 1} -body {
     set result [mc::summary {{1 1.0} {2 2.0} {3 3.0}} -5 5]

@@ -28,37 +28,52 @@ The INP device drives OUTN, and each side's network returns from the output to i
 
 ## Results
 
-Every row of the specification at the typical, slow and fast corners. "Where" is the corner (and gain code) of the worst figure.
+Every row of the specification at its corners (tt, slow, fast and the two crossings fast_wcs and slow_bcs), then the rows of our own configuration and the one row of each drawn block. "Where" is the corner (and gain code) of the worst figure. "Extracted core" means that satrel_pair, satrel_fbnet and satrel_injsw were simulated from their extracted layout and the rest of the channel from its SPICE netlist with estimated wire loads. Signoff's status says "on the schematic" for those rows, because satrel_cmfb is not drawn.
 
 <!-- results -->
-Written by scripts/results.tcl from `signoff run signoff/satrel.toml` (signoff 1.6c), run by .ci/run on a clean clone of commit 4e0cf40 on 2026-12-23, schematic netlists.
+Written by scripts/results.tcl from `signoff run` (signoff 1.6c) on each configuration, run by .ci/run on a clean clone of commit bada45e on 2026-12-23 (CI wall time 176 s).
 
-| Row | Worst figure | Limit | Where | Status |
-|---|---|---|---|---|
-| Transimpedance from a 100 nA photocurrent pulse, code 0, typical corner | 119.34 dBOhm | at least 114, at most 126 dBOhm | tt | met on the schematic |
-| Transimpedance from a 100 nA photocurrent pulse, code 0 | 115.74 dBOhm | at least 114, at most 126 dBOhm | fast | met on the schematic |
-| Transimpedance at 1 kHz, maximum gain code | 115.75 dBOhm | at least 114, at most 126 dBOhm | fast code=0 | met on the schematic |
-| -3 dB bandwidth with the 10 pF photodiode, every gain code | 64.925 kHz | at least 40 kHz | slow code=0 | met on the schematic |
-| -3 dB bandwidth, stretch | 64.925 kHz | at least 80 kHz | slow code=0 | missed on the schematic (stretch) |
-| Minimum gain code below maximum | 25.573 dB | at least 20 dB | slow | met on the schematic |
-| Input-referred current noise, 10 Hz to 40 kHz, code 0, no ambient, noiseless photodiode | 64.702 pA | at most 80 pA | fast | met on the schematic |
-| Input-referred current noise, stretch | 64.702 pA | at most 50 pA | fast | missed on the schematic (stretch) |
-| Settling to 1% after a 2 uA ambient step, minimum gain code | 1.6469 us | at most 50 us | fast | met on the schematic |
-| Least Vds - Vdsat of any amplifier transistor, minimum gain code, with no ambient and with 2 uA | 27.92 mV | at least 0 mV | fast | met on the schematic |
-| Largest closed gain-switch resistance as a share of the smallest branch, minimum gain code, with no ambient and with 2 uA | 0.69316 % | at most 5 % | slow | met on the schematic |
-| Phase margin of the transimpedance loop, every gain code | 84.598 deg | at least 45 deg | slow code=3 | met on the schematic |
-| Phase margin of the common-mode loop, every gain code | 76.483 deg | at least 45 deg | fast code=0 | met on the schematic |
-| Outputs settled after the supply ramp | 30.179 us | at most 100 us | slow | met on the schematic |
-| Test current against one tenth of the reference, under mismatch | 1.5925 % | at least -5, at most 5 % | slow sample 15 | met on the schematic |
-| Injector leakage into the input at 70 C, TEST low, no ambient | 1.1152 pA | at most 100 pA | fast temp=70 | met on the schematic |
-| Power at 1.2 V, reference branch included | 16.069 uW | at most 30 uW | tt | met on the schematic |
-| Model -3 dB bandwidth against the transistors, every gain code | none | at most 15 % |  | not measured |
-| Pulse amplitude after an ambient-light step against before, long synthetic PPG record on the model | none | at most 1 % |  | not measured (stretch) |
-| Least Vds - Vdsat of any amplifier transistor through a 2 uA ambient step and back, minimum gain code | 27.89 mV | at least 0 mV | fast | met on the schematic |
-| Current of the weaker trim source with 2 uA of ambient, minimum gain code | 1.843 uA | at least 0 uA | fast | met on the schematic |
+| Row | Worst figure | Limit | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| Transimpedance from a 100 nA photocurrent pulse, code 0, typical corner | 119.34 dBOhm | at least 114, at most 126 dBOhm | tt | extracted core | met on the schematic |
+| Transimpedance from a 100 nA photocurrent pulse, code 0 | 115.76 dBOhm | at least 114, at most 126 dBOhm | fast | extracted core | met on the schematic |
+| Transimpedance at 1 kHz, maximum gain code | 115.77 dBOhm | at least 114, at most 126 dBOhm | fast code=0 | extracted core | met on the schematic |
+| -3 dB bandwidth with the 10 pF photodiode, every gain code | 65.416 kHz | at least 40 kHz | slow code=0 | extracted core | met on the schematic |
+| -3 dB bandwidth, stretch | 65.416 kHz | at least 80 kHz | slow code=0 | extracted core | missed on the schematic (stretch) |
+| Minimum gain code below maximum | 28.78 dB | at least 20 dB | slow | extracted core | met on the schematic |
+| Input-referred current noise, 10 Hz to 40 kHz, code 0, no ambient, noiseless photodiode | 61.496 pA | at most 80 pA | fast | extracted core | met on the schematic |
+| Input-referred current noise, stretch | 61.496 pA | at most 50 pA | fast | extracted core | missed on the schematic (stretch) |
+| Settling to 1% after a 2 uA ambient step, minimum gain code | 1.6586 us | at most 50 us | fast | extracted core | met on the schematic |
+| Least Vds - Vdsat of any amplifier transistor, minimum gain code, with no ambient and with 2 uA | 27.81 mV | at least 0 mV | fast_wcs | extracted core | met on the schematic |
+| Largest closed gain-switch resistance as a share of the smallest branch, minimum gain code, with no ambient and with 2 uA | 2.415 % | at most 5 % | slow_bcs | extracted core | met on the schematic |
+| Phase margin of the transimpedance loop, every gain code | 83.276 deg | at least 45 deg | slow code=2 | extracted core | met on the schematic |
+| Phase margin of the common-mode loop, every gain code | 67.145 deg | at least 45 deg | fast code=0 | extracted core | met on the schematic |
+| Outputs settled after the supply ramp | 30.143 us | at most 100 us | slow | extracted core | met on the schematic |
+| Test current against one tenth of the reference, under mismatch | 2.9286 % | at least -5, at most 5 % | fast sample 21 | extracted core | met on the schematic |
+| Injector leakage into the input at 70 C, TEST low, no ambient | 0.72742 pA | at most 100 pA | fast temp=70 | extracted core | met on the schematic |
+| Power at 1.2 V, reference branch included | 16.067 uW | at most 30 uW | tt | extracted core | met on the schematic |
+| Model -3 dB bandwidth against the transistors, every gain code | none | at most 15 % |  | none | not measured |
+| Pulse amplitude after an ambient-light step against before, long synthetic PPG record on the model | none | at most 1 % |  | none | not measured (stretch) |
+| Least Vds - Vdsat of any amplifier transistor through a 2 uA ambient step and back, minimum gain code | 27.78 mV | at least 0 mV | fast_wcs | extracted core | met on the schematic |
+| Current of the weaker trim source with 2 uA of ambient, minimum gain code | 1.811 uA | at least 0 uA | fast | extracted core | met on the schematic |
+| Transconductance of the INP devices, OUTN drain current over their gate-source voltage at 1 kHz | 64.474 uS | at least 50 uS | fast | extracted satrel_pair | met |
+| Largest closed gain-switch resistance as a share of the 55.6 kOhm branch, code 3, input common mode of the corner | 1.3515 % | at most 5 % | slow_bcs | extracted satrel_fbnet | met |
+| Current into INP from the injector switches at 70 C, TEST low | 0.56107 pA | at most 100 pA | fast temp=70 | extracted satrel_injsw | met |
 <!-- /results -->
 
 The test-current row ran 30 mismatch samples at each corner. The stretch rows gate nothing. Rows that are not met, and parts not built yet, are listed with their reasons in signoff/pending, which CI prints.
+
+## Drawn blocks
+
+Each block is drawn by its Magic Tcl script under layout/ and signed off in its own configuration. The figures come from the same CI run of bada45e.
+
+| Block | Layout | Size | DRC | LVS | Wiring capacitance |
+|---|---|---|---|---|---|
+| satrel_pair | ABBA row of 3/2 um fingers with a dummy at each end, in a substrate ring | 21.0 x 14.5 um (304 um2) | no violation | match, dummies dropped | 20.7 fF |
+| satrel_fbnet | 50 rhigh units with P and N interleaved and two dummies at each end, both cmim below, switches in 4 um fingers | 66.2 x 68.2 um (4513 um2) | no violation | match, dummies dropped | 274 fF |
+| satrel_injsw | both steering switches in one n-well on IINJ, the TEST inverter beside them | 3.6 x 4.9 um (18 um2) | no violation | match | 2.0 fF |
+
+Two faults are planted in copies of the project and must be caught. A slip in the pair's layout script puts one INP finger's gate on INN, and LVS refuses it. The error amplifier's two inputs exchanged in satrel_cmfb make the common-mode loop positive, and the saturation row fails at every corner (-198 mV at fast_wcs).
 
 ## Ports
 
