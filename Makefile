@@ -1,13 +1,17 @@
 CORNER ?= tt
 CODE ?= 3
 CONFIG := signoff/satrel.toml
+DATASHEET := signoff/datasheet/satrel_datasheet.toml
+ALL_CORNERS := tt,slow,fast,fast_wcs,slow_bcs
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := satrel_pair satrel_fbnet satrel_injsw
-BENCHES := function ac range noise ambient headroom loop cmloop startup inject leak power
+BENCHES := function ac range noise ambient headroom loop cmloop startup inject leak power model ppg
 PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: setup sim testmode test signoff unit mc layout lvs pex model clean
+OSDI := build/model/satrel.osdi
+
+.PHONY: setup sim testmode test signoff unit mc layout lvs pex model osdi budget plots datasheet clean
 
 # TOOLS
 # The PDK and signoff are the machine's own. Tcl, ngspice, Magic, netgen and KLayout come from
@@ -15,6 +19,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 setup:
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "setup: the IHP SG13G2 PDK is not under PDK_ROOT ($$PDK_ROOT)"; exit 1; }
 	@command -v signoff >/dev/null || { echo "setup: the signoff command is not installed; the project needs it"; exit 1; }
+	@command -v openvaf >/dev/null || { echo "setup: OpenVAF is not installed; the model needs it"; exit 1; }
 	@missing=""; \
 	command -v tclsh >/dev/null || missing="$$missing tcl"; \
 	echo 'package require tcltest' | tclsh >/dev/null 2>&1 || missing="$$missing tcl"; \
@@ -29,7 +34,7 @@ setup:
 	@$(PYTHON_EXE) -c 'import klayout.db' 2>/dev/null || $(PYTHON_EXE) -m pip install -q klayout
 
 # DESIGN
-sim: setup
+sim: setup $(OSDI)
 	@for bench in $(BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
@@ -70,7 +75,7 @@ mc: setup layout
 # CHECKS
 # CI builds every view from source first, then runs every configuration whole. The channel's
 # own configuration goes last, so its verdict is the last line.
-test: setup layout unit signoff
+test: setup layout $(OSDI) unit signoff
 
 unit:
 	tclsh tests/all.tcl
@@ -82,9 +87,56 @@ signoff:
 	done; \
 	exit $$status
 
-# NOT BUILT YET
-model:
-	@echo "make $@: not built yet; see signoff/pending"; exit 1
+# MODEL
+# OpenVAF compiles the Verilog-A model, and the model bench fits it at CORNER from block
+# simulations and compares its bandwidth with the transistors'.
+osdi: $(OSDI)
+
+$(OSDI): model/satrel.va
+	@mkdir -p build/model
+	openvaf $< -o $@ >build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+
+model: setup layout $(OSDI)
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# ERROR BUDGET
+# The noise expression against .noise, term by term, at three corners. Each corner has its own
+# folder because signoff empties its output folder first.
+budget: setup layout
+	@for corner in tt slow fast; do \
+		signoff sim $(DATASHEET) budget --corner $$corner --out build/budget/$$corner || exit 1; \
+	done
+
+# DATASHEET TABLES
+# Every code at every corner, the model and PPG record, noise, overload, 100 offset samples per
+# code and the ambient limit, each into its own folder. signoff sim exits with 1 whenever a row
+# held at one code is run at the others, so its status is not used: scripts/datasheet.tcl
+# fails on any figure that a run did not print.
+datasheet: setup layout $(OSDI)
+	@mkdir -p build/datasheet
+	-signoff sim $(DATASHEET) ac loop --corner $(ALL_CORNERS) --at code=0,1,2,3 --out build/datasheet/codes >build/datasheet/codes.log 2>&1
+	-signoff sim $(DATASHEET) testmode --corner $(ALL_CORNERS) --at code=0,1,2,3 --out build/datasheet/testmode >build/datasheet/testmode.log 2>&1
+	-signoff sim $(DATASHEET) model ppg power --corner $(ALL_CORNERS) --out build/datasheet/model >build/datasheet/model.log 2>&1
+	-signoff sim $(DATASHEET) noise --corner $(ALL_CORNERS) --out build/datasheet/noise >build/datasheet/noise.log 2>&1
+	-signoff sim $(DATASHEET) overload --out build/datasheet/overload >build/datasheet/overload.log 2>&1
+	-signoff sim $(DATASHEET) ambient_limit --out build/datasheet/ambient_limit >build/datasheet/ambient_limit.log 2>&1
+	-signoff sim $(DATASHEET) offset --samples 100 --out build/datasheet/offset >build/datasheet/offset.log 2>&1
+	tclsh scripts/datasheet.tcl build/datasheet doc/datasheet.md \
+		"make datasheet on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip benches layout scripts model 'signoff/*.toml' || echo ' with uncommitted changes'), $$(date -u +%Y-%m-%d), the three drawn blocks extracted and the rest schematic"
+
+# DATASHEET PLOTS
+# The curves come from the ac, noise and ambient benches through signoff sim, and the pictures
+# from the GDS that make layout draws. Both are written into doc/ and committed.
+plots: setup layout
+	@command -v gnuplot >/dev/null || { \
+		echo "plots: installing gnuplot-nox"; \
+		apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox; \
+	}
+	tclsh scripts/plots.tcl
+	@for cell in $(DRAWN); do \
+		$(PYTHON_EXE) layout/picture.py build/gds/$$cell.gds doc/$$cell.png || exit 1; \
+		echo "doc/$$cell.png: $$(stat -c %s doc/$$cell.png) bytes"; \
+	done
 
 clean:
 	rm -rf build spec

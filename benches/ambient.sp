@@ -13,6 +13,7 @@ save v(outp) v(outn) v(inp) v(inn) v(xdut.xfb.b333p) v(xdut.xfb.b56p) v(xdut.xfb
 * SETTLING
 tran 50n 120u
 let vdiff = v(outp) - v(outn)
+wrdata vdiff.txt vdiff
 meas tran initial avg vdiff from=15u to=20u
 meas tran final avg vdiff from=110u to=120u
 let outside = abs(vdiff - final) - 0.01*abs(final - initial)

@@ -9,6 +9,7 @@ ISIGNAL vdd inp dc 0 ac 1
 .control
 set num_threads=1
 noise v(outp,outn) ISIGNAL dec 40 10 40k
+wrdata inoise.txt noise1.inoise_spectrum
 setplot noise2
 let inoise_parms = inoise_total*1e12
 print inoise_parms

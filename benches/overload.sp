@@ -1,0 +1,43 @@
+Satrel overload: recovery from a 10 uA photocurrent pulse at code 0
+.include fixture.spice
+.param code=0
+
+XDUT vdd 0 inp inn outp outn gain0 gain1 test ibias satrel
+IOVERLOAD vdd inp pwl(0 0 40u 0 41u 10u 91u 10u 92u 0)
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(inp)
+
+* A 50 ns step limit carries the run through the clipping edges.
+tran 100n 300u 0 50n
+let vdiff = v(outp) - v(outn)
+meas tran rest avg vdiff from=30u to=40u
+meas tran final avg vdiff from=280u to=300u
+meas tran peak max vdiff from=40u to=92u
+meas tran input_rest avg v(inp) from=30u to=40u
+meas tran input_peak max v(inp) from=40u to=92u
+meas tran undershoot min vdiff from=92u to=300u
+
+* Full scale is taken as the clipped swing that the pulse itself reaches, so the tolerance is 1%
+* of it. The swing is the largest output that the channel can deliver at this code.
+let tolerance = 0.01*abs(peak - rest)
+let outside = abs(vdiff - rest) - tolerance
+meas tran back when outside=0 fall=last from=92u
+meas tran leftover max outside from=280u to=300u
+let recovery_us = 1e6*(back - 92u)
+let peak_mv = 1000*(peak - rest)
+let undershoot_mv = 1000*(undershoot - rest)
+let input_peak_mv = 1000*(input_peak - input_rest)
+let rest_shift_mv = 1000*(final - rest)
+print peak_mv undershoot_mv input_peak_mv rest_shift_mv
+
+* The last fall of the error is the recovery only if the output stays inside the tolerance to
+* the end, so an output still outside it at 280 us voids the figure.
+if leftover < 0
+  print recovery_us
+else
+  echo "recovery_us = failed"
+end
+.endc
+.end

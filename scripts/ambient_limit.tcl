@@ -1,0 +1,207 @@
+source [file join [file dirname [file normalize [info script]]] headroom.tcl]
+
+namespace eval ambient_limit {
+    variable networks {0 1e6 1 250e3 2 52.6e3 3 45.5e3} ;# nominal network resistance by code
+    variable start 40e-6 ;# rest interval before the ramp
+    variable length 4e-3
+    variable drop 0.6 ;# network drop at the end of the ramp, in V
+}
+
+# Ambient at the end of the ramp, scaled to the code's network so that every code ends with the
+# same drop across it
+proc ambient_limit::ramp_top {code} {
+    variable networks
+    variable drop
+    if {![string is integer -strict $code] || ![dict exists $networks $code]} {
+        error "gain code '$code' is not one of [join [dict keys $networks] {, }]"
+    }
+    expr {$drop/[dict get $networks $code]}
+}
+
+# The deck: rest until 40 us, then a 4 ms ramp of ambient from zero to the top. The least
+# margin of all devices is built up pairwise, because ngspice has no vector minimum across
+# vectors, and its first fall through zero is the limit.
+proc ambient_limit::deck {header netlist root devices code} {
+    variable start
+    variable length
+    set top [ramp_top $code]
+    set stop [expr {$start + $length}]
+    set lines [list "Satrel ambient limit: saturation margin through a slow ambient ramp" \
+        ".include \"$header\"" ".include \"$netlist\""]
+    lappend lines ".include \"[file join $root benches fixture.spice]\"" ".param code=$code" "" \
+        "XDUT vdd 0 inp inn outp outn gain0 gain1 test ibias satrel" \
+        "IAMBIENT vdd inp pwl(0 0 $start 0 $stop $top)" "" \
+        ".control" "set num_threads=1"
+    set saved {}
+    foreach device $devices {
+        lassign $device path model
+        lappend saved "@n.$path.$model\[vds\]" "@n.$path.$model\[vdss\]"
+    }
+    lappend lines "save [join $saved]" "tran 100n $stop 0 1u"
+    set index 0
+    foreach device $devices {
+        lassign $device path model
+        lappend lines "let margin$index = @n.$path.$model\[vds\] - @n.$path.$model\[vdss\]"
+        if {$index == 0} {
+            lappend lines "let worst = margin0"
+        } else {
+            lappend lines "let worst = (worst + margin$index - abs(worst - margin$index))/2"
+        }
+        incr index
+    }
+    set rest [expr {$start - 1e-6}]
+    lappend lines "meas tran limit_time when worst=0 fall=1 from=$start"
+    set index 0
+    foreach device $devices {
+        lappend lines "meas tran rest$index find margin$index at=$rest" \
+            "meas tran at$index find margin$index when worst=0 fall=1 from=$start"
+        incr index
+    }
+    lappend lines ".endc" ".end"
+    join $lines \n
+}
+
+proc ambient_limit::number {text name} {
+    if {![regexp -line "^$name\\s+=\\s+(\\S+)" $text -> value]} {
+        error "no $name in the ngspice log"
+    }
+    if {![string is double -strict $value]} {
+        error "$name is '$value', not a number"
+    }
+    return $value
+}
+
+# ngspice's log -> ambient at the limit in A, the limiting device and the least margin at rest.
+# The limiting device is the one with the least margin where the least of all crosses zero.
+# Failed measures are judged after the rest margins, so that a device out of saturation from the
+# start is named as such rather than as a ramp that found no limit.
+proc ambient_limit::read_log {text devices code} {
+    variable start
+    variable length
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(Error|ERROR|Fatal)\y|[Tt]imestep too small|simulation\(s\) aborted} $line]
+                && ![regexp {^\s*Error: measure\s} $line]} {
+            error "ngspice failed: [string trim $line]"
+        }
+    }
+    if {![llength $devices]} {
+        error "no amplifier transistor was found"
+    }
+
+    set rest ""
+    set index 0
+    foreach device $devices {
+        set margin [number $text rest$index]
+        if {$margin <= 0} {
+            error "[lindex $device 0] is out of saturation with no ambient ([format %.4g [expr {1000*$margin}]] mV)"
+        }
+        if {$rest eq "" || $margin < [lindex $rest 0]} {
+            set rest [list $margin [lindex $device 0]]
+        }
+        incr index
+    }
+
+    if {[regexp -line {^\s*meas\S*\s+tran\s+limit_time\s.*failed} $text]} {
+        error "every amplifier transistor stayed saturated up to [format %.4g [expr {1e6*[ramp_top $code]}]] uA, the end of the ramp"
+    }
+    set time [number $text limit_time]
+    if {$time < $start || $time > $start + $length} {
+        error "the limit at [format %.4g [expr {1e6*$time}]] us lies outside the ramp"
+    }
+    set limiting ""
+    set index 0
+    foreach device $devices {
+        set margin [number $text at$index]
+        if {$limiting eq "" || $margin < [lindex $limiting 0]} {
+            set limiting [list $margin [lindex $device 0]]
+        }
+        incr index
+    }
+    set ambient [expr {[ramp_top $code]*($time - $start)/$length}]
+    dict create ambient $ambient device [lindex $limiting 1] rest $rest
+}
+
+# The gate net of a device below satrel, named inside its own cell. An extracted cell may swap
+# drain and source, so the gate is what tells the INP device from the INN one.
+proc ambient_limit::gate {cells path} {
+    set master satrel
+    set nodes {}
+    foreach name [lrange [split $path .] 1 end] {
+        if {![dict exists $cells $master]} {
+            error "no definition of subcircuit $master on the way to $path"
+        }
+        set found ""
+        foreach instance [dict get $cells $master] {
+            if {[lindex $instance 0] eq $name} {
+                set found $instance
+                break
+            }
+        }
+        if {$found eq ""} {
+            error "no instance $name in $master on the way to $path"
+        }
+        lassign $found -> master nodes
+    }
+    if {[llength $nodes] != 4} {
+        error "$path is not a transistor"
+    }
+    lindex $nodes 1
+}
+
+# Figures in uA and mV, as signoff reads them
+proc ambient_limit::report {result code count} {
+    lassign [dict get $result rest] rest resting
+    set device [dict get $result device]
+    if {[dict exists $result gate]} {
+        append device " (gate on [dict get $result gate])"
+    }
+    list [format "ambient_limit_ua = %.4g" [expr {1e6*[dict get $result ambient]}]] \
+        [format "rest_margin_mv = %.4g" [expr {1000*$rest}]] \
+        "limiting device at code $code: $device" \
+        "least margin at rest: $resting" \
+        "$count amplifier transistors"
+}
+
+proc ambient_limit::main {} {
+    global env
+    foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR SIGNOFF_CODE} {
+        if {![info exists env($name)]} {
+            error "$name is not set; run this through signoff with a gain code (--at code=N)"
+        }
+    }
+    set code $env(SIGNOFF_CODE)
+    if {[string is double -strict $code] && $code == round($code)} {
+        set code [expr {int(round($code))}]
+    }
+    ramp_top $code
+
+    set root [pwd]
+    set text [headroom::read_file $env(SIGNOFF_NETLIST)]
+    foreach level $headroom::levels {
+        append text \n [headroom::read_file [file join $root $level]]
+    }
+    set cells [headroom::parse_netlist $text]
+    set devices [headroom::transistors $cells satrel xdut]
+    headroom::check_count $devices [headroom::schematic_count $root]
+
+    set path [file join $env(SIGNOFF_DIR) ambient_limit.sp]
+    set channel [open $path w]
+    puts $channel [deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root $devices $code]
+    close $channel
+    if {[catch {exec ngspice -b $path 2>@1} log]} {
+        set log "Error: ngspice exited abnormally\n$log"
+    }
+    set channel [open [file join $env(SIGNOFF_DIR) ambient_limit.log] w]
+    puts $channel $log
+    close $channel
+    set result [read_log $log $devices $code]
+    dict set result gate [gate $cells [dict get $result device]]
+    puts [join [report $result $code [llength $devices]] \n]
+}
+
+if {[info script] eq $argv0} {
+    if {[catch ambient_limit::main message]} {
+        puts stderr "ambient_limit: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,327 @@
+source [file join [file dirname [info script]] markers.tcl]
+
+namespace eval datasheet {
+    variable corners {tt slow fast fast_wcs slow_bcs}
+    variable codes {0 1 2 3}
+    # nominal network of each code in units of 55.6 kOhm: 18, 18 || 6, 18 || 1, 18 || 6 || 1
+    variable units {18.0 4.5 0.947368 0.818182}
+}
+
+# RUN FOLDERS
+# signoff sim leaves one folder per run under OUT/spec/BENCH, named CORNER, then _code_N and
+# _sample_K where they apply. A deck prints "name = value" into run.log, a command bench into
+# command.log.
+proc datasheet::runs {out bench} {
+    set folders [glob -nocomplain -types d [file join $out spec $bench *]]
+    if {![llength $folders]} {
+        error "no runs of $bench under $out"
+    }
+    set runs {}
+    foreach folder $folders {
+        set name [file tail $folder]
+        if {![regexp {^(.+?)(?:_code_(\d+)(?:\.0)?)?(?:_sample_(\d+))?$} $name -> corner code sample]} {
+            error "can't read the run folder name $name"
+        }
+        set log ""
+        foreach file {command.log run.log} {
+            if {[file readable [file join $folder $file]]} {
+                set log [file join $folder $file]
+                break
+            }
+        }
+        if {$log eq ""} {
+            error "run $name of $bench left no log"
+        }
+        set channel [open $log]
+        set values [figures [read $channel]]
+        close $channel
+        lappend runs [dict create corner $corner code $code sample $sample values $values folder $folder]
+    }
+    return $runs
+}
+
+proc datasheet::figures {text} {
+    set values {}
+    foreach {line name value} [regexp -all -inline -line {^\s*([A-Za-z_][A-Za-z0-9_]*)\s+=\s+(\S+)\s*$} $text] {
+        if {[string is double -strict $value]} {
+            dict set values $name $value
+        }
+    }
+    return $values
+}
+
+# The runs whose keys (corner, code, sample) have the wanted values
+proc datasheet::matching {runs wanted} {
+    set found {}
+    foreach run $runs {
+        set match 1
+        dict for {key value} $wanted {
+            if {[dict get $run $key] ne $value} {
+                set match 0
+            }
+        }
+        if {$match} {
+            lappend found $run
+        }
+    }
+    return $found
+}
+
+# One figure of one run, which must be there
+proc datasheet::value {runs name args} {
+    set found [matching $runs $args]
+    if {[llength $found] != 1} {
+        error "[llength $found] runs match $args for $name, not one"
+    }
+    set values [dict get [lindex $found 0] values]
+    if {![dict exists $values $name]} {
+        error "no $name in the run with $args"
+    }
+    dict get $values $name
+}
+
+# Every value of a figure over the runs that match, for mismatch samples
+proc datasheet::samples {runs name args} {
+    set result {}
+    foreach run [matching $runs $args] {
+        if {![dict exists $run values $name]} {
+            error "sample [dict get $run sample] has no $name"
+        }
+        lappend result [dict get $run values $name]
+    }
+    if {[llength $result] < 2} {
+        error "fewer than two samples of $name match $args"
+    }
+    return $result
+}
+
+proc datasheet::mean_sigma {values} {
+    set n [llength $values]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    set mean [expr {$sum/$n}]
+    set square 0.0
+    foreach value $values {
+        set square [expr {$square + ($value - $mean)**2}]
+    }
+    list $mean [expr {sqrt($square/($n - 1))}]
+}
+
+proc datasheet::number {value {digits 4}} {
+    format "%.${digits}g" $value
+}
+
+proc datasheet::row {cells} {
+    return "| [join $cells { | }] |"
+}
+
+proc datasheet::header {cells} {
+    list [row $cells] [row [lrepeat [llength $cells] ---]]
+}
+
+# TABLES
+# Zt, bandwidth and loop phase margin for every code and corner, and each code's step from
+# code 0 against its network ratio
+proc datasheet::codes_table {ac loop} {
+    variable corners
+    variable codes
+    variable units
+    set lines [header {Code Corner "Zt (dBOhm)" "Step (dB)" "Step less ratio (dB)" "Bandwidth (kHz)" "Phase margin (deg)"}]
+    foreach code $codes {
+        set ratio [expr {20.0*log10([lindex $units $code]/[lindex $units 0])}]
+        foreach corner $corners {
+            set zt [value $ac zt_dbohm corner $corner code $code]
+            set top [value $ac zt_dbohm corner $corner code 0]
+            set step [expr {$zt - $top}]
+            lappend lines [row [list $code $corner [format %.2f $zt] [format %.2f $step] \
+                [format %+.2f [expr {$step - $ratio}]] [number [value $ac bw_khz corner $corner code $code]] \
+                [format %.1f [value $loop pm_deg corner $corner code $code]]]]
+        }
+    }
+    return $lines
+}
+
+proc datasheet::model_table {model ppg} {
+    variable corners
+    variable codes
+    set cells {Corner}
+    foreach code $codes {
+        lappend cells "Code $code, model/channel (kHz)"
+    }
+    lappend cells "Worst error (%)" "Model noise (pA)" "PPG code" "PPG amplitude error (%)"
+    set lines [header $cells]
+    foreach corner $corners {
+        set cells [list $corner]
+        foreach code $codes {
+            lappend cells "[number [value $model model_bw${code}_khz corner $corner]] / [number [value $model channel_bw${code}_khz corner $corner]]"
+        }
+        lappend cells [format %.2f [value $model bw_err_pct corner $corner]] \
+            [number [value $model noise_pa corner $corner] 3] \
+            [expr {int([value $ppg code corner $corner])}] \
+            [format %.2f [value $ppg amplitude_err_pct corner $corner]]
+        lappend lines [row $cells]
+    }
+    return $lines
+}
+
+# Integrated noise, density at three frequencies, output common mode and overload recovery
+proc datasheet::corner_table {noise model overload} {
+    variable corners
+    set lines [header {Corner "Noise, 10 Hz to 40 kHz (pA)" "Density at 100 Hz, 1 kHz, 10 kHz (fA/rtHz)" "Output common mode (mV)" "Input common mode (mV)" "Recovery at code 0 (us)" "Overload peak (mV)"}]
+    foreach corner $corners {
+        set run [lsearch -inline -index 1 [lmap r $noise {list $r [dict get $r corner]}] $corner]
+        if {$run eq ""} {
+            error "no noise run at $corner"
+        }
+        set densities {}
+        foreach f {100 1e3 1e4} {
+            lappend densities [number [expr {1e15*[density [lindex $run 0] $f]}] 3]
+        }
+        if {[catch {value $overload recovery_us corner $corner} recovery]} {
+            set recovery "not run"
+            set peak "not run"
+        } else {
+            set recovery [number $recovery 3]
+            set peak [number [value $overload peak_mv corner $corner] 3]
+        }
+        lappend lines [row [list $corner [number [value $noise inoise_parms corner $corner]] [join $densities {, }] \
+            [number [value $model output_cm_mv corner $corner]] [number [value $model input_cm_mv corner $corner]] \
+            $recovery $peak]]
+    }
+    return $lines
+}
+
+# The noise bench writes its input-referred density as f, value pairs into inoise.txt
+proc datasheet::density {run f} {
+    set path [file join [dict get $run folder] inoise.txt]
+    if {![file readable $path]} {
+        error "no inoise.txt in [dict get $run folder]"
+    }
+    set channel [open $path]
+    set last ""
+    foreach line [split [read $channel] \n] {
+        if {[llength $line] != 2} {
+            continue
+        }
+        lassign $line x y
+        if {$last ne "" && $x >= $f} {
+            lassign $last x0 y0
+            close $channel
+            set share [expr {(log10($f) - log10($x0))/(log10($x) - log10($x0))}]
+            return [expr {10**(log10($y0) + $share*(log10($y) - log10($y0)))}]
+        }
+        set last [list $x $y]
+    }
+    close $channel
+    error "inoise.txt in [dict get $run folder] does not reach $f Hz"
+}
+
+proc datasheet::offset_table {offset} {
+    variable codes
+    set lines [header {Code Samples "Mean (mV)" "Sigma (mV)" "Dark-current share (mV)"}]
+    foreach code $codes {
+        set values [samples $offset offset_mv corner tt code $code]
+        lassign [mean_sigma $values] mean sigma
+        lassign [mean_sigma [samples $offset dark_mv corner tt code $code]] dark
+        lappend lines [row [list $code [llength $values] [format %.3f $mean] [format %.3f $sigma] [format %.3f $dark]]]
+    }
+    return $lines
+}
+
+proc datasheet::ambient_table {limits} {
+    variable corners
+    variable codes
+    set cells {Code}
+    foreach corner $corners {
+        lappend cells "$corner (uA)"
+    }
+    set lines [header $cells]
+    foreach code $codes {
+        set cells [list $code]
+        foreach corner $corners {
+            lappend cells [number [value $limits ambient_limit_ua corner $corner code $code] 3]
+        }
+        lappend lines [row $cells]
+    }
+    return $lines
+}
+
+# The tester's window: the least and greatest step over the corners, each widened by the worst
+# test-current ratio error of the 300-sample mismatch run
+proc datasheet::tester_table {testmode worst} {
+    variable corners
+    variable codes
+    set cells {Code}
+    foreach corner $corners {
+        lappend cells "$corner (mV)"
+    }
+    lappend cells "Window (mV)"
+    set lines [header $cells]
+    foreach code $codes {
+        set cells [list $code]
+        set steps {}
+        foreach corner $corners {
+            set step [value $testmode step_mv corner $corner code $code]
+            lappend steps $step
+            lappend cells [number $step]
+        }
+        set low [expr {[tcl::mathfunc::min {*}$steps]*(1.0 - $worst/100.0)}]
+        set high [expr {[tcl::mathfunc::max {*}$steps]*(1.0 + $worst/100.0)}]
+        lappend cells "[number $low 3] to [number $high 3]"
+        lappend lines [row $cells]
+    }
+    return $lines
+}
+
+# The worst sample of doc/mismatch.md's table, in percent
+proc datasheet::worst_ratio {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set worst ""
+    foreach {line value} [regexp -all -inline {\| sample \d+, ([-+0-9.]+) % \|} $text] {
+        if {$worst eq "" || abs($value) > $worst} {
+            set worst [expr {abs($value)}]
+        }
+    }
+    if {$worst eq ""} {
+        error "no worst sample in $path"
+    }
+    return $worst
+}
+
+proc datasheet::main {out document run} {
+    set ac [runs $out/codes ac]
+    set loop [runs $out/codes loop]
+    set model [runs $out/model model]
+    set ppg [runs $out/model ppg]
+    set noise [runs $out/noise noise]
+    set overload [runs $out/overload overload]
+    set offset [runs $out/offset offset]
+    set limits [runs $out/ambient_limit ambient_limit]
+    set testmode [runs $out/testmode testmode]
+    set worst [worst_ratio doc/mismatch.md]
+    set note "Written by scripts/datasheet.tcl from $run."
+    foreach {marker lines} [list \
+            codes [codes_table $ac $loop] \
+            model [model_table $model $ppg] \
+            corners [corner_table $noise $model $overload] \
+            offset [offset_table $offset] \
+            ambient [ambient_table $limits] \
+            tester [tester_table $testmode $worst]] {
+        markers::splice $document $marker [join [list $note "" {*}$lines] \n]
+    }
+}
+
+if {[info script] eq $argv0} {
+    if {[llength $argv] != 3} {
+        puts stderr "usage: tclsh scripts/datasheet.tcl OUT DOCUMENT RUN"
+        exit 2
+    }
+    if {[catch {datasheet::main {*}$argv} message]} {
+        puts stderr "datasheet: $message"
+        exit 1
+    }
+}
