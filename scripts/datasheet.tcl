@@ -9,8 +9,8 @@ namespace eval datasheet {
 
 # RUN FOLDERS
 # signoff sim leaves one folder per run under OUT/spec/BENCH, named CORNER, then _code_N and
-# _sample_K where they apply. A deck prints "name = value" into run.log, a command bench into
-# command.log.
+# _sample_K where they apply. A deck prints "name = value" into run.log, its post script into
+# post.log and a command bench into command.log.
 proc datasheet::runs {out bench} {
     set folders [glob -nocomplain -types d [file join $out spec $bench *]]
     if {![llength $folders]} {
@@ -22,19 +22,19 @@ proc datasheet::runs {out bench} {
         if {![regexp {^(.+?)(?:_code_(\d+)(?:\.0)?)?(?:_sample_(\d+))?$} $name -> corner code sample]} {
             error "can't read the run folder name $name"
         }
-        set log ""
-        foreach file {command.log run.log} {
+        set values {}
+        set logs 0
+        foreach file {run.log post.log command.log} {
             if {[file readable [file join $folder $file]]} {
-                set log [file join $folder $file]
-                break
+                set channel [open [file join $folder $file]]
+                set values [dict merge $values [figures [read $channel]]]
+                close $channel
+                incr logs
             }
         }
-        if {$log eq ""} {
+        if {!$logs} {
             error "run $name of $bench left no log"
         }
-        set channel [open $log]
-        set values [figures [read $channel]]
-        close $channel
         lappend runs [dict create corner $corner code $code sample $sample values $values folder $folder]
     }
     return $runs
@@ -167,9 +167,9 @@ proc datasheet::model_table {model ppg} {
 }
 
 # Integrated noise, density at three frequencies, output common mode and overload recovery
-proc datasheet::corner_table {noise model overload} {
+proc datasheet::corner_table {noise model power overload} {
     variable corners
-    set lines [header {Corner "Noise, 10 Hz to 40 kHz (pA)" "Density at 100 Hz, 1 kHz, 10 kHz (fA/rtHz)" "Output common mode (mV)" "Input common mode (mV)" "Recovery at code 0 (us)" "Overload peak (mV)"}]
+    set lines [header {Corner "Noise, 10 Hz to 40 kHz (pA)" "Density at 100 Hz, 1 kHz, 10 kHz (fA/rtHz)" "Power (uW)" "Output common mode (mV)" "Input common mode (mV)" "Recovery at code 0 (us)" "Overload peak (mV)"}]
     foreach corner $corners {
         set run [lsearch -inline -index 1 [lmap r $noise {list $r [dict get $r corner]}] $corner]
         if {$run eq ""} {
@@ -187,7 +187,7 @@ proc datasheet::corner_table {noise model overload} {
             set peak [number [value $overload peak_mv corner $corner] 3]
         }
         lappend lines [row [list $corner [number [value $noise inoise_parms corner $corner]] [join $densities {, }] \
-            [number [value $model output_cm_mv corner $corner]] [number [value $model input_cm_mv corner $corner]] \
+            [number [value $power power_uw corner $corner]] [number [value $model output_cm_mv corner $corner]] [number [value $model input_cm_mv corner $corner]] \
             $recovery $peak]]
     }
     return $lines
@@ -297,6 +297,7 @@ proc datasheet::main {out document run} {
     set loop [runs $out/codes loop]
     set model [runs $out/model model]
     set ppg [runs $out/model ppg]
+    set power [runs $out/model power]
     set noise [runs $out/noise noise]
     set overload [runs $out/overload overload]
     set offset [runs $out/offset offset]
@@ -307,7 +308,7 @@ proc datasheet::main {out document run} {
     foreach {marker lines} [list \
             codes [codes_table $ac $loop] \
             model [model_table $model $ppg] \
-            corners [corner_table $noise $model $overload] \
+            corners [corner_table $noise $model $power $overload] \
             offset [offset_table $offset] \
             ambient [ambient_table $limits] \
             tester [tester_table $testmode $worst]] {

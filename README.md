@@ -2,6 +2,8 @@
 
 Satrel is a microwatt photodiode receiver channel for wrist-worn PPG chips on IHP SG13G2. It is a fully differential shunt-feedback transimpedance amplifier with 120 dBOhm at its highest gain. The gain is set by switched rhigh feedback branches, and a production test mode injects a known current into the input. It runs from 1.08 to 1.32 V over -10 to 70 C and draws about 16 uW at 1.2 V.
 
+The channel has no clocked logic. The gain and test pins drive transistor-level inverters inside the drawn blocks, so there is no RTL bench, no OpenROAD flow and no logic fault.
+
 The channel is built on sg13_lv devices, the kit's rhigh and cap_cmim. The core is drawn in Magic from the kit's device generators: the input pair (satrel_pair), the feedback network with its switches (satrel_fbnet) and the injector switches (satrel_injsw). Every row simulates these three blocks as extracted from their layout. The amplifier's loads and trim sources, the common-mode loop and the bias mirror stay schematic, with estimated wire loads.
 
 ## Block diagram
@@ -73,7 +75,7 @@ Each block is drawn by its Magic Tcl script under layout/ and signed off in its 
 | satrel_fbnet | 50 rhigh units with P and N interleaved and two dummies at each end, both cmim below, switches in 4 um fingers | 66.2 x 68.2 um (4513 um2) | no violation | match, dummies dropped | 274 fF |
 | satrel_injsw | both steering switches in one n-well on IINJ, the TEST inverter beside them | 3.6 x 4.9 um (18 um2) | no violation | match | 2.0 fF |
 
-Two faults are planted in copies of the project and must be caught. A slip in the pair's layout script puts one INP finger's gate on INN, and LVS refuses it. The error amplifier's two inputs exchanged in satrel_cmfb make the common-mode loop positive, and the saturation row fails at every corner (-198 mV at fast_wcs).
+Three faults are planted in copies of the project and must be caught. A slip in the pair's layout script puts one INP finger's gate on INN, and LVS refuses it. The error amplifier's two inputs exchanged in satrel_cmfb make the common-mode loop positive, and the saturation row fails at every corner (-198 mV at fast_wcs). The tail transistor copied from the diode's line at one unit instead of eight takes the pair's gm from 67 to 17 uS and the amplifier's gain from 16 to 7 at tt, so the fitted model's Zt at code 0 falls from 928 to 824 kOhm. The outputs rise to 0.75 V and the common-mode error amplifier leaves saturation (-283 mV at tt).
 
 ## Ports
 
@@ -112,12 +114,16 @@ make test               # what CI runs: layout, the script tests, then signoff r
 | `make pex` | the extracted netlists, build/extracted/CELL.spice, through signoff |
 | `make mc` | the test-current ratio over 300 fixed-seed mismatch samples at tt, slow and fast, summarised in doc/mismatch.md |
 | `make testmode CODE=n` | the differential output step that a tester reads when TEST rises at gain code n |
-| `make model` | stops with a message: the Verilog-A model is not built yet |
+| `make model CORNER=c` | compiles model/satrel.va with OpenVAF into build/model/, fits it from block simulations at corner c and compares its bandwidth with the transistors' |
+| `make budget` | the noise error budget against .noise at tt, slow and fast (doc/error_budget.md) |
+| `make datasheet` | every code at every corner, the model, noise, overload, offset under mismatch, the ambient limit and the tester's steps, written into doc/datasheet.md |
+| `make plots` | the datasheet's curves and layout pictures in doc/ (installs gnuplot-nox from Debian where it is missing) |
 
 The project needs these tools:
 
 - `signoff`, the sign-off command installed on the machine. It simulates the benches at every corner, runs DRC, LVS and extraction on the drawn blocks, and holds each figure to the limits in signoff/satrel.limits.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 - ngspice with OSDI (the kit's PSP and r3_cmc models), and Tcl 8.6 with tcltest.
+- OpenVAF, installed on the machine, which compiles the Verilog-A model.
 - Magic, netgen and KLayout with its Python module, which adds the layers that Magic leaves out of rhigh.
 - The IHP SG13G2 PDK under PDK_ROOT.
 
@@ -128,7 +134,8 @@ The project needs these tools:
 | ip/ | one block per SPICE file |
 | layout/ | one Magic Tcl script per drawn block, and the rhigh layer fix |
 | benches/ | ngspice decks, the bench fixture and photodiode |
-| scripts/ | the headroom command bench, the loop-gain arithmetic, the mismatch summary and the results table writer |
-| signoff/ | the channel's configuration, one analog configuration per drawn block, the locked limits and the pending list |
+| model/ | the Verilog-A model of the channel |
+| scripts/ | the command benches (headroom, ambient limit, model fit, PPG record, error budget), the loop-gain arithmetic, and the writers of the mismatch summary, the results table, the datasheet tables and the plots |
+| signoff/ | the channel's configuration, one analog configuration per drawn block, the locked limits and the pending list; signoff/datasheet/ holds the datasheet's configuration, which CI does not run |
 | tests/ | tests of scripts/, their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | the design review table, the mismatch record and notes on design failures |
+| doc/ | the datasheet with its plots, the error budget, the design review table, the mismatch record and notes on design failures |

@@ -1,0 +1,189 @@
+# Satrel datasheet
+
+Satrel is a fully differential shunt-feedback transimpedance channel for wrist-worn PPG receivers on IHP SG13G2. It draws about 16 uW at 1.2 V, gives 119 dBOhm at its highest gain at typical, and has four gain codes and a production test mode. It runs from 1.08 to 1.32 V over -10 to 70 C.
+
+An NMOS pair with rhigh loads amplifies the difference of the two inputs, and its load nodes are the outputs. Each side is closed by 1 MOhm of rhigh with a cap_cmim in parallel. Two more rhigh branches, each behind a transmission gate at the virtual-ground end, lower the gain. A common-mode loop holds the outputs at a replica of the input device's Vgs plus the tail's headroom, and a bias mirror fed by the reference current carries a switchable test current of one tenth of it. The channel has no clocked logic.
+
+This note is written for the chip team. Each table says which run made it. "Extracted core" means that satrel_pair, satrel_fbnet and satrel_injsw were simulated from their extracted layout and the rest of the channel from its SPICE netlist with estimated wire loads. "Model" means the Verilog-A model.
+
+## Block diagram
+
+```
+                 VDD
+                  |                 GAIN0 GAIN1
+   IBIAS --> satrel_bias            |     |
+   TEST  --> (satrel_injsw) -- 0.1 uA to INP, or to REF while TEST is low
+                  | NBIAS     +---- satrel_fbnet ----+
+                  v           | 1 M + 1.2 pF, 333 k  |
+   INP  ----+-----------------+ and 56 k switched    +---- OUTN
+            |  satrel_amp                            |
+            |  satrel_pair, rhigh loads,             |
+            |  PMOS trim sources, NMOS tail          |
+   INN  ----+-----------------+                      +---- OUTP
+                  ^ TRIM      +----------------------+       |
+                  |                                          |
+              satrel_cmfb <-- averaged outputs --------------+
+              replica REF, diode-loaded error amplifier
+```
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V, VSS is the substrate |
+| INP | input | photodiode anode, a virtual ground at the input common mode |
+| INN | input | matching input, 10 pF to VSS |
+| OUTP, OUTN | output | differential output, V(OUTP) - V(OUTN) = +I Zt for a current I sourced into INP |
+| GAIN0, GAIN1 | digital input | code = 2 GAIN1 + GAIN0, each high level adds a branch |
+| TEST | digital input | high steers one tenth of the reference current into INP |
+| IBIAS | current input | 1 uA drawn out of the pin by the reference, a PMOS diode inside |
+
+All figures are taken with the bench of the specification: a 10 pF photodiode with 1 nA of dark current on INP, 10 pF on INN, 1 pF on each output, the pins driven through 1 kOhm and the reference sink in parallel with 100 MOhm.
+
+## Gain codes
+
+Every branch is a chain of one 55.6 kOhm rhigh unit, so the networks are 18, 18 || 6, 18 || 1 and 18 || 6 || 1 units (1 MOhm, 250 kOhm, 52.6 kOhm and 45.5 kOhm nominal). "Step less ratio" is how far each code's step from code 0 lies from the step of its network ratio (-12.04, -25.58 and -26.85 dB). At codes 2 and 3 the network feeds signal current forward into the outputs, and Zt is close to Rf - 1/gm, so the step there is set by gm about as much as by the ratio. Phase margin is that of the transimpedance loop, broken between the amplifier and the network.
+
+<!-- codes -->
+Written by scripts/datasheet.tcl from make datasheet on commit 023f153 with uncommitted changes, 2026-12-23, the three drawn blocks extracted and the rest schematic.
+
+| Code | Corner | Zt (dBOhm) | Step (dB) | Step less ratio (dB) | Bandwidth (kHz) | Phase margin (deg) |
+| --- | --- | --- | --- | --- | --- | --- |
+| 0 | tt | 119.35 | 0.00 | +0.00 | 90.3 | 114.1 |
+| 0 | slow | 122.14 | 0.00 | +0.00 | 65.42 | 111.5 |
+| 0 | fast | 115.77 | 0.00 | +0.00 | 127.7 | 112.8 |
+| 0 | fast_wcs | 120.40 | 0.00 | +0.00 | 73.68 | 115.4 |
+| 0 | slow_bcs | 117.56 | 0.00 | +0.00 | 117.4 | 112.4 |
+| 1 | tt | 106.92 | -12.43 | -0.39 | 334.7 | 93.4 |
+| 1 | slow | 109.85 | -12.29 | -0.25 | 256.8 | 97.2 |
+| 1 | fast | 103.06 | -12.70 | -0.66 | 425.6 | 90.8 |
+| 1 | fast_wcs | 107.99 | -12.41 | -0.37 | 278.5 | 96.3 |
+| 1 | slow_bcs | 105.07 | -12.50 | -0.46 | 414.5 | 90.2 |
+| 2 | tt | 91.13 | -28.22 | -2.65 | 833.5 | 84.4 |
+| 2 | slow | 94.96 | -27.18 | -1.60 | 781.1 | 83.3 |
+| 2 | fast | 85.19 | -30.58 | -5.00 | 855.2 | 87.4 |
+| 2 | fast_wcs | 92.38 | -28.02 | -2.45 | 747.6 | 85.1 |
+| 2 | slow_bcs | 88.87 | -28.69 | -3.12 | 914.2 | 84.6 |
+| 3 | tt | 89.29 | -30.06 | -3.21 | 860.7 | 85.0 |
+| 3 | slow | 93.36 | -28.78 | -1.93 | 825.9 | 83.5 |
+| 3 | fast | 82.67 | -33.10 | -6.25 | 873.3 | 88.2 |
+| 3 | fast_wcs | 90.59 | -29.81 | -2.96 | 777.3 | 85.5 |
+| 3 | slow_bcs | 86.86 | -30.70 | -3.86 | 935.6 | 85.4 |
+<!-- /codes -->
+
+![Zt against frequency](satrel_zt.png)
+
+The plot is made by `make plots` (scripts/plots.tcl) from the ac bench at tt, extracted core.
+
+## Noise, power and operating point
+
+Noise is integrated from 10 Hz to 40 kHz at code 0 with no ambient and the photodiode noiseless. The two feedback resistors give 37 pA of the 46.5 pA at tt, and the input pair and the trim sources the rest, mostly 1/f. The error budget (doc/error_budget.md) gives the expression and compares it with .noise term by term. Power includes the reference branch. The overload is a 10 uA photocurrent pulse of 50 us with 1 us edges at code 0, and recovery is the time from its end until the output stays within 1% of the swing that the pulse reached.
+
+<!-- corners -->
+Written by scripts/datasheet.tcl from make datasheet on commit 023f153 with uncommitted changes, 2026-12-23, the three drawn blocks extracted and the rest schematic.
+
+| Corner | Noise, 10 Hz to 40 kHz (pA) | Density at 100 Hz, 1 kHz, 10 kHz (fA/rtHz) | Power (uW) | Output common mode (mV) | Input common mode (mV) | Recovery at code 0 (us) | Overload peak (mV) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 46.48 | 768, 301, 209 | 16.07 | 561.6 | 562.1 | 19.9 | 624 |
+| slow | 37.42 | 550, 225, 167 | 14.45 | 702.7 | 703.4 | 21.5 | 611 |
+| fast | 61.5 | 1.14e+03, 431, 277 | 18 | 439.1 | 439.6 | 16.2 | 738 |
+| fast_wcs | 46.97 | 736, 294, 210 | 15.52 | 523.1 | 523.7 | not run | not run |
+| slow_bcs | 48.78 | 879, 334, 219 | 13.17 | 574.7 | 575.1 | not run | not run |
+<!-- /corners -->
+
+![Input noise density](satrel_noise.png)
+
+During the overload INP rises 0.8 to 1.1 V above its rest, until a junction of the gain switches clamps it above VDD. A real photodiode would forward-bias and clamp it sooner, which the bench's photodiode (a capacitor and current sources) does not model.
+
+## Offset
+
+The untrimmed differential output offset at rest is given from 100 fixed-seed mismatch samples at tt, extracted core. The offset bench cancels the photodiode's 1 nA dark current before it reads the output, and its share of the output is given beside. With a capacitive source the DC noise gain is one, so the pair's input offset reaches the output unscaled and the offset does not depend on the code.
+
+<!-- offset -->
+Written by scripts/datasheet.tcl from make datasheet on commit 023f153 with uncommitted changes, 2026-12-23, the three drawn blocks extracted and the rest schematic.
+
+| Code | Samples | Mean (mV) | Sigma (mV) | Dark-current share (mV) |
+| --- | --- | --- | --- | --- |
+| 0 | 100 | -0.135 | 1.880 | 0.940 |
+| 1 | 100 | -0.135 | 1.880 | 0.225 |
+| 2 | 100 | -0.135 | 1.880 | 0.037 |
+| 3 | 100 | -0.135 | 1.880 | 0.030 |
+<!-- /offset -->
+
+## Ambient light
+
+An ambient current lowers the INP device's Vds by the network drop. The table gives the largest ambient current at which every one of the 31 amplifier transistors stays saturated, from a 4 ms ramp (the ambient_limit bench, extracted core). At every corner and code the INP device limits. At code 3 the channel accepts the 2 uA of the specification with 36% to spare at fast_wcs, where the input Vgs is least and the network largest.
+
+<!-- ambient -->
+Written by scripts/datasheet.tcl from make datasheet on commit 023f153 with uncommitted changes, 2026-12-23, the three drawn blocks extracted and the rest schematic.
+
+| Code | tt (uA) | slow (uA) | fast (uA) | fast_wcs (uA) | slow_bcs (uA) |
+| --- | --- | --- | --- | --- | --- |
+| 0 | 0.206 | 0.216 | 0.168 | 0.111 | 0.34 |
+| 1 | 0.836 | 0.872 | 0.693 | 0.452 | 1.39 |
+| 2 | 4.27 | 4.33 | 3.79 | 2.32 | 7.18 |
+| 3 | 5.03 | 5.07 | 4.54 | 2.73 | 8.63 |
+<!-- /ambient -->
+
+![Ambient step at code 3](satrel_ambient.png)
+
+The plot shows the 2 uA ambient step at code 3 (ambient bench, tt, slow and fast, extracted core). The output settles to 1% within 1.7 us at every corner.
+
+## Verilog-A model
+
+model/satrel.va is compiled by OpenVAF (`make model` builds it and runs the model bench at CORNER). For each code it has a transimpedance and a pole pair (natural frequency and q), an input capacitance, an input-referred noise with a white floor, a 1/f corner and the rise of the amplifier's voltage noise across the input capacitance, the output common mode, the compression of the output swing, and one tenth of the reference current into INP while TEST is high.
+
+The model bench fits every parameter from block simulations at its own corner and never from the channel's own response:
+
+- The amplifier's gain, output conductance and poles come from the loop broken between the amplifier and the network, with a voltage and a current injection, which give Gm and Yo at every frequency.
+- Each code's network comes from satrel_fbnet alone, as its two-port admittances.
+- The input capacitance is read at INP in the broken loop, less the photodiode.
+- The voltage noise is .noise of the amplifier with its inputs held.
+- The compression comes from a DC sweep of the amplifier loaded by each code's network.
+
+The fit then closes the loop with the 10 pF photodiode and 1 pF loads and fits the pole pair of each code. The bench simulates the transistor channel's AC at the same corner and compares the bandwidths. The model's input is a low-impedance sense, so it is valid for the 10 pF photodiode that its poles were closed with.
+
+The PPG bench fits again at its corner, then runs an 8 s record on the model: 1 uA of LED photocurrent with a 1% pulse at 1.1 beats per second, 2% rms of baseline wander from a seeded PWL with a value every 2 s, and a 1 uA ambient-light step at 4 s. It takes the highest-gain code whose output at the record's largest current stays within the span where the compression fit holds. The pulse amplitude is fitted over three beats before the step and three beats after it, on the record less the same record without its pulse, so that wander and the step cancel. The amplitude error is the compression alone and is zero for a linear model. Against the 1% stretch row it is missed at every corner, by most at fast, where the record runs at code 1.
+
+<!-- model -->
+Written by scripts/datasheet.tcl from make datasheet on commit 023f153 with uncommitted changes, 2026-12-23, the three drawn blocks extracted and the rest schematic.
+
+| Corner | Code 0, model/channel (kHz) | Code 1, model/channel (kHz) | Code 2, model/channel (kHz) | Code 3, model/channel (kHz) | Worst error (%) | Model noise (pA) | PPG code | PPG amplitude error (%) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 90.5 / 90.48 | 334.7 / 335.4 | 816.6 / 835 | 850.3 / 862.2 | 2.21 | 45.1 | 2 | 2.09 |
+| slow | 65.56 / 65.54 | 257.3 / 257.3 | 771.8 / 782.4 | 811 / 827.3 | 1.98 | 36.2 | 2 | 1.29 |
+| fast | 128 / 128 | 424.9 / 426.4 | 845 / 856.9 | 876.1 / 875.1 | 1.38 | 59.5 | 1 | 5.31 |
+| fast_wcs | 73.86 / 73.83 | 278.3 / 279 | 732 / 749 | 766.7 / 778.6 | 2.27 | 45.4 | 2 | 1.75 |
+| slow_bcs | 117.7 / 117.7 | 412.7 / 415.2 | 897.6 / 915.8 | 927.6 / 937.4 | 1.99 | 47.4 | 1 | 1.37 |
+<!-- /model -->
+
+## Tester's procedure
+
+`make testmode CODE=n` selects code n, raises TEST at 40 us and prints the differential step of the output. The test current is one tenth of the current drawn out of IBIAS, so the step is I_ref/10 x Zt of the code. The table gives the step at each corner (extracted core) and the window that a tester may apply. The window runs from the least step over the five corners to the greatest, each widened by the worst ratio error of the 300-sample mismatch run in doc/mismatch.md. It assumes the 1 uA reference. At code 3 the step is only 1.4 to 4.7 mV, so codes 0 and 1 carry the test's resolution.
+
+<!-- tester -->
+Written by scripts/datasheet.tcl from make datasheet on commit 023f153 with uncommitted changes, 2026-12-23, the three drawn blocks extracted and the rest schematic.
+
+| Code | tt (mV) | slow (mV) | fast (mV) | fast_wcs (mV) | slow_bcs (mV) | Window (mV) |
+| --- | --- | --- | --- | --- | --- | --- |
+| 0 | 93.24 | 128.3 | 61.8 | 104.7 | 75.81 | 59.6 to 133 |
+| 1 | 22.29 | 31.18 | 14.32 | 25.18 | 17.98 | 13.8 to 32.3 |
+| 2 | 3.598 | 5.607 | 1.813 | 4.152 | 2.766 | 1.75 to 5.81 |
+| 3 | 2.909 | 4.657 | 1.351 | 3.376 | 2.191 | 1.3 to 4.82 |
+<!-- /tester -->
+
+The procedure for each part:
+
+1. Apply VDD and the 1 uA reference, and wait 100 us (start-up is at most 31 us at every corner).
+2. For each code, set GAIN0 and GAIN1, hold TEST low, read the differential output, raise TEST and read it again after 50 us.
+3. The part passes where each step lies in its window.
+
+## Layout
+
+| Block | Size | Picture |
+|---|---|---|
+| satrel_pair | 21.0 x 14.5 um | ![satrel_pair](satrel_pair.png) |
+| satrel_fbnet | 66.2 x 68.2 um | ![satrel_fbnet](satrel_fbnet.png) |
+| satrel_injsw | 3.6 x 4.9 um | ![satrel_injsw](satrel_injsw.png) |
+
+The pictures are drawn by layout/picture.py from the GDS that `make layout` writes, with the kit's layer colours. Each block passes DRC and LVS in its own configuration (README, drawn blocks).
