@@ -45,7 +45,7 @@ All figures are taken with the bench of the specification: a 10 pF photodiode wi
 Every branch is a chain of one 55.6 kOhm rhigh unit, so the networks are 18, 18 || 6, 18 || 1 and 18 || 6 || 1 units (1 MOhm, 250 kOhm, 52.6 kOhm and 45.5 kOhm nominal). "Step less ratio" is how far each code's step from code 0 lies from the step of its network ratio (-12.04, -25.58 and -26.85 dB). At codes 2 and 3 the network feeds signal current forward into the outputs, and Zt is close to Rf - 1/gm, so the step there is set by gm about as much as by the ratio. Phase margin is that of the transimpedance loop, broken between the amplifier and the network.
 
 <!-- codes -->
-Written by scripts/datasheet.tcl from make datasheet on commit 023f153 with uncommitted changes, 2026-12-23, the three drawn blocks extracted and the rest schematic.
+Written by scripts/datasheet.tcl from make datasheet on commit 023f153, 2026-12-23 (the simulations; the tables were written by scripts/datasheet.tcl of commit a2b9c52, which reads the same run folders), the three drawn blocks extracted and the rest schematic.
 
 | Code | Corner | Zt (dBOhm) | Step (dB) | Step less ratio (dB) | Bandwidth (kHz) | Phase margin (deg) |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -73,14 +73,14 @@ Written by scripts/datasheet.tcl from make datasheet on commit 023f153 with unco
 
 ![Zt against frequency](satrel_zt.png)
 
-The plot is made by `make plots` (scripts/plots.tcl) from the ac bench at tt, extracted core.
+The plot was made by `make plots` (scripts/plots.tcl) on commit a2b9c52 from the ac bench at tt, extracted core.
 
 ## Noise, power and operating point
 
-Noise is integrated from 10 Hz to 40 kHz at code 0 with no ambient and the photodiode noiseless. The two feedback resistors give 37 pA of the 46.5 pA at tt, and the input pair and the trim sources the rest, mostly 1/f. The error budget (doc/error_budget.md) gives the expression and compares it with .noise term by term. Power includes the reference branch. The overload is a 10 uA photocurrent pulse of 50 us with 1 us edges at code 0, and recovery is the time from its end until the output stays within 1% of the swing that the pulse reached.
+Noise is integrated from 10 Hz to 40 kHz at code 0 with no ambient and the photodiode noiseless. The two feedback resistors give 37.0 pA of the 46.5 pA at tt, and the input pair and the trim sources the rest, mostly 1/f (`make budget` on commit a2b9c52). The error budget (doc/error_budget.md) gives the expression and compares it with .noise term by term. Power includes the reference branch. The overload is a 10 uA photocurrent pulse of 50 us with 1 us edges at code 0, and recovery is the time from its end until the output stays within 1% of the swing that the pulse reached.
 
 <!-- corners -->
-Written by scripts/datasheet.tcl from make datasheet on commit 023f153 with uncommitted changes, 2026-12-23, the three drawn blocks extracted and the rest schematic.
+Written by scripts/datasheet.tcl from make datasheet on commit 023f153, 2026-12-23 (the simulations; the tables were written by scripts/datasheet.tcl of commit a2b9c52, which reads the same run folders), the three drawn blocks extracted and the rest schematic.
 
 | Corner | Noise, 10 Hz to 40 kHz (pA) | Density at 100 Hz, 1 kHz, 10 kHz (fA/rtHz) | Power (uW) | Output common mode (mV) | Input common mode (mV) | Recovery at code 0 (us) | Overload peak (mV) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -93,6 +93,8 @@ Written by scripts/datasheet.tcl from make datasheet on commit 023f153 with unco
 
 ![Input noise density](satrel_noise.png)
 
+The noise density plot was made by the same run from the noise bench at tt, slow and fast, code 0, extracted core.
+
 During the overload INP rises 0.8 to 1.1 V above its rest, until a junction of the gain switches clamps it above VDD. A real photodiode would forward-bias and clamp it sooner, which the bench's photodiode (a capacitor and current sources) does not model.
 
 ## Offset
@@ -100,7 +102,7 @@ During the overload INP rises 0.8 to 1.1 V above its rest, until a junction of t
 The untrimmed differential output offset at rest is given from 100 fixed-seed mismatch samples at tt, extracted core. The offset bench cancels the photodiode's 1 nA dark current before it reads the output, and its share of the output is given beside. With a capacitive source the DC noise gain is one, so the pair's input offset reaches the output unscaled and the offset does not depend on the code.
 
 <!-- offset -->
-Written by scripts/datasheet.tcl from make datasheet on commit 023f153 with uncommitted changes, 2026-12-23, the three drawn blocks extracted and the rest schematic.
+Written by scripts/datasheet.tcl from make datasheet on commit 023f153, 2026-12-23 (the simulations; the tables were written by scripts/datasheet.tcl of commit a2b9c52, which reads the same run folders), the three drawn blocks extracted and the rest schematic.
 
 | Code | Samples | Mean (mV) | Sigma (mV) | Dark-current share (mV) |
 | --- | --- | --- | --- | --- |
@@ -115,7 +117,7 @@ Written by scripts/datasheet.tcl from make datasheet on commit 023f153 with unco
 An ambient current lowers the INP device's Vds by the network drop. The table gives the largest ambient current at which every one of the 31 amplifier transistors stays saturated, from a 4 ms ramp (the ambient_limit bench, extracted core). At every corner and code the INP device limits. At code 3 the channel accepts the 2 uA of the specification with 36% to spare at fast_wcs, where the input Vgs is least and the network largest.
 
 <!-- ambient -->
-Written by scripts/datasheet.tcl from make datasheet on commit 023f153 with uncommitted changes, 2026-12-23, the three drawn blocks extracted and the rest schematic.
+Written by scripts/datasheet.tcl from make datasheet on commit 023f153, 2026-12-23 (the simulations; the tables were written by scripts/datasheet.tcl of commit a2b9c52, which reads the same run folders), the three drawn blocks extracted and the rest schematic.
 
 | Code | tt (uA) | slow (uA) | fast (uA) | fast_wcs (uA) | slow_bcs (uA) |
 | --- | --- | --- | --- | --- | --- |
@@ -127,7 +129,7 @@ Written by scripts/datasheet.tcl from make datasheet on commit 023f153 with unco
 
 ![Ambient step at code 3](satrel_ambient.png)
 
-The plot shows the 2 uA ambient step at code 3 (ambient bench, tt, slow and fast, extracted core). The output settles to 1% within 1.7 us at every corner.
+The plot shows the 2 uA ambient step at code 3 (ambient bench at tt, slow and fast, extracted core, `make plots` on commit a2b9c52). The output settles to 1% within 1.7 us at every corner.
 
 ## Verilog-A model
 
@@ -146,7 +148,7 @@ The fit then closes the loop with the 10 pF photodiode and 1 pF loads and fits t
 The PPG bench fits again at its corner, then runs an 8 s record on the model: 1 uA of LED photocurrent with a 1% pulse at 1.1 beats per second, 2% rms of baseline wander from a seeded PWL with a value every 2 s, and a 1 uA ambient-light step at 4 s. It takes the highest-gain code whose output at the record's largest current stays within the span where the compression fit holds. The pulse amplitude is fitted over three beats before the step and three beats after it, on the record less the same record without its pulse, so that wander and the step cancel. The amplitude error is the compression alone and is zero for a linear model. Against the 1% stretch row it is missed at every corner, by most at fast, where the record runs at code 1.
 
 <!-- model -->
-Written by scripts/datasheet.tcl from make datasheet on commit 023f153 with uncommitted changes, 2026-12-23, the three drawn blocks extracted and the rest schematic.
+Written by scripts/datasheet.tcl from make datasheet on commit 023f153, 2026-12-23 (the simulations; the tables were written by scripts/datasheet.tcl of commit a2b9c52, which reads the same run folders), the three drawn blocks extracted and the rest schematic.
 
 | Corner | Code 0, model/channel (kHz) | Code 1, model/channel (kHz) | Code 2, model/channel (kHz) | Code 3, model/channel (kHz) | Worst error (%) | Model noise (pA) | PPG code | PPG amplitude error (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -162,7 +164,7 @@ Written by scripts/datasheet.tcl from make datasheet on commit 023f153 with unco
 `make testmode CODE=n` selects code n, raises TEST at 40 us and prints the differential step of the output. The test current is one tenth of the current drawn out of IBIAS, so the step is I_ref/10 x Zt of the code. The table gives the step at each corner (extracted core) and the window that a tester may apply. The window runs from the least step over the five corners to the greatest, each widened by the worst ratio error of the 300-sample mismatch run in doc/mismatch.md. It assumes the 1 uA reference. At code 3 the step is only 1.4 to 4.7 mV, so codes 0 and 1 carry the test's resolution.
 
 <!-- tester -->
-Written by scripts/datasheet.tcl from make datasheet on commit 023f153 with uncommitted changes, 2026-12-23, the three drawn blocks extracted and the rest schematic.
+Written by scripts/datasheet.tcl from make datasheet on commit 023f153, 2026-12-23 (the simulations; the tables were written by scripts/datasheet.tcl of commit a2b9c52, which reads the same run folders), the three drawn blocks extracted and the rest schematic.
 
 | Code | tt (mV) | slow (mV) | fast (mV) | fast_wcs (mV) | slow_bcs (mV) | Window (mV) |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -174,7 +176,7 @@ Written by scripts/datasheet.tcl from make datasheet on commit 023f153 with unco
 
 The procedure for each part:
 
-1. Apply VDD and the 1 uA reference, and wait 100 us (start-up is at most 31 us at every corner).
+1. Apply VDD and the 1 uA reference, and wait 100 us (start-up took at most 30.1 us, at slow, in the CI run of bada45e).
 2. For each code, set GAIN0 and GAIN1, hold TEST low, read the differential output, raise TEST and read it again after 50 us.
 3. The part passes where each step lies in its window.
 
@@ -186,4 +188,4 @@ The procedure for each part:
 | satrel_fbnet | 66.2 x 68.2 um | ![satrel_fbnet](satrel_fbnet.png) |
 | satrel_injsw | 3.6 x 4.9 um | ![satrel_injsw](satrel_injsw.png) |
 
-The pictures are drawn by layout/picture.py from the GDS that `make layout` writes, with the kit's layer colours. Each block passes DRC and LVS in its own configuration (README, drawn blocks).
+The pictures were drawn by layout/picture.py (`make plots` on commit a2b9c52) from the GDS that `make layout` writes, with the kit's layer colours. Each block passes DRC and LVS in its own configuration (README, drawn blocks).

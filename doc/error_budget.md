@@ -97,4 +97,4 @@ The extracted netlists renumber devices, so nothing is named in advance.
 
 ## Runs
 
-Every figure in this note comes from `signoff sim build/budget/satrel_budget.toml budget --corner C -j 2 --out build/budget/out_C`, with C each of tt, slow and fast, on 73ac30f with uncommitted changes. That configuration is signoff/satrel.toml with the budget bench added. satrel_pair, satrel_fbnet and satrel_injsw ran as extracted from their layout, and the rest of the channel from its schematic.
+Every figure in this note comes from `make budget` on commit a2b9c52, 2026-12-23, which runs `signoff sim signoff/datasheet/satrel_datasheet.toml budget --corner C` for C each of tt, slow and fast. The datasheet's configuration is the channel's with the budget bench added. satrel_pair, satrel_fbnet and satrel_injsw ran as extracted from their layout, and the rest of the channel from its schematic.
