@@ -12,6 +12,10 @@ proc results::rows {text netlist} {
         }
         lassign $cells row limit worst unit where least greatest status
         set used $netlist
+        # the model's rows are judged on the Verilog-A model, fitted from these netlists
+        if {[string match -nocase "*model*" $row]} {
+            set used "model, fitted on the $netlist"
+        }
         if {$worst eq ""} {
             set worst "none"
             set used "none"

@@ -33,7 +33,7 @@ The INP device drives OUTN, and each side's network returns from the output to i
 Every row of the specification at its corners (tt, slow, fast and the two crossings fast_wcs and slow_bcs), then the rows of our own configuration and the one row of each drawn block. "Where" is the corner (and gain code) of the worst figure. "Extracted core" means that satrel_pair, satrel_fbnet and satrel_injsw were simulated from their extracted layout and the rest of the channel from its SPICE netlist with estimated wire loads. Signoff's status says "on the schematic" for those rows, because satrel_cmfb is not drawn.
 
 <!-- results -->
-Written by scripts/results.tcl from `signoff run` (signoff 1.6c) on each configuration, run by .ci/run on a clean clone of commit bada45e on 2026-12-23 (CI wall time 176 s).
+Written by scripts/results.tcl from `signoff run` (signoff 1.6c) on each configuration, run by .ci/run on a clean clone of commit 47be84b on 2026-12-23 (CI wall time 193 s).
 
 | Row | Worst figure | Limit | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -54,8 +54,8 @@ Written by scripts/results.tcl from `signoff run` (signoff 1.6c) on each configu
 | Test current against one tenth of the reference, under mismatch | 2.9286 % | at least -5, at most 5 % | fast sample 21 | extracted core | met on the schematic |
 | Injector leakage into the input at 70 C, TEST low, no ambient | 0.72742 pA | at most 100 pA | fast temp=70 | extracted core | met on the schematic |
 | Power at 1.2 V, reference branch included | 16.067 uW | at most 30 uW | tt | extracted core | met on the schematic |
-| Model -3 dB bandwidth against the transistors, every gain code | none | at most 15 % |  | none | not measured |
-| Pulse amplitude after an ambient-light step against before, long synthetic PPG record on the model | none | at most 1 % |  | none | not measured (stretch) |
+| Model -3 dB bandwidth against the transistors, every gain code | 2.271 % | at most 15 % | fast_wcs | model, fitted on the extracted core | met on the schematic |
+| Pulse amplitude after an ambient-light step against before, long synthetic PPG record on the model | 5.313 % | at most 1 % | fast | model, fitted on the extracted core | missed on the schematic (stretch) |
 | Least Vds - Vdsat of any amplifier transistor through a 2 uA ambient step and back, minimum gain code | 27.78 mV | at least 0 mV | fast_wcs | extracted core | met on the schematic |
 | Current of the weaker trim source with 2 uA of ambient, minimum gain code | 1.811 uA | at least 0 uA | fast | extracted core | met on the schematic |
 | Transconductance of the INP devices, OUTN drain current over their gate-source voltage at 1 kHz | 64.474 uS | at least 50 uS | fast | extracted satrel_pair | met |
@@ -67,7 +67,7 @@ The test-current row ran 30 mismatch samples at each corner. The stretch rows ga
 
 ## Drawn blocks
 
-Each block is drawn by its Magic Tcl script under layout/ and signed off in its own configuration. The figures come from the same CI run of bada45e.
+Each block is drawn by its Magic Tcl script under layout/ and signed off in its own configuration. The figures come from the same CI run of 47be84b.
 
 | Block | Layout | Size | DRC | LVS | Wiring capacitance |
 |---|---|---|---|---|---|

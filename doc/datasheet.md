@@ -176,7 +176,7 @@ Written by scripts/datasheet.tcl from make datasheet on commit 023f153, 2026-12-
 
 The procedure for each part:
 
-1. Apply VDD and the 1 uA reference, and wait 100 us (start-up took at most 30.1 us, at slow, in the CI run of bada45e).
+1. Apply VDD and the 1 uA reference, and wait 100 us (start-up took at most 30.1 us, at slow, in the CI run of 47be84b).
 2. For each code, set GAIN0 and GAIN1, hold TEST low, read the differential output, raise TEST and read it again after 50 us.
 3. The part passes where each step lies in its window.
 
