@@ -78,12 +78,7 @@ proc ambient_limit::number {text name} {
 proc ambient_limit::read_log {text devices code} {
     variable start
     variable length
-    foreach line [split $text \n] {
-        if {[regexp {^\s*(Error|ERROR|Fatal)\y|[Tt]imestep too small|simulation\(s\) aborted} $line]
-                && ![regexp {^\s*Error: measure\s} $line]} {
-            error "ngspice failed: [string trim $line]"
-        }
-    }
+    ngspice::check $text "" {^\s*Error: measure\s}
     if {![llength $devices]} {
         error "no amplifier transistor was found"
     }
@@ -188,12 +183,7 @@ proc ambient_limit::main {} {
     set channel [open $path w]
     puts $channel [deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root $devices $code]
     close $channel
-    if {[catch {exec ngspice -b $path 2>@1} log]} {
-        set log "Error: ngspice exited abnormally\n$log"
-    }
-    set channel [open [file join $env(SIGNOFF_DIR) ambient_limit.log] w]
-    puts $channel $log
-    close $channel
+    set log [ngspice::run $path [file join $env(SIGNOFF_DIR) ambient_limit.log]]
     set result [read_log $log $devices $code]
     dict set result gate [gate $cells [dict get $result device]]
     puts [join [report $result $code [llength $devices]] \n]

@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
+
 namespace eval budget {
     variable levels {ip/satrel.spice ip/satrel_amp.spice ip/satrel_bias.spice}
     variable fixture benches/fixture.spice
@@ -346,11 +348,7 @@ proc budget::network_deck {header netlist voltages} {
 # A singular-matrix warning is not a failure here. The extracted network gives one on the first
 # operating-point iteration at fast, and gmin stepping then converges. A failed step still fails.
 proc budget::check_log {text} {
-    foreach line [split $text \n] {
-        if {[regexp {^\s*(Error|ERROR|Fatal)\y|[Tt]imestep too small|simulation\(s\) aborted|stepping failed|[Ii]teration limit} $line]} {
-            error "ngspice failed: [string trim $line]"
-        }
-    }
+    ngspice::check $text {stepping failed|[Ii]teration limit}
 }
 
 # Tcl takes nan and inf for doubles, and ngspice prints them for a broken measure
@@ -718,10 +716,7 @@ proc budget::write_file {path text} {
 }
 
 proc budget::ngspice {deck log} {
-    if {[catch {exec ngspice -b $deck 2>@1} text]} {
-        set text "Error: ngspice exited abnormally\n$text"
-    }
-    write_file $log $text
+    set text [ngspice::run $deck $log]
     check_log $text
     return $text
 }

@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
+
 namespace eval headroom {
     variable amplifier_cells {satrel_amp satrel_pair satrel_cmfb satrel_bias}
     variable levels {ip/satrel.spice ip/satrel_amp.spice ip/satrel_bias.spice}
@@ -111,11 +113,7 @@ proc headroom::deck {header netlist root devices} {
 
 # ngspice's log -> least margins, each {value device} in volts, and the trim current
 proc headroom::read_log {text devices} {
-    foreach line [split $text \n] {
-        if {[regexp {^\s*(Error|ERROR|Fatal)\y|[Tt]imestep too small|simulation\(s\) aborted} $line]} {
-            error "ngspice failed: [string trim $line]"
-        }
-    }
+    ngspice::check $text
     set result {}
     foreach kind {least rest lit} {
         set worst ""
@@ -201,12 +199,7 @@ proc headroom::main {} {
     set channel [open $path w]
     puts $channel [deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root $devices]
     close $channel
-    if {[catch {exec ngspice -b $path 2>@1} log]} {
-        set log "Error: ngspice exited abnormally\n$log"
-    }
-    set channel [open [file join $env(SIGNOFF_DIR) headroom.log] w]
-    puts $channel $log
-    close $channel
+    set log [ngspice::run $path [file join $env(SIGNOFF_DIR) headroom.log]]
     puts [join [report [read_log $log $devices] [llength $devices]] \n]
 }
 

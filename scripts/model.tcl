@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] loopgain.tcl]
+source [file join [file dirname [info script]] ngspice.tcl]
 
 namespace eval model {
     variable pi [expr {acos(-1)}]
@@ -589,20 +590,9 @@ proc model::run {context name text} {
     set channel [open $path w]
     puts $channel $text
     close $channel
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b $path 2>@1} log]
-    cd $here
-    set channel [open [file join $folder $name.log] w]
-    puts $channel $log
-    close $channel
-    if {$status} {
-        error "ngspice stopped on $name.sp: [lindex [split [string trim $log] \n] end]"
-    }
-    foreach line [split $log \n] {
-        if {[regexp {^\s*(Error|ERROR|Fatal)\y|[Tt]imestep too small|simulation\(s\) aborted} $line]} {
-            error "ngspice failed on $name.sp: [string trim $line]"
-        }
+    set log [ngspice::run $path [file join $folder $name.log] $folder]
+    if {[catch {ngspice::check $log} message]} {
+        error "$name.sp: $message"
     }
     return $log
 }
