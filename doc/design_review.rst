@@ -8,7 +8,8 @@ whole channel and the faults between the parts. Each case is kept here with the 
 the bench or run that now covers it.
 
 Figures come from ``signoff run`` on each configuration, run by .ci/run on a clean clone of commit
-bada45e (CI wall time 176 s). Every row there simulates satrel_pair, satrel_fbnet and satrel_injsw
+bada45e (CI wall time 176 s), except the model's row, which comes from the same run on 47be84b.
+The circuit and its layout did not change between the two commits. Every row there simulates satrel_pair, satrel_fbnet and satrel_injsw
 as extracted from their layout, and the rest of the channel from its SPICE netlist. A row that
 names another run says so.
 
@@ -174,9 +175,14 @@ First cut
      - Fit two poles to the whole channel's response and compare the fit with the same
        response.
      - serious
-     - Not built yet. The model takes its parameters from block runs and is compared with the
-       whole channel.
-     - model_bw, listed in signoff/pending.
+     - The model bench takes every parameter from block runs at its own corner (the broken
+       loop for Gm and Yo, satrel_fbnet alone for each network, .noise of the amplifier, a DC
+       sweep for the compression), closes the loop itself with the bench's loads, and compares
+       its bandwidth with the whole channel, which it simulates itself
+       (doc/failures/model-fit.rst).
+     - Row model_bw at every corner, in the CI run of 47be84b: worst 2.27% (fast_wcs), against
+       15%. The tail fault moves the model (Zt at code 0 from 928 to 824 kOhm at
+       tt, from the model bench's block runs on a patched copy of faf259f).
    * - CI would not build what the drawn rows need
      - make test ran only the models configuration, with no layout drawn.
      - moderate
