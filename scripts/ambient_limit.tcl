@@ -159,11 +159,8 @@ proc ambient_limit::report {result code count} {
 
 proc ambient_limit::main {} {
     global env
-    foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR SIGNOFF_CODE} {
-        if {![info exists env($name)]} {
-            error "$name is not set; run this through signoff with a gain code (--at code=N)"
-        }
-    }
+    ngspice::signoff_env {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR SIGNOFF_CODE} \
+        "run this through signoff with a gain code (--at code=N)"
     set code $env(SIGNOFF_CODE)
     if {[string is double -strict $code] && $code == round($code)} {
         set code [expr {int(round($code))}]
@@ -171,18 +168,16 @@ proc ambient_limit::main {} {
     ramp_top $code
 
     set root [pwd]
-    set text [headroom::read_file $env(SIGNOFF_NETLIST)]
+    set text [ngspice::read_file $env(SIGNOFF_NETLIST)]
     foreach level $headroom::levels {
-        append text \n [headroom::read_file [file join $root $level]]
+        append text \n [ngspice::read_file [file join $root $level]]
     }
     set cells [headroom::parse_netlist $text]
     set devices [headroom::transistors $cells satrel xdut]
     headroom::check_count $devices [headroom::schematic_count $root]
 
     set path [file join $env(SIGNOFF_DIR) ambient_limit.sp]
-    set channel [open $path w]
-    puts $channel [deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root $devices $code]
-    close $channel
+    ngspice::write_file $path [deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root $devices $code]
     set log [ngspice::run $path [file join $env(SIGNOFF_DIR) ambient_limit.log]]
     set result [read_log $log $devices $code]
     dict set result gate [gate $cells [dict get $result device]]

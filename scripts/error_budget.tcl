@@ -699,22 +699,6 @@ proc budget::report {terms noise op ngspice_total} {
 }
 
 # RUN
-proc budget::read_file {path} {
-    if {![file readable $path]} {
-        error "can't read $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc budget::write_file {path text} {
-    set channel [open $path w]
-    puts $channel $text
-    close $channel
-}
-
 proc budget::ngspice {deck log} {
     set text [ngspice::run $deck $log]
     check_log $text
@@ -726,16 +710,12 @@ proc budget::main {} {
     variable photodiode
     variable fixture
     global env
-    foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR SIGNOFF_TEMP} {
-        if {![info exists env($name)]} {
-            error "$name is not set; run this through signoff"
-        }
-    }
+    ngspice::signoff_env {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR SIGNOFF_TEMP}
     set root [pwd]
     set directory $env(SIGNOFF_DIR)
-    set text [read_file $env(SIGNOFF_NETLIST)]
+    set text [ngspice::read_file $env(SIGNOFF_NETLIST)]
     foreach level $levels {
-        append text \n [read_file [file join $root $level]]
+        append text \n [ngspice::read_file [file join $root $level]]
     }
     set cells [parse_netlist $text]
     set fingers [pair_fingers $cells]
@@ -746,23 +726,23 @@ proc budget::main {} {
     }
     dict set groups rf [lmap name [concat [feedback_chain $cells inp outn] [feedback_chain $cells inn outp]] {string cat xdut.xfb. $name}]
     set wiring [input_wiring $cells satrel xdut {inp inp inn inn}]
-    set sources [source_capacitance [read_file [file join $root $photodiode]] [read_file [file join $root $fixture]]]
+    set sources [source_capacitance [ngspice::read_file [file join $root $photodiode]] [ngspice::read_file [file join $root $fixture]]]
 
     set probes [op_probes $fingers $amplifier]
     set raw [file join $directory budget_noise.raw]
     file delete $raw
     set deck [file join $directory budget_channel.sp]
-    write_file $deck [channel_deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root $probes $raw]
+    ngspice::write_file $deck [channel_deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root $probes $raw]
     set log [ngspice $deck [file join $directory budget_channel.log]]
     set channel [read_values $log [concat [lmap probe $probes {lindex $probe 0}] inoise_total]]
-    set noise [group_noise [read_raw [read_file $raw]] $groups]
+    set noise [group_noise [read_raw [ngspice::read_file $raw]] $groups]
 
     set voltages [dict create]
     foreach net {inp inn outp outn} {
         dict set voltages $net [dict get $channel v_$net]
     }
     set deck [file join $directory budget_network.sp]
-    write_file $deck [network_deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $voltages]
+    ngspice::write_file $deck [network_deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $voltages]
     set log [ngspice $deck [file join $directory budget_network.log]]
     set network [read_values $log {net_gf_p net_bf_p net_bin_p net_gf_n net_bf_n net_bin_n}]
 

@@ -156,7 +156,7 @@ proc headroom::schematic_count {root} {
     variable leaves
     set text ""
     foreach file [concat $leaves $levels] {
-        append text \n [read_file [file join $root $file]]
+        append text \n [ngspice::read_file [file join $root $file]]
     }
     llength [transistors [parse_netlist $text] satrel xdut]
 }
@@ -170,35 +170,19 @@ proc headroom::check_count {devices expected} {
     }
 }
 
-proc headroom::read_file {path} {
-    if {![file readable $path]} {
-        error "can't read $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc headroom::main {} {
     variable levels
     global env
-    foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR} {
-        if {![info exists env($name)]} {
-            error "$name is not set; run this through signoff"
-        }
-    }
+    ngspice::signoff_env {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR}
     set root [pwd]
-    set text [read_file $env(SIGNOFF_NETLIST)]
+    set text [ngspice::read_file $env(SIGNOFF_NETLIST)]
     foreach level $levels {
-        append text \n [read_file [file join $root $level]]
+        append text \n [ngspice::read_file [file join $root $level]]
     }
     set devices [transistors [parse_netlist $text] satrel xdut]
     check_count $devices [schematic_count $root]
     set path [file join $env(SIGNOFF_DIR) headroom.sp]
-    set channel [open $path w]
-    puts $channel [deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root $devices]
-    close $channel
+    ngspice::write_file $path [deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root $devices]
     set log [ngspice::run $path [file join $env(SIGNOFF_DIR) headroom.log]]
     puts [join [report [read_log $log $devices] [llength $devices]] \n]
 }

@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
+
 namespace eval loopgain {}
 
 proc loopgain::cmul {a b} {
@@ -28,22 +30,14 @@ proc loopgain::degrees {a} {
     expr {atan2([lindex $a 1], [lindex $a 0])*180.0/acos(-1)}
 }
 
-# One line of the deck's wrdata into {f T}. The line holds f and three complex vectors, with f
+# One row of the deck's wrdata into {f T}. The row holds f and three complex vectors, with f
 # repeated before each: va on the driver side and vb on the load side of the break under voltage
 # injection, and d, the share of a unit current injection that flows into the driver side.
 # Tv = -va/vb and Ti = d/(1-d) give the loop gain T = (Tv Ti - 1)/(Tv + Ti + 2).
-proc loopgain::combine {line number} {
-    if {[llength $line] != 9} {
-        error "line $number: expected 9 columns (f and three complex vectors), found [llength $line]"
-    }
-    foreach word $line {
-        if {![string is double -strict $word]} {
-            error "line $number: '$word' is not a number"
-        }
-    }
-    lassign $line f var vai f2 vbr vbi f3 dr di
+proc loopgain::combine {row} {
+    lassign $row f var vai f2 vbr vbi f3 dr di
     if {$f != $f2 || $f != $f3} {
-        error "line $number: the three frequency columns disagree"
+        error "the three frequency columns disagree at $f Hz"
     }
     set tv [cdiv [list [expr {-$var}] [expr {-$vai}]] [list $vbr $vbi]]
     set ti [cdiv [list $dr $di] [list [expr {1.0 - $dr}] [expr {-$di}]]]
@@ -52,32 +46,9 @@ proc loopgain::combine {line number} {
     list $f [cdiv $numerator $denominator]
 }
 
+# ngspice::read_table checks the columns and numbers and that the frequencies rise
 proc loopgain::read_table {path} {
-    if {![file readable $path]} {
-        error "no loop data at $path"
-    }
-    set channel [open $path]
-    set rows {}
-    set number 0
-    while {[gets $channel line] >= 0} {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        lappend rows [combine $line $number]
-    }
-    close $channel
-    if {[llength $rows] < 2} {
-        error "$path holds fewer than two frequencies"
-    }
-    set previous -1
-    foreach row $rows {
-        if {[lindex $row 0] <= $previous} {
-            error "$path: frequencies do not rise"
-        }
-        set previous [lindex $row 0]
-    }
-    return $rows
+    lmap row [ngspice::read_table $path 9] {combine $row}
 }
 
 # Every crossing of |T| = 1, each with its frequency and phase margin. The phase is unwrapped

@@ -23,48 +23,6 @@ proc model::cmul {a b} {loopgain::cmul $a $b}
 proc model::cdiv {a b} {loopgain::cdiv $a $b}
 proc model::cadd {a b} {loopgain::cadd $a $b}
 
-# TABLES
-# wrdata writes every complex vector as f, re, im and every real one as x, value. A table is
-# read into rows of numbers, and every row must have the same columns and a rising first one.
-proc model::read_table {path columns {least 2}} {
-    if {![file readable $path]} {
-        error "no table at $path"
-    }
-    set channel [open $path]
-    set rows {}
-    set number 0
-    while {[gets $channel line] >= 0} {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != $columns} {
-            close $channel
-            error "$path line $number: expected $columns columns, found [llength $words]"
-        }
-        foreach word $words {
-            if {![string is double -strict $word]} {
-                close $channel
-                error "$path line $number: '$word' is not a number"
-            }
-        }
-        lappend rows $words
-    }
-    close $channel
-    if {[llength $rows] < $least} {
-        error "$path holds [llength $rows] rows, fewer than $least"
-    }
-    set previous ""
-    foreach row $rows {
-        if {$previous ne "" && [lindex $row 0] <= $previous} {
-            error "$path: the first column does not rise"
-        }
-        set previous [lindex $row 0]
-    }
-    return $rows
-}
-
 # Complex vectors of one wrdata row, {re im} each, after checking that every copy of the
 # frequency agrees
 proc model::vectors {row} {
@@ -587,9 +545,7 @@ proc model::model_card {parameters} {
 proc model::run {context name text} {
     set folder [dict get $context folder]
     set path [file join $folder $name.sp]
-    set channel [open $path w]
-    puts $channel $text
-    close $channel
+    ngspice::write_file $path $text
     set log [ngspice::run $path [file join $folder $name.log] $folder]
     if {[catch {ngspice::check $log} message]} {
         error "$name.sp: $message"
@@ -605,7 +561,7 @@ proc model::printed {log name} {
 }
 
 proc model::table {context name columns} {
-    read_table [file join [dict get $context folder] $name] $columns
+    ngspice::read_table [file join [dict get $context folder] $name] $columns
 }
 
 # FIT
@@ -708,11 +664,7 @@ proc model::report {parameters summary} {
 proc model::context {} {
     global env
     variable osdi
-    foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR} {
-        if {![info exists env($name)]} {
-            error "$name is not set; run this through signoff"
-        }
-    }
+    ngspice::signoff_env {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR}
     set root [pwd]
     set compiled [file join $root $osdi]
     if {![file readable $compiled]} {

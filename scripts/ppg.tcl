@@ -167,7 +167,7 @@ proc ppg::record {context parameters summary} {
     set records {}
     foreach beating {1 0} name {ppg quiet} {
         model::run $context $name [deck $context $parameters $code $beating $name]
-        lappend records [model::read_table [file join [dict get $context folder] $name.txt] 2 100]
+        lappend records [ngspice::read_table [file join [dict get $context folder] $name.txt] 2 100]
     }
     lassign [measure {*}$records] before after error
     list [format "code = %d" $code] \

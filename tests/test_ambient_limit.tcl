@@ -19,12 +19,12 @@ proc log_of {time rest at} {
 # KNOWN ANSWER
 # A crossing a quarter of the way up the 4 ms ramp at code 0 is a quarter of 0.6 uA.
 test code0-limit {the case log's crossing at 1.04 ms gives 0.15 uA at code 0} -body {
-    set result [ambient_limit::read_log [headroom::read_file [file join $cases ambient_limit_code0.log]] $devices 0]
+    set result [ambient_limit::read_log [ngspice::read_file [file join $cases ambient_limit_code0.log]] $devices 0]
     lrange [ambient_limit::report $result 0 3] 0 3
 } -result {{ambient_limit_ua = 0.15} {rest_margin_mv = 47.94} {limiting device at code 0: xdut.xamp.xpair.x0} {least margin at rest: xdut.xbias.xm1}}
 
 test code3-limit {the same crossing at code 3 scales with the 45.5 kOhm network} -body {
-    set result [ambient_limit::read_log [headroom::read_file [file join $cases ambient_limit_code0.log]] $devices 3]
+    set result [ambient_limit::read_log [ngspice::read_file [file join $cases ambient_limit_code0.log]] $devices 3]
     format %.4f [expr {1e6*[dict get $result ambient]}]
 } -result 3.2967
 
@@ -70,7 +70,7 @@ test rest-both-orders {the least margin at rest is found in either order} -body 
 
 # GATE NET
 test gate-net {the limiting device is told by its gate, as named in its own cell} -body {
-    set cells [headroom::parse_netlist [headroom::read_file [file join $cases headroom_netlist.spice]]]
+    set cells [headroom::parse_netlist [ngspice::read_file [file join $cases headroom_netlist.spice]]]
     list [ambient_limit::gate $cells xdut.xamp.xpair.x0] [ambient_limit::gate $cells xdut.xamp.xpair.x1] [ambient_limit::gate $cells xdut.xbias.xm1]
 } -result {inp inn pb}
 
@@ -81,13 +81,13 @@ test gate-in-report {the report names the gate of the limiting device} -body {
 } -result {limiting device at code 0: xdut.xamp.xpair.x0 (gate on inp)}
 
 test gate-missing-instance {a path through no instance is an error} -body {
-    set cells [headroom::parse_netlist [headroom::read_file [file join $cases headroom_netlist.spice]]]
+    set cells [headroom::parse_netlist [ngspice::read_file [file join $cases headroom_netlist.spice]]]
     ambient_limit::gate $cells xdut.xamp.xpair.x9
 } -returnCodes error -result "no instance x9 in satrel_pair on the way to xdut.xamp.xpair.x9"
 
 # INPUTS THAT MUST FAIL
 test garbled-log {a case log cut off inside a number is an error} -body {
-    ambient_limit::read_log [headroom::read_file [file join $cases ambient_limit_garbled.log]] $pair 0
+    ambient_limit::read_log [ngspice::read_file [file join $cases ambient_limit_garbled.log]] $pair 0
 } -returnCodes error -result "at1 is '1.8154e', not a number"
 
 test missing-crossing {a device with no margin at the crossing is an error} -body {

@@ -6,7 +6,7 @@ set cases [file join [file dirname [info script]] cases]
 
 proc case_text {name} {
     global cases
-    budget::read_file [file join $cases $name]
+    ngspice::read_file [file join $cases $name]
 }
 
 proc near {value expected tolerance} {
@@ -184,8 +184,8 @@ test input-wiring {capacitance on each input over the hierarchy, the network lef
 
 test source-capacitance {the bench's photodiode and INN capacitors} -body {
     set root [file join [file dirname [info script]] ..]
-    budget::source_capacitance [budget::read_file [file join $root benches photodiode.spice]] \
-        [budget::read_file [file join $root benches fixture.spice]]
+    budget::source_capacitance [ngspice::read_file [file join $root benches photodiode.spice]] \
+        [ngspice::read_file [file join $root benches fixture.spice]]
 } -result {inp 1e-11 inn 1e-11}
 
 test spice-number {scale suffixes, meg included} -body {

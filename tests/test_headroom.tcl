@@ -20,7 +20,7 @@ proc log_of {values} {
 
 # NETLIST
 test finds-amplifier-devices {transistors of amplifier cells, not of switches or logic} -body {
-    set cells [headroom::parse_netlist [headroom::read_file [file join $cases headroom_netlist.spice]]]
+    set cells [headroom::parse_netlist [ngspice::read_file [file join $cases headroom_netlist.spice]]]
     headroom::transistors $cells satrel xdut
 } -result {{xdut.xamp.xpair.x0 nsg13_lv_nmos} {xdut.xamp.xpair.x1 nsg13_lv_nmos} {xdut.xamp.xtp nsg13_lv_pmos} {xdut.xcmfb.xes nsg13_lv_nmos} {xdut.xbias.xm1 nsg13_lv_pmos}}
 
@@ -36,9 +36,9 @@ test open-subckt {a subcircuit without .ends is an error} -body {
 # The extracted pair keeps its dummies. Each case replaces the pair of the base netlist.
 proc with_pair {file} {
     global cases
-    set base [headroom::read_file [file join $cases headroom_netlist.spice]]
+    set base [ngspice::read_file [file join $cases headroom_netlist.spice]]
     regsub {\.subckt satrel_pair .*?\.ends\n} $base {} base
-    headroom::parse_netlist "[headroom::read_file [file join $cases $file]]\n$base"
+    headroom::parse_netlist "[ngspice::read_file [file join $cases $file]]\n$base"
 }
 
 proc pair_devices {cells} {

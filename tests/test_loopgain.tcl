@@ -116,7 +116,7 @@ test unstable-wrap {a lag past 180 degrees is a negative margin, not a wrapped p
 # INPUTS THAT MUST FAIL
 test missing-file {no data is an error} -body {
     loopgain::read_table [file join [temporaryDirectory] no_such_loop.txt]
-} -returnCodes error -match glob -result "no loop data*"
+} -returnCodes error -match glob -result "no table at*"
 
 test garbled-number {a word in place of a number is an error} -body {
     loopgain::read_table [file join [file dirname [info script]] cases loopgain_garbled.txt]

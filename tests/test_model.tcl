@@ -26,10 +26,6 @@ proc near {value expected share} {
     expr {abs($value - $expected) <= $share*abs($expected)}
 }
 
-proc write_case {name lines} {
-    makeFile [join $lines \n] $name
-}
-
 # TWO-POLE FIT
 test fit-real-poles {a 100 kHz and 1 MHz response gives back both poles and its gain} -body {
     set fit [model::fit_two_pole [response 1e6 100e3 1e6]]
@@ -57,23 +53,6 @@ test fit-complex-pair {a pair with q of 0.7 gives back its frequency and q, and 
 test fit-too-short {a response with three frequencies is refused} -body {
     model::fit_two_pole [lrange [response 1e6 1e5 1e6] 0 2]
 } -returnCodes error -match glob -result {*at least four*}
-
-# TABLES
-test table-missing {a missing table fails} -body {
-    model::read_table [file join [temporaryDirectory] no_such_table.txt] 3
-} -returnCodes error -match glob -result {no table at *}
-
-test table-garbled {a word in a number column fails} -body {
-    model::read_table [write_case garbled.txt {"1.0e1 2.0 3.0" "2.0e1 nan? 3.0"}] 3
-} -returnCodes error -match glob -result {*is not a number*}
-
-test table-short-row {a row with a column missing fails} -body {
-    model::read_table [write_case short.txt {"1.0e1 2.0 3.0" "2.0e1 2.0"}] 3
-} -returnCodes error -match glob -result {*expected 3 columns*}
-
-test table-falling {frequencies that do not rise fail} -body {
-    model::read_table [write_case falling.txt {"2.0e1 2.0 3.0" "1.0e1 2.0 3.0"}] 3
-} -returnCodes error -match glob -result {*does not rise*}
 
 # BANDWIDTH AND COMPARISON
 test bandwidth-single-pole {a lone 50 kHz pole has its -3 dB point at 50 kHz} -body {

@@ -26,4 +26,50 @@ test check-allowed {a line the bench judges itself is passed over, and others st
     ngspice::check "Error: measure  limit_time failed\nError: no such vector" "" {^\s*Error: measure\s}
 } -returnCodes error -result {ngspice failed: Error: no such vector}
 
+# TABLES
+proc write_case {name lines} {
+    makeFile [join $lines \n] $name
+}
+
+test table-read {a table comes back as rows of numbers, blank lines passed over} -body {
+    ngspice::read_table [write_case good.txt {"1.0e1 2.0 3.0" "" "2.0e1 4.0 5.0"}] 3
+} -result {{1.0e1 2.0 3.0} {2.0e1 4.0 5.0}}
+
+test table-missing {a missing table fails} -body {
+    ngspice::read_table [file join [temporaryDirectory] no_such_table.txt] 3
+} -returnCodes error -match glob -result {no table at *}
+
+test table-garbled {a word in a number column fails} -body {
+    ngspice::read_table [write_case garbled.txt {"1.0e1 2.0 3.0" "2.0e1 nan? 3.0"}] 3
+} -returnCodes error -match glob -result {*is not a number*}
+
+test table-short-row {a row with a column missing fails} -body {
+    ngspice::read_table [write_case short.txt {"1.0e1 2.0 3.0" "2.0e1 2.0"}] 3
+} -returnCodes error -match glob -result {*expected 3 columns*}
+
+test table-falling {frequencies that do not rise fail} -body {
+    ngspice::read_table [write_case falling.txt {"2.0e1 2.0 3.0" "1.0e1 2.0 3.0"}] 3
+} -returnCodes error -match glob -result {*does not rise*}
+
+test table-too-few {a table with fewer rows than asked for fails} -body {
+    ngspice::read_table [write_case one.txt {"1.0e1 2.0 3.0"}] 3
+} -returnCodes error -match glob -result {*fewer than 2}
+
+# FILES AND ENVIRONMENT
+test file-missing {a file that can't be read fails} -body {
+    ngspice::read_file [file join [temporaryDirectory] no_such_file.spice]
+} -returnCodes error -match glob -result {can't read *}
+
+test file-round-trip {a written file reads back with its newline} -body {
+    set path [file join [temporaryDirectory] written.sp]
+    ngspice::write_file $path "* deck"
+    ngspice::read_file $path
+} -cleanup {
+    file delete $path
+} -result "* deck\n"
+
+test env-missing {a variable that signoff did not set stops the bench, named} -body {
+    ngspice::signoff_env {SIGNOFF_NO_SUCH_VARIABLE}
+} -returnCodes error -result {SIGNOFF_NO_SUCH_VARIABLE is not set; run this through signoff}
+
 cleanupTests

@@ -75,7 +75,7 @@ Each block is drawn by its Magic Tcl script under layout/ and signed off in its 
 | satrel_fbnet | 50 rhigh units with P and N interleaved and two dummies at each end, both cmim below, switches in 4 um fingers | 66.2 x 68.2 um (4513 um2) | no violation | match, dummies dropped | 274 fF |
 | satrel_injsw | both steering switches in one n-well on IINJ, the TEST inverter beside them | 3.6 x 4.9 um (18 um2) | no violation | match | 2.0 fF |
 
-Three faults are planted in copies of the project and must be caught. A slip in the pair's layout script puts one INP finger's gate on INN, and LVS refuses it. The error amplifier's two inputs exchanged in satrel_cmfb make the common-mode loop positive, and the saturation row fails at every corner (-198 mV at fast_wcs). The tail transistor copied from the diode's line at one unit instead of eight takes the amplifier's transconductance from 67 to 17 uS and its gain from 16 to 7 at tt, so the model's Zt at code 0, closed from the block runs, falls from 928 to 824 kOhm. The outputs rise to 0.75 V and the common-mode error amplifier leaves saturation (-283 mV at tt). The two saturation figures come from the faults check of the clean-clone CI run of faf259f. The tail fault's transconductance, gain and Zt come from the model bench's block runs at tt (`signoff sim signoff/satrel.toml model --corner tt` on a copy of faf259f with the patch applied, against the same bench in that CI run); on the fault the bench then stops at code 2, where the closed loop has no two stable poles, so it gives no model_bw figure.
+Three faults are planted in copies of the project and must be caught. A slip in the pair's layout script puts one INP finger's gate on INN, and LVS refuses it. The error amplifier's two inputs exchanged in satrel_cmfb make the common-mode loop positive, and the saturation row fails at every corner (-198 mV at fast_wcs). The tail transistor copied from the diode's line at one unit instead of eight takes the amplifier's transconductance from 67 to 17 uS and its gain from 16 to 7 at tt, so the model's Zt at code 0, closed from the block runs, falls from 928 to 824 kOhm. The tail then carries 1.26 uA, and the outputs rest at 0.745 V instead of 0.56 V. With 2 uA of ambient the trim sources cut off, the outputs rise to 1.20 and 1.28 V, and the common-mode error amplifier leaves saturation (-283 mV at tt). The two saturation figures come from the faults check of the clean-clone CI run of faf259f. The tail current and output voltages come from an ngspice operating point at tt, code 3, run outside CI on that fault run's netlist. The tail fault's transconductance, gain and Zt come from the model bench's block runs at tt (`signoff sim signoff/satrel.toml model --corner tt` on a copy of faf259f with the patch applied, against the same bench in that CI run); on the fault the bench then stops at code 2, where the closed loop has no two stable poles, so it gives no model_bw figure.
 
 ## Ports
 
