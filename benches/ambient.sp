@@ -2,7 +2,7 @@ Satrel ambient: settling after a 2 uA ambient step at code 3, and the closed swi
 .include fixture.spice
 .param code=3
 
-XDUT vdd 0 inp inn outp outn gain0 gain1 test ibias satrel
+XDUT vdd 0 inp inn outp outn gain0 gain1 test tsel ibias satrel
 ISTEP vdd inp pwl(0 0 20u 0 21u 2u)
 ISIGNAL vdd inp dc 0 ac 1
 

@@ -8,7 +8,7 @@ Satrel cmloop: common-mode loop gain, broken at the trim gates
 XAMP vdd 0 inp inn outp outn nbias trim_load satrel_amp
 XCMFB vdd 0 outp outn trim_driver nbias ref satrel_cmfb
 XFB inp inn outp outn gain0 gain1 vdd 0 satrel_fbnet
-XBIAS vdd 0 ibias test inp ref nbias ref satrel_bias
+XBIAS vdd 0 ibias test tsel inp inn ref nbias ref satrel_bias
 VBREAK trim_load trim_driver dc 0 ac 1
 IBREAK 0 trim_load dc 0 ac 0
 

@@ -5,7 +5,7 @@
 
 * DEFAULTS
 * A deck sets its own values after this include, and signoff's own .param lines come last.
-.param code=0 ambient=0 test=0 test_start=0 test_at=1u supply_start=1 ramp=10u
+.param code=0 ambient=0 test=0 test_start=0 test_at=1u tsel=0 supply_start=1 ramp=10u
 .param gain0={code-2*floor(code/2)} gain1={floor(code/2)}
 
 * SUPPLY
@@ -25,6 +25,8 @@ VTEST test_drive 0 pwl(0 {vdd*test_start} {test_at} {vdd*test_start} {test_at+1n
 RGAIN0 gain0_drive gain0 1k
 RGAIN1 gain1_drive gain1 1k
 RTEST test_drive test 1k
+VTSEL tsel_drive 0 {vdd*tsel}
+RTSEL tsel_drive tsel 1k
 
 * REFERENCE SINK
 * VIBIAS reads the current that leaves the pin, the 100 MOhm share included.

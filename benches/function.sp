@@ -1,7 +1,7 @@
 Satrel function: transimpedance from a 100 nA photocurrent pulse
 .include fixture.spice
 
-XDUT vdd 0 inp inn outp outn gain0 gain1 test ibias satrel
+XDUT vdd 0 inp inn outp outn gain0 gain1 test tsel ibias satrel
 IPULSE vdd inp pulse(0 100n 100u 1u 1u 200u 400u)
 
 .control

@@ -2,7 +2,7 @@ Satrel inject: test current read from the whole channel, as a tester reads it
 .include fixture.spice
 .param code=0 test_start=0 test=1 test_at=40u
 
-XDUT vdd 0 inp inn outp outn gain0 gain1 test ibias satrel
+XDUT vdd 0 inp inn outp outn gain0 gain1 test tsel ibias satrel
 IPULSE vdd inp pwl(0 0 100u 0 101u 100n)
 
 * The step that TEST makes is scaled by the step of the known 100 nA bench pulse at the same code

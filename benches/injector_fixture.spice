@@ -2,12 +2,14 @@
 .include ../ip/satrel_bias.spice
 
 * DEFAULTS
-.param test=0
+.param test=0 tsel=0
 
 * SUPPLY AND TEST PIN
 VSUPPLY vdd 0 {vdd}
 VTEST test_drive 0 {vdd*test}
 RTEST test_drive test 1k
+VTSEL tsel_drive 0 {vdd*tsel}
+RTSEL tsel_drive tsel 1k
 
 * REFERENCE SINK
 IREFERENCE ibias 0 1u
@@ -16,7 +18,7 @@ RREFERENCE ibias 0 100meg
 * BIAS WITH ITS LOADS
 * The amplifier tail and the replica load the copies as in the channel. Inputs and outputs are
 * held at the replica voltage, so INP sits at the common mode and VINP reads what enters it.
-XBIAS vdd 0 ibias test inp ref nbias ref satrel_bias
+XBIAS vdd 0 ibias test tsel inp inn ref nbias ref satrel_bias
 XAMP vdd 0 held held outp outn nbias trim satrel_amp
 XCMFB vdd 0 outp outn trim nbias ref satrel_cmfb
 EHOLD held 0 ref 0 1

@@ -8,7 +8,7 @@ Satrel loop: differential loop gain, broken between the amplifier and the networ
 XAMP vdd 0 inp inn ampp ampn nbias trim satrel_amp
 XCMFB vdd 0 ampp ampn trim nbias ref satrel_cmfb
 XFB inp inn outp outn gain0 gain1 vdd 0 satrel_fbnet
-XBIAS vdd 0 ibias test inp ref nbias ref satrel_bias
+XBIAS vdd 0 ibias test tsel inp inn ref nbias ref satrel_bias
 VBREAKP outp ampp dc 0 ac 0.5
 VBREAKN outn ampn dc 0 ac 0.5 180
 IBREAKP 0 outp dc 0 ac 0

@@ -2,7 +2,7 @@ Satrel noise: input-referred current noise at code 0
 .include fixture.spice
 .param code=0
 
-XDUT vdd 0 inp inn outp outn gain0 gain1 test ibias satrel
+XDUT vdd 0 inp inn outp outn gain0 gain1 test tsel ibias satrel
 ISIGNAL vdd inp dc 0 ac 1
 
 * The photodiode is a capacitor and ideal current sources, so it adds no noise of its own.

@@ -1,7 +1,7 @@
 Satrel offset: untrimmed differential output at rest, dark current removed
 .include fixture.spice
 
-XDUT vdd 0 inp inn outp outn gain0 gain1 test ibias satrel
+XDUT vdd 0 inp inn outp outn gain0 gain1 test tsel ibias satrel
 
 * DARK CURRENT
 * The fixture's photodiode sources its 1 nA dark current into INP for the whole run. INULL draws

@@ -2,7 +2,7 @@ Satrel overload: recovery from a 10 uA photocurrent pulse at code 0
 .include fixture.spice
 .param code=0
 
-XDUT vdd 0 inp inn outp outn gain0 gain1 test ibias satrel
+XDUT vdd 0 inp inn outp outn gain0 gain1 test tsel ibias satrel
 IOVERLOAD vdd inp pwl(0 0 40u 0 41u 10u 91u 10u 92u 0)
 
 .control

@@ -2,7 +2,7 @@ Satrel power: supply power at code 0 with TEST low
 .include fixture.spice
 .param code=0
 
-XDUT vdd 0 inp inn outp outn gain0 gain1 test ibias satrel
+XDUT vdd 0 inp inn outp outn gain0 gain1 test tsel ibias satrel
 
 .control
 set num_threads=1

@@ -2,7 +2,7 @@ Satrel range: transimpedance at codes 0 and 3
 .include fixture.spice
 .param code=0
 
-XDUT vdd 0 inp inn outp outn gain0 gain1 test ibias satrel
+XDUT vdd 0 inp inn outp outn gain0 gain1 test tsel ibias satrel
 ISIGNAL vdd inp dc 0 ac 1
 
 .control

@@ -2,7 +2,7 @@ Satrel startup: outputs settled after a 10 us supply ramp
 .include fixture.spice
 .param code=0 supply_start=0 ramp=10u
 
-XDUT vdd 0 inp inn outp outn gain0 gain1 test ibias satrel
+XDUT vdd 0 inp inn outp outn gain0 gain1 test tsel ibias satrel
 
 .control
 set num_threads=1

@@ -2,7 +2,7 @@ Satrel testmode: differential output step when TEST rises
 .include fixture.spice
 .param code=0 test_start=0 test=1 test_at=40u
 
-XDUT vdd 0 inp inn outp outn gain0 gain1 test ibias satrel
+XDUT vdd 0 inp inn outp outn gain0 gain1 test tsel ibias satrel
 
 .control
 set num_threads=1

@@ -1,9 +1,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module satrel_model(VDD, VSS, INP, INN, OUTP, OUTN, GAIN0, GAIN1, TEST, IBIAS);
-    inout VDD, VSS, INP, INN, OUTP, OUTN, GAIN0, GAIN1, TEST, IBIAS;
-    electrical VDD, VSS, INP, INN, OUTP, OUTN, GAIN0, GAIN1, TEST, IBIAS;
+module satrel_model(VDD, VSS, INP, INN, OUTP, OUTN, GAIN0, GAIN1, TEST, TSEL, IBIAS);
+    inout VDD, VSS, INP, INN, OUTP, OUTN, GAIN0, GAIN1, TEST, TSEL, IBIAS;
+    electrical VDD, VSS, INP, INN, OUTP, OUTN, GAIN0, GAIN1, TEST, TSEL, IBIAS;
     electrical level, slope, swing, voltage_noise, current_noise;
 
     // TRANSIMPEDANCE PER CODE
@@ -62,7 +62,7 @@ module satrel_model(VDD, VSS, INP, INN, OUTP, OUTN, GAIN0, GAIN1, TEST, IBIAS);
 
     real b0, b1, w0, w1, w2, w3;
     real zt, first, second, tau, kq, kc, rf;
-    real iin, ibias, test_on;
+    real iin, ibias, test_on, to_inn;
 
     analog begin
         // CODE WEIGHTS
@@ -91,7 +91,9 @@ module satrel_model(VDD, VSS, INP, INN, OUTP, OUTN, GAIN0, GAIN1, TEST, IBIAS);
         ibias = iref + gbias*(V(VDD, IBIAS) - vsg_bias);
         I(VDD, IBIAS) <+ ibias;
         test_on = 0.5*(1 + tanh((V(TEST, VSS) - 0.5*V(VDD, VSS))/vlogic));
-        I(VDD, INP) <+ test_ratio*max(ibias, 0)*test_on;
+        to_inn = 0.5*(1 + tanh((V(TSEL, VSS) - 0.5*V(VDD, VSS))/vlogic));
+        I(VDD, INP) <+ test_ratio*max(ibias, 0)*test_on*(1 - to_inn);
+        I(VDD, INN) <+ test_ratio*max(ibias, 0)*test_on*to_inn;
 
         // TRANSIMPEDANCE AND POLE PAIR
         // level + first*d(level)/dt + second*d2(level)/dt2 = zt*iin, with slope = tau*d(level)/dt

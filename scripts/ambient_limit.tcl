@@ -29,7 +29,7 @@ proc ambient_limit::deck {header netlist root devices code} {
     set lines [list "Satrel ambient limit: saturation margin through a slow ambient ramp" \
         ".include \"$header\"" ".include \"$netlist\""]
     lappend lines ".include \"[file join $root benches fixture.spice]\"" ".param code=$code" "" \
-        "XDUT vdd 0 inp inn outp outn gain0 gain1 test ibias satrel" \
+        "XDUT vdd 0 inp inn outp outn gain0 gain1 test tsel ibias satrel" \
         "IAMBIENT vdd inp pwl(0 0 $start 0 $stop $top)" "" \
         ".control" "set num_threads=1"
     set saved {}

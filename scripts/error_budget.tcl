@@ -307,7 +307,7 @@ proc budget::channel_deck {header netlist root probes raw} {
     set lines [list "Satrel error budget: operating point and per-device noise at code 0" \
         ".include \"$header\"" ".include \"$netlist\"" \
         ".include \"[file join $root $fixture]\"" ".param code=0" "" \
-        "XDUT vdd 0 inp inn outp outn gain0 gain1 test ibias satrel" \
+        "XDUT vdd 0 inp inn outp outn gain0 gain1 test tsel ibias satrel" \
         "ISIGNAL vdd inp dc 0 ac 1" ".option noisedetail" "" ".control" "set num_threads=1" "op"]
     foreach probe $probes {
         lassign $probe name expression

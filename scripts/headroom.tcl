@@ -84,7 +84,7 @@ proc headroom::deck {header netlist root devices} {
     set lines [list "Satrel headroom: saturation margin through the ambient step" \
         ".include \"$header\"" ".include \"$netlist\""]
     lappend lines ".include \"[file join $root benches fixture.spice]\"" ".param code=3" "" \
-        "XDUT vdd 0 inp inn outp outn gain0 gain1 test ibias satrel" \
+        "XDUT vdd 0 inp inn outp outn gain0 gain1 test tsel ibias satrel" \
         "IAMBIENT vdd inp pwl(0 0 20u 0 21u 2u 120u 2u 121u 0)" "" \
         ".control" "set num_threads=1"
     set saved {}

@@ -436,7 +436,7 @@ proc model::amplifier_deck {context} {
         "XAMP vdd 0 ampinp ampinn ampp ampn nbias trim satrel_amp" \
         "XCMFB vdd 0 ampp ampn trim nbias ref satrel_cmfb" \
         "XFB netinp netinn outp outn gain0 gain1 vdd 0 satrel_fbnet" \
-        "XBIAS vdd 0 ibias test inp ref nbias ref satrel_bias" \
+        "XBIAS vdd 0 ibias test tsel inp inn ref nbias ref satrel_bias" \
         "VSENSEP inp ampinp dc 0" "VSENSEN inn ampinn dc 0" \
         "VNETP inp netinp dc 0" "VNETN inn netinn dc 0" \
         "VBREAKP outp ampp dc 0 ac 0.5" "VBREAKN outn ampn dc 0 ac 0.5 180" \
@@ -460,7 +460,7 @@ proc model::noise_deck {context vicm} {
     lappend lines {*}[gain_pins 0] "" \
         "XAMP vdd 0 inp inn outp outn nbias trim satrel_amp" \
         "XCMFB vdd 0 outp outn trim nbias ref satrel_cmfb" \
-        "XBIAS vdd 0 ibias test inp ref nbias ref satrel_bias" \
+        "XBIAS vdd 0 ibias test tsel inp inn ref nbias ref satrel_bias" \
         "VCM cm 0 $vicm" "VINP inp cm dc 0 ac 1" "VINN inn cm dc 0" "" \
         ".control" "set num_threads=1" \
         "noise v(outp,outn) VINP dec 20 10 100k" "setplot noise1" \
@@ -497,7 +497,7 @@ proc model::sweep_deck {context vicm code {span 0.15}} {
         "XAMP vdd 0 inp inn outp outn nbias trim satrel_amp" \
         "XCMFB vdd 0 outp outn trim nbias ref satrel_cmfb" \
         "XFB inp inn outp outn gain0 gain1 vdd 0 satrel_fbnet" \
-        "XBIAS vdd 0 ibias test inp ref nbias ref satrel_bias" \
+        "XBIAS vdd 0 ibias test tsel inp inn ref nbias ref satrel_bias" \
         "VCM cm 0 $vicm" "VSWEEP inp cm dc 0" "EMIRROR inn cm inp cm -1" "" \
         ".control" "set num_threads=1" \
         "dc VSWEEP -$span $span [expr {$span/100.0}]" \
@@ -510,7 +510,7 @@ proc model::sweep_deck {context vicm code {span 0.15}} {
 proc model::channel_deck {context code} {
     set lines [preamble "Satrel model: the transistor channel at code $code" $context]
     lappend lines {*}[gain_pins $code] "" \
-        "XDUT vdd 0 inp inn outp outn gain0 gain1 test ibias satrel" \
+        "XDUT vdd 0 inp inn outp outn gain0 gain1 test tsel ibias satrel" \
         "ISIGNAL vdd inp dc 0 ac 1" "" \
         ".control" "set num_threads=1" "save v(outp) v(outn)" "ac dec 40 100 100meg" \
         "let zt = v(outp) - v(outn)" "wrdata channel$code.txt zt" ".endc" ".end"
@@ -521,7 +521,7 @@ proc model::channel_deck {context code} {
 proc model::model_deck {context parameters code {noise 0}} {
     set lines [preamble "Satrel model: the Verilog-A model at code $code" $context]
     lappend lines {*}[gain_pins $code] "" \
-        "NDUT vdd 0 inp inn outp outn gain0 gain1 test ibias satrel_channel" \
+        "NDUT vdd 0 inp inn outp outn gain0 gain1 test tsel ibias satrel_channel" \
         "ISIGNAL vdd inp dc 0 ac 1" [model_card $parameters] "" \
         ".control" "pre_osdi [dict get $context osdi]" "set num_threads=1" \
         "ac dec 40 100 100meg" "let zt = v(outp) - v(outn)" "wrdata model$code.txt zt"

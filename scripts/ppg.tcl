@@ -106,7 +106,7 @@ proc ppg::deck {context parameters code beating name} {
     variable sample
     set lines [model::preamble "Satrel ppg: synthetic PPG record with an ambient step, on the model" $context]
     lappend lines {*}[model::gain_pins $code] "" \
-        "NDUT vdd 0 inp inn outp outn gain0 gain1 test ibias satrel_channel" \
+        "NDUT vdd 0 inp inn outp outn gain0 gain1 test tsel ibias satrel_channel" \
         [model::model_card $parameters] \
         "IPPG vdd inp pwl([join [photocurrent_points $beating] { }])" "" \
         ".control" "pre_osdi [dict get $context osdi]" "set num_threads=1" \
