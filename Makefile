@@ -1,17 +1,22 @@
 CORNER ?= tt
 CODE ?= 3
+TSEL ?= 0
 CONFIG := signoff/satrel.toml
 DATASHEET := signoff/datasheet/satrel_datasheet.toml
+TESTER := signoff/datasheet/satrel_tester.toml
+TESTER_CORNERS := tester_tt,tester_tt_wcs,tester_tt_bcs,tester_ss,tester_ss_wcs,tester_ss_bcs,tester_ff,tester_ff_wcs,tester_ff_bcs
 ALL_CORNERS := tt,slow,fast,fast_wcs,slow_bcs
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := satrel_pair satrel_fbnet satrel_injsw
-BENCHES := function ac range noise ambient headroom loop cmloop startup inject leak power model ppg
+BENCHES := function ac range noise ambient headroom loop cmloop startup inject direct leak power model ppg
 PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 OSDI := build/model/satrel.osdi
 
-.PHONY: setup sim testmode test signoff unit mc layout lvs pex model osdi budget plots datasheet clean
+DEFECTS := $(basename $(notdir $(wildcard tests/defects/*.patch)))
+
+.PHONY: setup sim testmode test signoff unit mc tester defects layout lvs pex model osdi budget plots datasheet clean
 
 # TOOLS
 # The PDK and signoff are the machine's own. Tcl, ngspice, Magic, netgen and KLayout come from
@@ -34,13 +39,17 @@ setup:
 	@$(PYTHON_EXE) -c 'import klayout.db' 2>/dev/null || $(PYTHON_EXE) -m pip install -q klayout
 
 # DESIGN
-sim: setup $(OSDI)
+# Both simulate the drawn blocks as extracted, so the layout comes first.
+sim: setup layout $(OSDI)
 	@for bench in $(BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
 
-testmode: setup
-	@signoff sim $(CONFIG) testmode --corner $(CORNER) --at code=$(CODE) | grep -o 'step_mv=[^,]*' | sed 's/step_mv=/differential step (mV): /'
+testmode: setup layout
+	@out=$$(signoff sim $(CONFIG) testmode --corner $(CORNER) --at code=$(CODE) --at tsel=$(TSEL) 2>&1) || { echo "$$out"; exit 1; }; \
+	step=$$(echo "$$out" | grep -o 'step_mv=[^,]*' | sed 's/step_mv=//'); \
+	test -n "$$step" || { echo "$$out"; echo "testmode: the bench printed no step"; exit 1; }; \
+	echo "differential step (mV): $$step"
 
 # LAYOUT
 # Each script draws its block afresh from the kit's generators and writes build/gds/CELL.gds.
@@ -64,13 +73,45 @@ pex: setup layout
 	@for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
 
 # MISMATCH
-# The test-ratio row over 300 fixed-seed samples at each corner, summarised into doc/mismatch.md.
+# The test-ratio rows over 300 fixed-seed samples at each corner, summarised into doc/mismatch.md.
 mc: setup layout
 	@mkdir -p build/mc
-	signoff sim $(CONFIG) inject --corner tt,slow,fast --samples 300 | tee build/mc/inject.log
-	cp build/signoff/satrel.sim.inject/spec/values.csv build/mc/values.csv
-	tclsh scripts/mc.tcl build/mc/values.csv doc/mismatch.md \
-		"make mc (signoff sim inject --samples 300) on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip benches layout scripts 'signoff/*.toml' || echo ' with uncommitted changes'), $$(date -u +%Y-%m-%d); signoff printed '$$(grep -o 'Schematic of [^;]*' build/mc/inject.log)', so every other leaf ran extracted"
+	signoff sim $(CONFIG) inject direct --corner tt,slow,fast --samples 300 --out build/mc/run | tee build/mc/inject.log
+	echo "make mc (signoff sim inject direct --samples 300) on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip benches layout scripts 'signoff/*.toml' || echo ' with uncommitted changes'), $$(date -u +%Y-%m-%d); signoff printed '$$(grep -o 'Schematic of [^;]*' build/mc/inject.log)', so every other leaf ran extracted" >build/mc/label.txt
+	tclsh scripts/mc.tcl build/mc/run/spec/values.csv doc/mismatch.md "$$(cat build/mc/label.txt)" \
+		test_ratio test_ratio_inn test_ratio_direct
+
+# TESTER'S WINDOWS
+# Every code and input at the nine corners of the tester's condition (27 C, 1.2 V), and 30
+# mismatch samples at its typical corner, written into the datasheet. The step windows are
+# widened by the worst ratio error of the mismatch record, so make mc must have run first.
+tester: setup layout
+	@test -s build/mc/run/spec/values.csv -a -s build/mc/label.txt || { echo "tester: no mismatch record in build/mc, run make mc first"; exit 1; }
+	@mkdir -p build/tester
+	signoff sim $(TESTER) testmode --corner $(TESTER_CORNERS) --samples 0 --out build/tester/corners >build/tester/corners.log 2>&1 || { tail -5 build/tester/corners.log; exit 1; }
+	signoff sim $(TESTER) testmode --corner tester_tt --samples 30 --out build/tester/samples >build/tester/samples.log 2>&1 || { tail -5 build/tester/samples.log; exit 1; }
+	tclsh scripts/tester.tcl build/tester/corners/spec/values.csv build/tester/samples/spec/values.csv \
+		build/mc/run/spec/values.csv doc/datasheet.md \
+		"make tester on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip benches layout scripts 'signoff/*.toml' 'signoff/datasheet/*.toml' || echo ' with uncommitted changes'), $$(date -u +%Y-%m-%d), the three drawn blocks extracted and the rest schematic, with the mismatch record of $$(cat build/mc/label.txt)"
+
+# DEFECT TABLE
+# Each defect patch is applied to a copy of the project, and the copy's schematic runs at the
+# tester's typical corner. A patch to a drawn block's SPICE would not reach its layout, and the
+# readings are DC steps, which the capacitance-only extraction leaves alone. The tester's
+# procedure then judges every copy, so make tester must have run first.
+defects: setup
+	@test -s build/tester/corners/spec/values.csv -a -s build/tester/samples/spec/values.csv || { echo "defects: no tester windows in build/tester, run make tester first"; exit 1; }
+	@rm -rf build/defects && mkdir -p build/defects
+	@for name in healthy $(DEFECTS); do \
+		copy=build/defects/$$name; mkdir -p $$copy; \
+		git ls-files -z | xargs -0 cp --parents -t $$copy || exit 1; \
+		if [ $$name != healthy ]; then patch -s -p1 -d $$copy <tests/defects/$$name.patch || exit 1; fi; \
+		echo "defects: $$name"; \
+		(cd $$copy && signoff sim $(TESTER) testmode --schematic --corner tester_tt --samples 0 --out run >sim.log 2>&1) || { tail -5 $$copy/sim.log; exit 1; }; \
+	done
+	tclsh scripts/defects.tcl build/tester/corners/spec/values.csv build/tester/samples/spec/values.csv \
+		build/mc/run/spec/values.csv build/defects doc/defects.md \
+		"make defects on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip benches layout scripts tests/defects 'signoff/*.toml' 'signoff/datasheet/*.toml' || echo ' with uncommitted changes'), $$(date -u +%Y-%m-%d), each copy's schematic at tester_tt"
 
 # CHECKS
 # CI builds every view from source first, then runs every configuration whole. The channel's

@@ -5,7 +5,7 @@
 
 * DEFAULTS
 * A deck sets its own values after this include, and signoff's own .param lines come last.
-.param code=0 ambient=0 test=0 test_start=0 test_at=1u tsel=0 supply_start=1 ramp=10u
+.param code=0 ambient=0 test=0 test_start=0 test_at=1u test_end=1 tsel=0 supply_start=1 ramp=10u
 .param gain0={code-2*floor(code/2)} gain1={floor(code/2)}
 
 * SUPPLY
@@ -21,7 +21,8 @@ COUTN outn 0 1p
 * PIN DRIVERS
 VGAIN0 gain0_drive 0 {vdd*gain0}
 VGAIN1 gain1_drive 0 {vdd*gain1}
-VTEST test_drive 0 pwl(0 {vdd*test_start} {test_at} {vdd*test_start} {test_at+1n} {vdd*test})
+* TEST goes from test_start to test at test_at, and back at test_end.
+VTEST test_drive 0 pwl(0 {vdd*test_start} {test_at} {vdd*test_start} {test_at+1n} {vdd*test} {test_end} {vdd*test} {test_end+1n} {vdd*test_start})
 RGAIN0 gain0_drive gain0 1k
 RGAIN1 gain1_drive gain1 1k
 RTEST test_drive test 1k

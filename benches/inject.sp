@@ -1,26 +1,32 @@
 Satrel inject: test current read from the whole channel, as a tester reads it
 .include fixture.spice
-.param code=0 test_start=0 test=1 test_at=40u
+.param code=0 test_start=0 test=1 test_at=40u test_end=100u
 
 XDUT vdd 0 inp inn outp outn gain0 gain1 test tsel ibias satrel
-IPULSE vdd inp pwl(0 0 100u 0 101u 100n)
 
-* The step that TEST makes is scaled by the step of the known 100 nA bench pulse at the same code
-* in the same sample, so the channel's own Zt and offset drop out. The ratio is then taken
-* against the current that leaves the IBIAS pin, as the tester measures it.
+* KNOWN PULSE
+* 100 nA into the input that TSEL selects, once TEST is low again, so that no two currents are
+* stacked: with the dark current it stays under the code-0 ambient limit at every corner.
+IPULSEP vdd inp pwl(0 0 160u 0 161u {100n*(1 - tsel)})
+IPULSEN vdd inn pwl(0 0 160u 0 161u {100n*tsel})
+
+* The TEST step is scaled by the step of the known pulse, both taken from the resting output
+* with TEST low in the same sample, so the channel's own Zt and offset drop out. The ratio is
+* then taken against the current that leaves the IBIAS pin, as the tester measures it.
 .control
 set num_threads=1
 save v(outp) v(outn) i(VIBIAS)
 
 * The 50 ns step limit is a workaround: without it, slow sample 12 stopped with 'timestep too
 * small' on the TEST edge.
-tran 100n 160u 0 50n
+tran 100n 220u 0 50n
 let vdiff = v(outp) - v(outn)
 meas tran before avg vdiff from=30u to=40u
 meas tran tested avg vdiff from=90u to=100u
-meas tran pulsed avg vdiff from=150u to=160u
+meas tran rested avg vdiff from=150u to=160u
+meas tran pulsed avg vdiff from=210u to=220u
 meas tran reference avg i(VIBIAS) from=90u to=100u
-let injected = 100n*(tested - before)/(pulsed - tested)
+let injected = 100n*(tested - before)/(pulsed - rested)
 let ratio_err_pct = 100*(10*injected/reference - 1)
 print ratio_err_pct
 .endc

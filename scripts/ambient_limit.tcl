@@ -116,33 +116,6 @@ proc ambient_limit::read_log {text devices code} {
     dict create ambient $ambient device [lindex $limiting 1] rest $rest
 }
 
-# The gate net of a device below satrel, named inside its own cell. An extracted cell may swap
-# drain and source, so the gate is what tells the INP device from the INN one.
-proc ambient_limit::gate {cells path} {
-    set master satrel
-    set nodes {}
-    foreach name [lrange [split $path .] 1 end] {
-        if {![dict exists $cells $master]} {
-            error "no definition of subcircuit $master on the way to $path"
-        }
-        set found ""
-        foreach instance [dict get $cells $master] {
-            if {[lindex $instance 0] eq $name} {
-                set found $instance
-                break
-            }
-        }
-        if {$found eq ""} {
-            error "no instance $name in $master on the way to $path"
-        }
-        lassign $found -> master nodes
-    }
-    if {[llength $nodes] != 4} {
-        error "$path is not a transistor"
-    }
-    lindex $nodes 1
-}
-
 # Figures in uA and mV, as signoff reads them
 proc ambient_limit::report {result code count} {
     lassign [dict get $result rest] rest resting
@@ -180,7 +153,7 @@ proc ambient_limit::main {} {
     ngspice::write_file $path [deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root $devices $code]
     set log [ngspice::run $path [file join $env(SIGNOFF_DIR) ambient_limit.log]]
     set result [read_log $log $devices $code]
-    dict set result gate [gate $cells [dict get $result device]]
+    dict set result gate [headroom::gate $cells [dict get $result device]]
     puts [join [report $result $code [llength $devices]] \n]
 }
 

@@ -79,6 +79,33 @@ proc headroom::transistors {cells master path} {
     return $found
 }
 
+# The gate net of a device below satrel, named inside its own cell. An extracted cell may swap
+# drain and source, so the gate is what tells the INP device from the INN one.
+proc headroom::gate {cells path} {
+    set master satrel
+    set nodes {}
+    foreach name [lrange [split $path .] 1 end] {
+        if {![dict exists $cells $master]} {
+            error "no definition of subcircuit $master on the way to $path"
+        }
+        set found ""
+        foreach instance [dict get $cells $master] {
+            if {[lindex $instance 0] eq $name} {
+                set found $instance
+                break
+            }
+        }
+        if {$found eq ""} {
+            error "no instance $name in $master on the way to $path"
+        }
+        lassign $found -> master nodes
+    }
+    if {[llength $nodes] != 4} {
+        error "$path is not a transistor"
+    }
+    lindex $nodes 1
+}
+
 # The deck: code 3, ambient up at 20 us and down at 120 us, each edge 1 us long
 proc headroom::deck {header netlist root devices} {
     set lines [list "Satrel headroom: saturation margin through the ambient step" \
@@ -109,6 +136,65 @@ proc headroom::deck {header netlist root devices} {
     }
     lappend lines ".endc" ".end"
     join $lines \n
+}
+
+# The test deck: code 0 with the dark current, TEST high from 20 us and read once settled. The
+# test current and the function row's pulse are both 0.1 uA, so this holds both.
+proc headroom::test_deck {header netlist root devices} {
+    set lines [list "Satrel headroom: saturation margin at code 0 with TEST high" \
+        ".include \"$header\"" ".include \"$netlist\""]
+    lappend lines ".include \"[file join $root benches fixture.spice]\"" ".param code=0 test=1 test_at=20u" "" \
+        "XDUT vdd 0 inp inn outp outn gain0 gain1 test tsel ibias satrel" "" \
+        ".control" "set num_threads=1"
+    set saved {}
+    foreach device $devices {
+        lassign $device path model
+        lappend saved "@n.$path.$model\[vds\]" "@n.$path.$model\[vdss\]"
+    }
+    lappend lines "save [join $saved]" "tran 100n 80u 0 50n"
+    set index 0
+    foreach device $devices {
+        lassign $device path model
+        lappend lines "let margin$index = @n.$path.$model\[vds\] - @n.$path.$model\[vdss\]" \
+            "meas tran tested$index find margin$index at=79u"
+        incr index
+    }
+    lappend lines ".endc" ".end"
+    join $lines \n
+}
+
+# Margins named prefix0, prefix1 ... in the log, one for each device in its order
+proc headroom::margins {text devices prefix} {
+    ngspice::check $text
+    set values {}
+    set index 0
+    foreach device $devices {
+        if {![regexp -line "^$prefix$index\\s+=\\s+(\\S+)" $text -> value] || ![string is double -strict $value]} {
+            error "no $prefix margin for [lindex $device 0] in the ngspice log"
+        }
+        lappend values $value
+        incr index
+    }
+    return $values
+}
+
+# Least margin of the devices whose gate is on INP, and least of all, each {value device}
+proc headroom::input_margin {cells devices values} {
+    set input ""
+    set least ""
+    foreach device $devices value $values {
+        set path [lindex $device 0]
+        if {$least eq "" || $value < [lindex $least 0]} {
+            set least [list $value $path]
+        }
+        if {[gate $cells $path] eq "inp" && ($input eq "" || $value < [lindex $input 0])} {
+            set input [list $value $path]
+        }
+    }
+    if {$input eq ""} {
+        error "no amplifier transistor has its gate on INP"
+    }
+    list $input $least
 }
 
 # ngspice's log -> least margins, each {value device} in volts, and the trim current
@@ -179,12 +265,25 @@ proc headroom::main {} {
     foreach level $levels {
         append text \n [ngspice::read_file [file join $root $level]]
     }
-    set devices [transistors [parse_netlist $text] satrel xdut]
+    set cells [parse_netlist $text]
+    set devices [transistors $cells satrel xdut]
     check_count $devices [schematic_count $root]
     set path [file join $env(SIGNOFF_DIR) headroom.sp]
     ngspice::write_file $path [deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root $devices]
     set log [ngspice::run $path [file join $env(SIGNOFF_DIR) headroom.log]]
-    puts [join [report [read_log $log $devices] [llength $devices]] \n]
+    set lines [report [read_log $log $devices] [llength $devices]]
+
+    set path [file join $env(SIGNOFF_DIR) test.sp]
+    ngspice::write_file $path [test_deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root $devices]
+    set log [ngspice::run $path [file join $env(SIGNOFF_DIR) test.log]]
+    lappend lines {*}[test_report {*}[input_margin $cells $devices [margins $log $devices tested]]]
+    puts [join $lines \n]
+}
+
+proc headroom::test_report {input least} {
+    list [format "test_margin_mv = %.4g" [expr {1000*[lindex $input 0]}]] \
+        "least INP device margin at code 0 with TEST high: [lindex $input 1]" \
+        [format "least margin at code 0 with TEST high: %.4g mV in %s" [expr {1000*[lindex $least 0]}] [lindex $least 1]]
 }
 
 # Figures in mV and uA, as signoff reads them. sat_margin_mv is the least of the two settled

@@ -1,6 +1,7 @@
 namespace eval mc {}
 
-# values.csv of a signoff run -> dict corner -> list of {sample value}, for one row
+# values.csv of a signoff run -> dict condition -> list of {sample value}, for one row. The
+# condition is the corner with any parameters of the row (tt, or tt tsel=1).
 proc mc::read_values {text row} {
     set lines [split [string trim $text] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
@@ -18,7 +19,7 @@ proc mc::read_values {text row} {
         if {$name ne $row} {
             continue
         }
-        if {![regexp {^(\S+) sample (\d+)$} $where -> corner sample]} {
+        if {![regexp {^(\S+(?: \S+=\S+)*) sample (\d+)$} $where -> corner sample]} {
             error "line $number: '$where' names no corner and sample"
         }
         if {![string is double -strict $value]} {
@@ -61,7 +62,7 @@ proc mc::summary {samples low high} {
 }
 
 proc mc::table {found low high} {
-    set lines [list "| Corner | Samples | Mean (%) | Sigma (%) | Worst sample | Outside $low to $high % |" \
+    set lines [list "| Condition | Samples | Mean (%) | Sigma (%) | Worst sample | Outside $low to $high % |" \
         "|---|---|---|---|---|---|"]
     dict for {corner samples} $found {
         set result [summary $samples $low $high]
@@ -77,9 +78,10 @@ proc mc::table {found low high} {
     join $lines \n
 }
 
+# Each row's table goes between markers of the row's own name
 if {[info script] eq $argv0} {
-    if {[llength $argv] != 3} {
-        puts stderr "usage: tclsh scripts/mc.tcl VALUES.csv DOC RUN (RUN names the run that made VALUES.csv)"
+    if {[llength $argv] < 4} {
+        puts stderr "usage: tclsh scripts/mc.tcl VALUES.csv DOC RUN ROW... (RUN names the run that made VALUES.csv)"
         exit 2
     }
     lassign $argv values doc run
@@ -88,9 +90,11 @@ if {[info script] eq $argv0} {
         set channel [open $values]
         set text [read $channel]
         close $channel
-        set table [mc::table [mc::read_values $text test_ratio] -5 5]
-        puts $table
-        markers::splice $doc mc "Written by scripts/mc.tcl from $run.\n\n$table\n"
+        foreach row [lrange $argv 3 end] {
+            set table [mc::table [mc::read_values $text $row] -5 5]
+            puts "$row\n$table"
+            markers::splice $doc $row "Written by scripts/mc.tcl from $run.\n\n$table\n"
+        }
     } message]} {
         puts stderr "mc: $message"
         exit 1

@@ -71,7 +71,7 @@ test rest-both-orders {the least margin at rest is found in either order} -body 
 # GATE NET
 test gate-net {the limiting device is told by its gate, as named in its own cell} -body {
     set cells [headroom::parse_netlist [ngspice::read_file [file join $cases headroom_netlist.spice]]]
-    list [ambient_limit::gate $cells xdut.xamp.xpair.x0] [ambient_limit::gate $cells xdut.xamp.xpair.x1] [ambient_limit::gate $cells xdut.xbias.xm1]
+    list [headroom::gate $cells xdut.xamp.xpair.x0] [headroom::gate $cells xdut.xamp.xpair.x1] [headroom::gate $cells xdut.xbias.xm1]
 } -result {inp inn pb}
 
 test gate-in-report {the report names the gate of the limiting device} -body {
@@ -82,7 +82,7 @@ test gate-in-report {the report names the gate of the limiting device} -body {
 
 test gate-missing-instance {a path through no instance is an error} -body {
     set cells [headroom::parse_netlist [ngspice::read_file [file join $cases headroom_netlist.spice]]]
-    ambient_limit::gate $cells xdut.xamp.xpair.x9
+    headroom::gate $cells xdut.xamp.xpair.x9
 } -returnCodes error -result "no instance x9 in satrel_pair on the way to xdut.xamp.xpair.x9"
 
 # INPUTS THAT MUST FAIL

@@ -129,6 +129,56 @@ test static-lit-lower {the 2 uA point is the lower one} -body {
     lrange [headroom::report $result 2] 0 1
 } -result {{sat_margin_mv = 30} {step_margin_mv = 10}}
 
+# CODE 0 WITH TEST HIGH
+# Margins of every device, and the least of those whose gate is on INP. In the case netlist x0
+# has its gate on INP and x1 on INN.
+proc test_log {values} {
+    set lines {"Circuit: satrel headroom at code 0"}
+    set index 0
+    foreach value $values {
+        lappend lines [format "%-20s=  %s at=  7.9e-05" tested$index $value]
+        incr index
+    }
+    join $lines \n
+}
+
+set netlist_cells [headroom::parse_netlist [ngspice::read_file [file join $cases headroom_netlist.spice]]]
+set all_devices [headroom::transistors $netlist_cells satrel xdut]
+
+test test-margins-order {margins come back in the order of the devices} -body {
+    headroom::margins [test_log {1.1e-02 2.2e-02 3.3e-02 4.4e-02 5.5e-02}] $all_devices tested
+} -result {1.1e-02 2.2e-02 3.3e-02 4.4e-02 5.5e-02}
+
+test test-input-lower {the INP device is reported when it is the least of all} -body {
+    headroom::input_margin $netlist_cells $all_devices {6.0e-03 2.0e-02 9.0e-02 8.0e-02 7.0e-02}
+} -result {{6.0e-03 xdut.xamp.xpair.x0} {6.0e-03 xdut.xamp.xpair.x0}}
+
+test test-other-lower {a lower margin on another device does not stand for the INP device} -body {
+    headroom::input_margin $netlist_cells $all_devices {6.0e-02 2.0e-02 9.0e-02 8.0e-02 7.0e-02}
+} -result {{6.0e-02 xdut.xamp.xpair.x0} {2.0e-02 xdut.xamp.xpair.x1}}
+
+test test-report-units {the INP margin is printed in millivolts} -body {
+    lindex [headroom::test_report {5.855e-03 xdut.xamp.xpair.x0} {5.855e-03 xdut.xamp.xpair.x0}] 0
+} -result {test_margin_mv = 5.855}
+
+test test-no-input {a netlist with no device on INP is an error} -body {
+    headroom::input_margin $netlist_cells [lrange $all_devices 1 end] {2.0e-02 9.0e-02 8.0e-02 7.0e-02}
+} -returnCodes error -result "no amplifier transistor has its gate on INP"
+
+test test-missing {a device with no margin in the log is an error} -body {
+    headroom::margins [test_log {1.1e-02 2.2e-02}] $all_devices tested
+} -returnCodes error -match glob -result "no tested margin for xdut.xamp.xtp*"
+
+test test-garbled {a failed measure is an error, not a zero} -body {
+    headroom::margins [string map {"2.2e-02" "failed"} [test_log {1.1e-02 2.2e-02 3.3e-02 4.4e-02 5.5e-02}]] $all_devices tested
+} -returnCodes error -match glob -result "no tested margin for xdut.xamp.xpair.x1*"
+
+test test-deck-code {the deck runs code 0 with TEST high} -body {
+    set deck [headroom::test_deck header.spice cells.spice /root $devices]
+    list [expr {[string first ".param code=0 test=1 test_at=20u" $deck] >= 0}] \
+        [expr {[string first "meas tran tested1 find margin1 at=79u" $deck] >= 0}]
+} -result {1 1}
+
 # INPUTS THAT MUST FAIL
 test missing-margin {a device with no margin in the log is an error} -body {
     headroom::read_log [string map {"least1" "other1"} [log_of {1.2e-01 4.5e-02}]] $devices

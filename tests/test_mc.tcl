@@ -9,6 +9,10 @@ test reads-corners {samples are grouped by corner, other rows left out} -body {
     mc::read_values "$header\ntest_ratio,tt sample 1,0.5,%,extracted\npower,tt,16,uW,schematic\ntest_ratio,slow sample 2,-1.5,%,extracted" test_ratio
 } -result {tt {{1 0.5}} slow {{2 -1.5}}}
 
+test reads-parameters {a row run at a parameter keeps it beside the corner} -body {
+    mc::read_values "$header\ntest_ratio_direct,tt tsel=0 sample 1,0.5,%,extracted\ntest_ratio_direct,tt tsel=1 sample 1,-0.25,%,extracted" test_ratio_direct
+} -result {{tt tsel=0} {{1 0.5}} {tt tsel=1} {{1 -0.25}}}
+
 test garbled-value {a value that is no number is an error} -body {
     mc::read_values "$header\ntest_ratio,tt sample 1,nan%,%,extracted" test_ratio
 } -returnCodes error -result "line 2: 'nan%' is not a number"

@@ -12,21 +12,21 @@ XRH HEAD VSS VSS rhigh w=0.5e-6 l=67.6e-6
 .subckt satrel_fbnet INP INN OUTP OUTN GAIN0 GAIN1 VDD VSS
 XS1 INP G B VSS sg13_lv_nmos w=8u l=0.5u
 .ends
-.subckt satrel_injsw VDD VSS TEST IINJ INP REF
-XM3 INP TESTB IINJ IINJ sg13_lv_pmos w=0.5u l=0.5u
+.subckt satrel_injsw VDD VSS TEST TSEL IINJ INP INN REF
+XM3 INP GINP IINJ IINJ sg13_lv_pmos w=0.5u l=0.5u
 .ends
-.subckt satrel VDD VSS INP INN OUTP OUTN GAIN0 GAIN1 TEST IBIAS
+.subckt satrel VDD VSS INP INN OUTP OUTN GAIN0 GAIN1 TEST TSEL IBIAS
 XAMP VDD VSS INP INN OUTP OUTN NBIAS TRIM satrel_amp
 XCMFB VDD VSS OUTP OUTN TRIM NBIAS REF satrel_cmfb
 XFB INP INN OUTP OUTN GAIN0 GAIN1 VDD VSS satrel_fbnet
-XBIAS VDD VSS IBIAS TEST INP REF NBIAS REF satrel_bias
+XBIAS VDD VSS IBIAS TEST TSEL INP INN REF NBIAS REF satrel_bias
 XCWI INP VSS cparasitic c=10f
 .ends
 .subckt satrel_amp VDD VSS INP INN OUTP OUTN NBIAS TRIM
 XPAIR OUTN OUTP INP INN TAIL VSS satrel_pair
 XTP OUTP TRIM VDD VDD sg13_lv_pmos w=5u l=2u
 .ends
-.subckt satrel_bias VDD VSS IBIAS TEST INP REF ITAIL IREP
+.subckt satrel_bias VDD VSS IBIAS TEST TSEL INP INN REF ITAIL IREP
 XM1 DREF PB VDD VDD sg13_lv_pmos w=1.5u l=15u
-XS1 VDD VSS TEST IINJ INP REF satrel_injsw
+XS1 VDD VSS TEST TSEL IINJ INP INN REF satrel_injsw
 .ends
