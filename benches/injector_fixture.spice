@@ -17,11 +17,13 @@ RREFERENCE ibias 0 100meg
 
 * BIAS WITH ITS LOADS
 * The amplifier tail and the replica load the copies as in the channel. Inputs and outputs are
-* held at the replica voltage, so INP sits at the common mode and VINP reads what enters it.
+* held at the replica voltage, so INP and INN sit at the common mode and VINP and VINN read what
+* enters each.
 XBIAS vdd 0 ibias test tsel inp inn ref nbias ref satrel_bias
 XAMP vdd 0 held held outp outn nbias trim satrel_amp
 XCMFB vdd 0 outp outn trim nbias ref satrel_cmfb
 EHOLD held 0 ref 0 1
 VINP held inp dc 0
+VINN held inn dc 0
 EOUTP outp 0 ref 0 1
 EOUTN outn 0 ref 0 1
