@@ -186,6 +186,6 @@ The procedure for each part:
 |---|---|---|
 | satrel_pair | 21.0 x 14.5 um | ![satrel_pair](satrel_pair.png) |
 | satrel_fbnet | 66.2 x 68.2 um | ![satrel_fbnet](satrel_fbnet.png) |
-| satrel_injsw | 3.6 x 4.9 um | ![satrel_injsw](satrel_injsw.png) |
+| satrel_injsw | 5.8 x 6.2 um | ![satrel_injsw](satrel_injsw.png) |
 
-The pictures were drawn by layout/picture.py (`make plots` on commit a2b9c52) from the GDS that `make layout` writes, with the kit's layer colours. Each block passes DRC and LVS in its own configuration (README, drawn blocks).
+The pictures were drawn by layout/picture.py (`make plots` on commit a2b9c52) from the GDS that `make layout` writes, with the kit's layer colours. The satrel_injsw picture and size are from commit ae8a147, where the cell gained the INN switch and the TSEL decode (`layout/picture.py` and `signoff run signoff/satrel_injsw.toml`). Each block passes DRC and LVS in its own configuration (README, drawn blocks).
