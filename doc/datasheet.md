@@ -164,15 +164,38 @@ Written by scripts/datasheet.tcl from make datasheet on commit 023f153, 2026-12-
 `make testmode CODE=n` selects code n, raises TEST at 40 us and prints the differential step of the output. The test current is one tenth of the current drawn out of IBIAS, so the step is I_ref/10 x Zt of the code. The table gives the step at each corner (extracted core) and the window that a tester may apply. The window runs from the least step over the five corners to the greatest, each widened by the worst ratio error of the 300-sample mismatch run in doc/mismatch.md. It assumes the 1 uA reference. At code 3 the step is only 1.4 to 4.7 mV, so codes 0 and 1 carry the test's resolution.
 
 <!-- tester -->
-Written by scripts/datasheet.tcl from make datasheet on commit 023f153, 2026-12-23 (the simulations; the tables were written by scripts/datasheet.tcl of commit a2b9c52, which reads the same run folders), the three drawn blocks extracted and the rest schematic.
+Written by scripts/tester.tcl from trial.
 
-| Code | tt (mV) | slow (mV) | fast (mV) | fast_wcs (mV) | slow_bcs (mV) | Window (mV) |
-| --- | --- | --- | --- | --- | --- | --- |
-| 0 | 93.24 | 128.3 | 61.8 | 104.7 | 75.81 | 59.6 to 133 |
-| 1 | 22.29 | 31.18 | 14.32 | 25.18 | 17.98 | 13.8 to 32.3 |
-| 2 | 3.598 | 5.607 | 1.813 | 4.152 | 2.766 | 1.75 to 5.81 |
-| 3 | 2.909 | 4.657 | 1.351 | 3.376 | 2.191 | 1.3 to 4.82 |
+| Code | Input | Least step (mV) | Greatest step (mV) | Window (mV) |
+|---|---|---|---|---|
+| 0 | INP | 68.99 (tester_ss_bcs) | 117.4 (tester_ff_wcs) | 68.68 to 117.9 |
+| 0 | INN | -117.4 (tester_ff_wcs) | -69 (tester_ss_bcs) | -117.9 to -68.68 |
+| 1 | INP | 16.15 (tester_ss_bcs) | 28.41 (tester_ff_wcs) | 16.07 to 28.54 |
+| 1 | INN | -28.41 (tester_ff_wcs) | -16.15 (tester_ss_bcs) | -28.54 to -16.07 |
+| 2 | INP | 2.239 (tester_ss_bcs) | 4.955 (tester_ff_wcs) | 2.228 to 4.978 |
+| 2 | INN | -4.956 (tester_ff_wcs) | -2.239 (tester_ss_bcs) | -4.979 to -2.229 |
+| 3 | INP | 1.72 (tester_ss_bcs) | 4.094 (tester_ff_wcs) | 1.713 to 4.113 |
+| 3 | INN | -4.095 (tester_ff_wcs) | -1.721 (tester_ss_bcs) | -4.113 to -1.713 |
+
+The step windows are widened by 0.458 %, the worst test-current ratio error of the mismatch record. Of the 3 mismatch samples at tester_tt, 3 pass the whole procedure.
+
 <!-- /tester -->
+
+<!-- tester_ratios -->
+Written by scripts/tester.tcl from trial.
+
+| Ratio | Input | Least (corner) | Greatest (corner) | Mismatch spread (%) | Window |
+|---|---|---|---|---|---|
+| code 1 / code 0 | INP | 0.2340 (tester_ss_bcs) | 0.2421 (tester_ff_wcs) | 0.27 | 0.2334 to 0.2427 |
+| code 1 / code 0 | INN | 0.2340 (tester_ss_bcs) | 0.2421 (tester_ff_wcs) | 0.50 | 0.2329 to 0.2433 |
+| code 2 / code 0 | INP | 0.0324 (tester_ss_bcs) | 0.0422 (tester_ff_wcs) | 2.00 | 0.0318 to 0.0431 |
+| code 2 / code 0 | INN | 0.0325 (tester_ss_bcs) | 0.0422 (tester_ff_wcs) | 5.77 | 0.0306 to 0.0447 |
+| code 3 / code 0 | INP | 0.0249 (tester_ss_bcs) | 0.0349 (tester_ff_wcs) | 2.39 | 0.0243 to 0.0357 |
+| code 3 / code 0 | INN | 0.0249 (tester_ss_bcs) | 0.0349 (tester_ff_wcs) | 5.82 | 0.0235 to 0.0369 |
+| code 3 / code 2 | INP | 0.7685 (tester_ss_bcs) | 0.8262 (tester_ff_wcs) | 0.40 | 0.7654 to 0.8295 |
+| code 3 / code 2 | INN | 0.7685 (tester_ss_bcs) | 0.8262 (tester_ff_wcs) | 0.28 | 0.7664 to 0.8285 |
+
+<!-- /tester_ratios -->
 
 The procedure for each part:
 
