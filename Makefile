@@ -1,4 +1,5 @@
 CORNER ?= tt
+JOBS ?= $(shell nproc)
 CODE ?= 3
 TSEL ?= 0
 CONFIG := signoff/satrel.toml
@@ -76,7 +77,7 @@ pex: setup layout
 # The test-ratio rows over 300 fixed-seed samples at each corner, summarised into doc/mismatch.md.
 mc: setup layout
 	@mkdir -p build/mc
-	signoff sim $(CONFIG) inject direct --corner tt,slow,fast --samples 300 --out build/mc/run | tee build/mc/inject.log
+	signoff sim $(CONFIG) inject direct --corner tt,slow,fast --samples 300 -j $(JOBS) --out build/mc/run | tee build/mc/inject.log
 	echo "make mc (signoff sim inject direct --samples 300) on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip benches layout scripts 'signoff/*.toml' || echo ' with uncommitted changes'), $$(date -u +%Y-%m-%d); signoff printed '$$(grep -o 'Schematic of [^;]*' build/mc/inject.log)', so every other leaf ran extracted" >build/mc/label.txt
 	tclsh scripts/mc.tcl build/mc/run/spec/values.csv doc/mismatch.md "$$(cat build/mc/label.txt)" \
 		test_ratio test_ratio_inn test_ratio_direct
@@ -88,8 +89,8 @@ mc: setup layout
 tester: setup layout
 	@test -s build/mc/run/spec/values.csv -a -s build/mc/label.txt || { echo "tester: no mismatch record in build/mc, run make mc first"; exit 1; }
 	@mkdir -p build/tester
-	signoff sim $(TESTER) testmode --corner $(TESTER_CORNERS) --samples 0 --out build/tester/corners >build/tester/corners.log 2>&1 || { tail -5 build/tester/corners.log; exit 1; }
-	signoff sim $(TESTER) testmode --corner tester_tt --samples 30 --out build/tester/samples >build/tester/samples.log 2>&1 || { tail -5 build/tester/samples.log; exit 1; }
+	signoff sim $(TESTER) testmode --corner $(TESTER_CORNERS) --samples 0 -j $(JOBS) --out build/tester/corners >build/tester/corners.log 2>&1 || { tail -5 build/tester/corners.log; exit 1; }
+	signoff sim $(TESTER) testmode --corner tester_tt --samples 30 -j $(JOBS) --out build/tester/samples >build/tester/samples.log 2>&1 || { tail -5 build/tester/samples.log; exit 1; }
 	tclsh scripts/tester.tcl build/tester/corners/spec/values.csv build/tester/samples/spec/values.csv \
 		build/mc/run/spec/values.csv doc/datasheet.md \
 		"make tester on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip benches layout scripts 'signoff/*.toml' 'signoff/datasheet/*.toml' || echo ' with uncommitted changes'), $$(date -u +%Y-%m-%d), the three drawn blocks extracted and the rest schematic, with the mismatch record of $$(cat build/mc/label.txt)"
@@ -107,7 +108,7 @@ defects: setup
 		git ls-files -z | xargs -0 cp --parents -t $$copy || exit 1; \
 		if [ $$name != healthy ]; then patch -s -p1 -d $$copy <tests/defects/$$name.patch || exit 1; fi; \
 		echo "defects: $$name"; \
-		(cd $$copy && signoff sim $(TESTER) testmode --schematic --corner tester_tt --samples 0 --out run >sim.log 2>&1) || { tail -5 $$copy/sim.log; exit 1; }; \
+		(cd $$copy && signoff sim $(TESTER) testmode --schematic --corner tester_tt --samples 0 -j $(JOBS) --out run >sim.log 2>&1) || { tail -5 $$copy/sim.log; exit 1; }; \
 	done
 	tclsh scripts/defects.tcl build/tester/corners/spec/values.csv build/tester/samples/spec/values.csv \
 		build/mc/run/spec/values.csv build/defects doc/defects.md \

@@ -29,16 +29,21 @@ proc defects::describe {text} {
     return $what
 }
 
-# One line of the table. A defect escapes where the procedure passes the part.
-proc defects::line {name what readings failed} {
+# One line of the table. A defect escapes where the procedure passes the part. The last column
+# judges the same readings with the INP checks alone, as a test without TSEL would.
+proc defects::line {name what readings failed alone} {
     set cells [list $name $what]
     foreach code $tester::codes {
         lappend cells [format "%.4g / %.4g" [dict get $readings [list $code 0]] [dict get $readings [list $code 1]]]
     }
-    if {[llength $failed]} {
-        lappend cells "rejected: [join $failed {, }]"
-    } else {
-        lappend cells "escapes"
+    foreach checks [list $failed $alone] {
+        if {[llength $checks]} {
+            lappend cells "rejected: [join $checks {, }]"
+        } elseif {$name eq "healthy"} {
+            lappend cells "passes"
+        } else {
+            lappend cells "escapes"
+        }
     }
     return "| [join $cells { | }] |"
 }
@@ -48,12 +53,13 @@ proc defects::line {name what readings failed} {
 proc defects::table {windows folder patches} {
     set steps [dict get $windows steps]
     set ratios [dict get $windows ratios]
-    set lines {"| Copy | Defect | Code 0, INP / INN (mV) | Code 1 | Code 2 | Code 3 | Procedure |" "|---|---|---|---|---|---|---|"}
+    set lines {"| Copy | Defect | Code 0, INP / INN (mV) | Code 1 | Code 2 | Code 3 | Procedure | INP checks alone |" "|---|---|---|---|---|---|---|---|"}
     set escapes {}
     foreach name [concat healthy [lsort [dict keys $patches]]] {
         set values [file join $folder $name run spec values.csv]
         set readings [readings [tester::load $values]]
         set failed [tester::judge $steps $ratios $readings]
+        set alone [tester::judge $steps $ratios $readings 0]
         if {$name eq "healthy"} {
             set what "none (the unpatched schematic)"
             if {[llength $failed]} {
@@ -65,7 +71,7 @@ proc defects::table {windows folder patches} {
                 lappend escapes $name
             }
         }
-        lappend lines [line $name $what $readings $failed]
+        lappend lines [line $name $what $readings $failed $alone]
     }
     list [join $lines \n] $escapes
 }

@@ -188,12 +188,16 @@ proc tester::ratio_windows {steps parts} {
 
 # THE PROCEDURE
 # Every check that one part's readings fail, as text. A part passes where the list is empty.
-proc tester::judge {step_windows ratio_windows readings} {
+# used lists the tsel values whose checks count, so the test through INP alone can be judged too.
+proc tester::judge {step_windows ratio_windows readings {used {0 1}}} {
     variable inputs
     complete $readings "the part"
     set failed {}
     dict for {key window} $step_windows {
         lassign $key code tsel
+        if {$tsel ni $used} {
+            continue
+        }
         set value [dict get $readings $key]
         if {$value < [dict get $window from] || $value > [dict get $window to]} {
             lappend failed "code $code [dict get $inputs $tsel] step"
@@ -201,6 +205,9 @@ proc tester::judge {step_windows ratio_windows readings} {
     }
     dict for {key ratio} [part_ratios $readings] {
         lassign $key tsel top bottom
+        if {$tsel ni $used} {
+            continue
+        }
         set window [dict get $ratio_windows $key]
         if {$ratio < [dict get $window from] || $ratio > [dict get $window to]} {
             lappend failed "[dict get $inputs $tsel] code $top/$bottom"

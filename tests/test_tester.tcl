@@ -162,7 +162,13 @@ test readings-other-corner {a copy run at another corner is an error} -body {
 } -returnCodes error -match glob -result "no step at tester_tt*"
 
 test escape-line {a defect that passes is marked as an escape} -body {
-    defects::line gain1_switch_open_inn "held open" [part 1.0] {}
-} -result {| gain1_switch_open_inn | held open | 100 / -100 | 25 / -25 | 4 / -4 | 3 / -3 | escapes |}
+    defects::line gain1_switch_open_inn "held open" [part 1.0] {} {}
+} -result {| gain1_switch_open_inn | held open | 100 / -100 | 25 / -25 | 4 / -4 | 3 / -3 | escapes | escapes |}
+
+test inn-defect-alone {an INN step out of its window is seen only when the INN checks count} -body {
+    lassign [windows_of] steps ratios
+    set readings [dict replace [part 1.0] {0 1} -25.0]
+    list [llength [tester::judge $steps $ratios $readings]] [tester::judge $steps $ratios $readings 0]
+} -result {4 {}}
 
 cleanupTests
