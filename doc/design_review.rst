@@ -193,3 +193,26 @@ First cut
      - moderate
      - Not used. The crossing is mended by the network alone.
      - saturation at fast_wcs.
+
+Planted faults
+--------------
+
+Three faults are planted in copies of the project by the faults check, each a patch in
+tests/faults. Their figures come from the faults check of the clean-clone CI run of faf259f
+unless a line names another run.
+
+- pair_gate_on_inn: a slip in the pair's layout script puts one INP finger's gate on INN, and
+  LVS of satrel_pair refuses it.
+- cmfb_inputs_swapped: the error amplifier's two inputs exchanged in satrel_cmfb make the
+  common-mode loop positive, and the saturation row fails at every corner (-198 mV at
+  fast_wcs).
+- tail_one_unit: the tail transistor copied from the diode's line at one unit instead of
+  eight. The saturation row fails (-283 mV at tt, in the common-mode error amplifier). The tail
+  then carries 1.26 uA and the outputs rest at 0.745 V instead of 0.56 V, and with 2 uA of
+  ambient the trim sources cut off and the outputs rise to 1.20 and 1.28 V (an ngspice
+  operating point at tt, code 3, run outside CI on that fault run's netlist). The fault moves
+  the model: the amplifier's transconductance falls from 67 to 17 uS and its gain from 16 to 7
+  at tt, and the model's Zt at code 0, closed from the block runs, from 928 to 824 kOhm
+  (``signoff sim signoff/satrel.toml model --corner tt`` on a copy of faf259f with the patch
+  applied, against the same bench in that CI run). On the fault the bench stops at code 2,
+  where the closed loop has no two stable poles, so it gives no model_bw figure.

@@ -1,8 +1,8 @@
 # Satrel
 
-Satrel is a microwatt photodiode receiver channel for wrist-worn PPG chips on IHP SG13G2. It is a fully differential shunt-feedback transimpedance amplifier with 120 dBOhm at its highest gain. The gain is set by switched rhigh feedback branches, and a production test mode injects a known current into the input. It runs from 1.08 to 1.32 V over -10 to 70 C and draws about 16 uW at 1.2 V.
+Satrel is a microwatt photodiode receiver channel for wrist-worn PPG chips on IHP SG13G2. It is a fully differential shunt-feedback transimpedance amplifier with 120 dBOhm at its highest gain. The gain is set by switched rhigh feedback branches, and a production test mode injects a known current into either input. It runs from 1.08 to 1.32 V over -10 to 70 C and draws about 16 uW at 1.2 V.
 
-The channel has no clocked logic. The gain and test pins drive transistor-level inverters inside the drawn blocks, so there is no RTL bench, no OpenROAD flow and no logic fault.
+The channel has no clocked logic. The gain and test pins drive transistor-level gates inside the drawn blocks, so there is no RTL bench, no OpenROAD flow and no logic fault.
 
 The channel is built on sg13_lv devices, the kit's rhigh and cap_cmim. The core is drawn in Magic from the kit's device generators: the input pair (satrel_pair), the feedback network with its switches (satrel_fbnet) and the injector switches (satrel_injsw). Every row simulates these three blocks as extracted from their layout. The amplifier's loads and trim sources, the common-mode loop and the bias mirror stay schematic, with estimated wire loads.
 
@@ -12,7 +12,7 @@ The channel is built on sg13_lv devices, the kit's rhigh and cap_cmim. The core 
                  VDD
                   |                 GAIN0 GAIN1
    IBIAS --> satrel_bias            |     |
-   TEST  --> (satrel_injsw) -- 0.1 uA to INP, or to REF while TEST is low
+   TEST, TSEL --> (satrel_injsw) -- 0.1 uA to INP or INN, or to REF while TEST is low
                   | NBIAS     +---- satrel_fbnet ----+
                   v           | 1 M + 1.2 pF, 333 k  |
    INP  ----+-----------------+ and 56 k switched    +---- OUTN
@@ -75,7 +75,13 @@ Each block is drawn by its Magic Tcl script under layout/ and signed off in its 
 | satrel_fbnet | 50 rhigh units with P and N interleaved and two dummies at each end, both cmim below, switches in 4 um fingers | 66.2 x 68.2 um (4513 um2) | no violation | match, dummies dropped | 274 fF |
 | satrel_injsw | both steering switches in one n-well on IINJ, the TEST inverter beside them | 3.6 x 4.9 um (18 um2) | no violation | match | 2.0 fF |
 
-Three faults are planted in copies of the project and must be caught. A slip in the pair's layout script puts one INP finger's gate on INN, and LVS refuses it. The error amplifier's two inputs exchanged in satrel_cmfb make the common-mode loop positive, and the saturation row fails at every corner (-198 mV at fast_wcs). The tail transistor copied from the diode's line at one unit instead of eight takes the amplifier's transconductance from 67 to 17 uS and its gain from 16 to 7 at tt, so the model's Zt at code 0, closed from the block runs, falls from 928 to 824 kOhm. The tail then carries 1.26 uA, and the outputs rest at 0.745 V instead of 0.56 V. With 2 uA of ambient the trim sources cut off, the outputs rise to 1.20 and 1.28 V, and the common-mode error amplifier leaves saturation (-283 mV at tt). The two saturation figures come from the faults check of the clean-clone CI run of faf259f. The tail current and output voltages come from an ngspice operating point at tt, code 3, run outside CI on that fault run's netlist. The tail fault's transconductance, gain and Zt come from the model bench's block runs at tt (`signoff sim signoff/satrel.toml model --corner tt` on a copy of faf259f with the patch applied, against the same bench in that CI run); on the fault the bench then stops at code 2, where the closed loop has no two stable poles, so it gives no model_bw figure.
+Three faults are planted in copies of the project and must be caught. Each is a patch in tests/faults, and the design review keeps their figures (design review, planted faults).
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| One INP finger's gate on INN in the pair's layout script | pair_gate_on_inn | LVS of satrel_pair |
+| The error amplifier's two inputs exchanged in satrel_cmfb | cmfb_inputs_swapped | row saturation |
+| The tail transistor copied from the diode's line at one unit instead of eight (moves the model) | tail_one_unit | row saturation |
 
 ## Ports
 
@@ -86,7 +92,8 @@ Three faults are planted in copies of the project and must be caught. A slip in 
 | INN | input | matching input, 10 pF to VSS on the bench |
 | OUTP, OUTN | output | differential output, 1 pF each on the bench |
 | GAIN0, GAIN1 | digital input | each high level adds its branch, code = 2 GAIN1 + GAIN0 |
-| TEST | digital input | high steers one tenth of the reference current into INP |
+| TEST | digital input | high steers one tenth of the reference current into an input |
+| TSEL | digital input | picks that input: low for INP, high for INN |
 | IBIAS | current input | 1 uA drawn out of the pin by the reference |
 
 Every branch is a chain of one 55.6 kOhm rhigh unit (0.5/17.06 um), so the network's ratios are 18:6:1. The network resistance is the ratio's. Zt falls below it at the low-gain codes, because the network feeds signal current forward into the outputs and Zt is close to Rf - 1/gm there (design review, gain steps).
@@ -112,11 +119,13 @@ make test               # what CI runs: layout, the script tests, then signoff r
 | `make layout` | draws the three core blocks into build/gds/ (never committed) |
 | `make lvs` | DRC and the LVS match of each drawn block, through signoff |
 | `make pex` | the extracted netlists, build/extracted/CELL.spice, through signoff |
-| `make mc` | the test-current ratio over 300 fixed-seed mismatch samples at tt, slow and fast, summarised in doc/mismatch.md |
-| `make testmode CODE=n` | the differential output step that a tester reads when TEST rises at gain code n |
+| `make mc` | the test-current ratio into INP and INN, read through the channel and where it enters the input, over 300 fixed-seed mismatch samples at tt, slow and fast, summarised in doc/mismatch.md |
+| `make testmode CODE=n TSEL=t` | the differential output step that a tester reads when TEST rises at gain code n, with the test current into INP (t = 0, the default) or INN (t = 1, a step of the opposite sign) |
+| `make tester` | the tester's windows for every code and input at 27 C and 1.2 V over the process and passive corners, written into doc/datasheet.md (needs make mc first) |
+| `make defects` | the defect table: each patch in tests/defects on a copy of the project, judged by the tester's procedure, written into doc/defects.md (needs make tester first) |
 | `make model CORNER=c` | compiles model/satrel.va with OpenVAF into build/model/, fits it from block simulations at corner c and compares its bandwidth with the transistors' |
 | `make budget` | the noise error budget against .noise at tt, slow and fast (doc/error_budget.md) |
-| `make datasheet` | every code at every corner, the model, noise, overload, offset under mismatch, the ambient limit and the tester's steps, written into doc/datasheet.md |
+| `make datasheet` | every code at every corner, the model, noise, overload, offset under mismatch and the ambient limit, written into doc/datasheet.md |
 | `make plots` | the datasheet's curves and layout pictures in doc/ (installs gnuplot-nox from Debian where it is missing) |
 
 The project needs these tools:
@@ -135,7 +144,7 @@ The project needs these tools:
 | layout/ | one Magic Tcl script per drawn block, and the rhigh layer fix |
 | benches/ | ngspice decks, the bench fixture and photodiode |
 | model/ | the Verilog-A model of the channel |
-| scripts/ | the command benches (headroom, ambient limit, model fit, PPG record, error budget), the loop-gain arithmetic, and the writers of the mismatch summary, the results table, the datasheet tables and the plots |
-| signoff/ | the channel's configuration, one analog configuration per drawn block, the locked limits and the pending list; signoff/datasheet/ holds the datasheet's configuration, which CI does not run |
-| tests/ | tests of scripts/, their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | the datasheet with its plots, the error budget, the design review table, the mismatch record and notes on design failures |
+| scripts/ | the command benches (headroom, ambient limit, model fit, PPG record, error budget), the loop-gain arithmetic, the tester's procedure and defect table, and the writers of the mismatch summary, the results table, the datasheet tables and the plots |
+| signoff/ | the channel's configuration, one analog configuration per drawn block, the locked limits and the pending list; signoff/datasheet/ holds the datasheet's and the tester's configurations, which CI does not run |
+| tests/ | tests of scripts/, their inputs in tests/cases/, the planted faults in tests/faults/ and the tester's defect patches in tests/defects/ |
+| doc/ | the datasheet with its plots, the error budget, the design review table, the mismatch record, the defect table and notes on design failures |

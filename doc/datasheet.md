@@ -1,8 +1,8 @@
 # Satrel datasheet
 
-Satrel is a fully differential shunt-feedback transimpedance channel for wrist-worn PPG receivers on IHP SG13G2. It draws about 16 uW at 1.2 V, gives 119 dBOhm at its highest gain at typical, and has four gain codes and a production test mode. It runs from 1.08 to 1.32 V over -10 to 70 C.
+Satrel is a fully differential shunt-feedback transimpedance channel for wrist-worn PPG receivers on IHP SG13G2. It draws about 16 uW at 1.2 V, gives 119 dBOhm at its highest gain at typical, and has four gain codes and a production test mode that can test either input. It runs from 1.08 to 1.32 V over -10 to 70 C.
 
-An NMOS pair with rhigh loads amplifies the difference of the two inputs, and its load nodes are the outputs. Each side is closed by 1 MOhm of rhigh with a cap_cmim in parallel. Two more rhigh branches, each behind a transmission gate at the virtual-ground end, lower the gain. A common-mode loop holds the outputs at a replica of the input device's Vgs plus the tail's headroom, and a bias mirror fed by the reference current carries a switchable test current of one tenth of it. The channel has no clocked logic.
+An NMOS pair with rhigh loads amplifies the difference of the two inputs, and its load nodes are the outputs. Each side is closed by 1 MOhm of rhigh with a cap_cmim in parallel. Two more rhigh branches, each behind a transmission gate at the virtual-ground end, lower the gain. A common-mode loop holds the outputs at a replica of the input device's Vgs plus the tail's headroom, and a bias mirror fed by the reference current carries a test current of one tenth of it, which TEST and TSEL steer into either input. The channel has no clocked logic.
 
 This note is written for the chip team. Each table says which run made it. "Extracted core" means that satrel_pair, satrel_fbnet and satrel_injsw were simulated from their extracted layout and the rest of the channel from its SPICE netlist with estimated wire loads. "Model" means the Verilog-A model.
 
@@ -12,7 +12,7 @@ This note is written for the chip team. Each table says which run made it. "Extr
                  VDD
                   |                 GAIN0 GAIN1
    IBIAS --> satrel_bias            |     |
-   TEST  --> (satrel_injsw) -- 0.1 uA to INP, or to REF while TEST is low
+   TEST, TSEL --> (satrel_injsw) -- 0.1 uA to INP or INN, or to REF while TEST is low
                   | NBIAS     +---- satrel_fbnet ----+
                   v           | 1 M + 1.2 pF, 333 k  |
    INP  ----+-----------------+ and 56 k switched    +---- OUTN
@@ -35,7 +35,8 @@ This note is written for the chip team. Each table says which run made it. "Extr
 | INN | input | matching input, 10 pF to VSS |
 | OUTP, OUTN | output | differential output, V(OUTP) - V(OUTN) = +I Zt for a current I sourced into INP |
 | GAIN0, GAIN1 | digital input | code = 2 GAIN1 + GAIN0, each high level adds a branch |
-| TEST | digital input | high steers one tenth of the reference current into INP |
+| TEST | digital input | high steers one tenth of the reference current into an input |
+| TSEL | digital input | picks that input: low for INP, high for INN |
 | IBIAS | current input | 1 uA drawn out of the pin by the reference, a PMOS diode inside |
 
 All figures are taken with the bench of the specification: a 10 pF photodiode with 1 nA of dark current on INP, 10 pF on INN, 1 pF on each output, the pins driven through 1 kOhm and the reference sink in parallel with 100 MOhm.
@@ -161,7 +162,15 @@ Written by scripts/datasheet.tcl from make datasheet on commit 023f153, 2026-12-
 
 ## Tester's procedure
 
-`make testmode CODE=n` selects code n, raises TEST at 40 us and prints the differential step of the output. The test current is one tenth of the current drawn out of IBIAS, so the step is I_ref/10 x Zt of the code. The table gives the step at each corner (extracted core) and the window that a tester may apply. The window runs from the least step over the five corners to the greatest, each widened by the worst ratio error of the 300-sample mismatch run in doc/mismatch.md. It assumes the 1 uA reference. At code 3 the step is only 1.4 to 4.7 mV, so codes 0 and 1 carry the test's resolution.
+A tester runs at one temperature and one supply, so its windows come from the process and passive corners at that condition (27 C and 1.2 V, with tt, ss and ff transistors, each with typical, wcs and bcs passives) and not from the five corners of the specification. `make testmode CODE=n TSEL=t` selects code n, raises TEST at 40 us and prints the differential step, with the test current into INP (t = 0) or into INN (t = 1). The step into INN has the opposite sign. The test current is one tenth of the current drawn out of IBIAS, so each step is I_ref/10 x Zt of the code on that side, and the windows assume the 1 uA reference.
+
+The procedure for each part:
+
+1. Apply VDD and the 1 uA reference, and wait 100 us (start-up took at most 30.1 us, at slow, in the CI run of 47be84b).
+2. For each code, set GAIN0 and GAIN1, hold TEST and TSEL low, read the differential output, raise TEST and read it again after 50 us. Lower TEST, raise TSEL and repeat, so that each code gives a step into INP and a step into INN.
+3. The part passes where each of the eight steps lies in its window, and each ratio of two steps on the same input lies in its window (codes 1, 2 and 3 against code 0, and code 3 against code 2).
+
+The step windows below run from the least step over the nine corners to the greatest, each end widened by the worst test-current ratio error of the 300-sample mismatch record (doc/mismatch.md). `make tester` writes them.
 
 <!-- tester -->
 Written by scripts/tester.tcl from trial.
@@ -181,6 +190,8 @@ The step windows are widened by 0.458 %, the worst test-current ratio error of t
 
 <!-- /tester -->
 
+The step windows of codes 2 and 3 overlap, so the ratios separate them. A ratio of two steps on the same part does not depend on the test current or on the absolute value of rhigh, so its windows are much narrower than the steps'. Each ratio window spans the nine corners and is widened by the largest deviation of that ratio, over 30 mismatch samples at tester_tt, from its value without mismatch.
+
 <!-- tester_ratios -->
 Written by scripts/tester.tcl from trial.
 
@@ -197,11 +208,7 @@ Written by scripts/tester.tcl from trial.
 
 <!-- /tester_ratios -->
 
-The procedure for each part:
-
-1. Apply VDD and the 1 uA reference, and wait 100 us (start-up took at most 30.1 us, at slow, in the CI run of 47be84b).
-2. For each code, set GAIN0 and GAIN1, hold TEST low, read the differential output, raise TEST and read it again after 50 us.
-3. The part passes where each step lies in its window.
+The windows span the passive corners, and the bcs passives alone take the code-0 step from 93.2 to 69.1 mV at tt transistors. A part with Rf 20% low at typical (74.6 mV) therefore passes, because at 27 C it cannot be told from a part with bcs passives, and such parts meet every row at the fast and slow_bcs corners. doc/defects.md judges the procedure by the defects that it must reject (make defects).
 
 ## Layout
 
