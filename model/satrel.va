@@ -22,15 +22,37 @@ module satrel_model(VDD, VSS, INP, INN, OUTP, OUTN, GAIN0, GAIN1, TEST, TSEL, IB
     parameter real q2 = 0.61 from (0:inf);
     parameter real q3 = 0.60 from (0:inf);
 
-    // COMPRESSION PER CODE
-    parameter real kq0 = 0;
-    parameter real kq1 = 0;
-    parameter real kq2 = 0;
-    parameter real kq3 = 0;
-    parameter real kc0 = 0 from [0:inf);
-    parameter real kc1 = 0 from [0:inf);
-    parameter real kc2 = 0 from [0:inf);
-    parameter real kc3 = 0 from [0:inf);
+    // OUTPUT SWING PER CODE
+    // level = swing (1 + k1 x + k2 x^2 + ... + k6 x^6), with x = |swing|/span and span the output
+    // at the code's ambient limit, where the fit ends. The defaults are the model bench's fit at tt.
+    parameter real k1_0 = -0.000101;
+    parameter real k2_0 = 0.0216;
+    parameter real k3_0 = -0.0922;
+    parameter real k4_0 = 0.186;
+    parameter real k5_0 = -0.179;
+    parameter real k6_0 = 0.0666;
+    parameter real k1_1 = -0.00372;
+    parameter real k2_1 = 0.0239;
+    parameter real k3_1 = -0.0982;
+    parameter real k4_1 = 0.197;
+    parameter real k5_1 = -0.188;
+    parameter real k6_1 = 0.0701;
+    parameter real k1_2 = -0.0406;
+    parameter real k2_2 = 0.0604;
+    parameter real k3_2 = -0.132;
+    parameter real k4_2 = 0.254;
+    parameter real k5_2 = -0.244;
+    parameter real k6_2 = 0.0925;
+    parameter real k1_3 = -0.054;
+    parameter real k2_3 = 0.0882;
+    parameter real k3_3 = -0.175;
+    parameter real k4_3 = 0.326;
+    parameter real k5_3 = -0.306;
+    parameter real k6_3 = 0.115;
+    parameter real span0 = 0.189 from (0:inf);
+    parameter real span1 = 0.185 from (0:inf);
+    parameter real span2 = 0.155 from (0:inf);
+    parameter real span3 = 0.148 from (0:inf);
 
     // FEEDBACK RESISTANCE PER CODE
     parameter real rf0 = 1.0e6 from (0:inf);
@@ -61,7 +83,8 @@ module satrel_model(VDD, VSS, INP, INN, OUTP, OUTN, GAIN0, GAIN1, TEST, TSEL, IB
     parameter real vlogic = 0.02 from (0:inf);
 
     real b0, b1, w0, w1, w2, w3;
-    real zt, first, second, tau, kq, kc, rf;
+    real zt, first, second, tau, k1, k2, k3, k4, k5, k6, span, rf;
+    real x, end_level, end_slope, level_of_swing;
     real iin, ibias, test_on, to_inn;
 
     analog begin
@@ -76,8 +99,13 @@ module satrel_model(VDD, VSS, INP, INN, OUTP, OUTN, GAIN0, GAIN1, TEST, TSEL, IB
         zt = w0*zt0 + w1*zt1 + w2*zt2 + w3*zt3;
         first = w0/(2*`M_PI*fn0*q0) + w1/(2*`M_PI*fn1*q1) + w2/(2*`M_PI*fn2*q2) + w3/(2*`M_PI*fn3*q3);
         second = w0/pow(2*`M_PI*fn0, 2) + w1/pow(2*`M_PI*fn1, 2) + w2/pow(2*`M_PI*fn2, 2) + w3/pow(2*`M_PI*fn3, 2);
-        kq = w0*kq0 + w1*kq1 + w2*kq2 + w3*kq3;
-        kc = w0*kc0 + w1*kc1 + w2*kc2 + w3*kc3;
+        k1 = w0*k1_0 + w1*k1_1 + w2*k1_2 + w3*k1_3;
+        k2 = w0*k2_0 + w1*k2_1 + w2*k2_2 + w3*k2_3;
+        k3 = w0*k3_0 + w1*k3_1 + w2*k3_2 + w3*k3_3;
+        k4 = w0*k4_0 + w1*k4_1 + w2*k4_2 + w3*k4_3;
+        k5 = w0*k5_0 + w1*k5_1 + w2*k5_2 + w3*k5_3;
+        k6 = w0*k6_0 + w1*k6_1 + w2*k6_2 + w3*k6_3;
+        span = w0*span0 + w1*span1 + w2*span2 + w3*span3;
         rf = w0*rf0 + w1*rf1 + w2*rf2 + w3*rf3;
 
         // INPUT SENSE
@@ -117,9 +145,23 @@ module satrel_model(VDD, VSS, INP, INN, OUTP, OUTN, GAIN0, GAIN1, TEST, TSEL, IB
         I(level, VSS) <+ zt*(V(current_noise, VSS) + V(voltage_noise, VSS)/rf)
             + ddt(zt*(cdiode + cin)*V(voltage_noise, VSS));
 
-        // COMPRESSION
-        // The output swing solves level = swing + kq swing^2 + kc swing^3.
-        I(swing, VSS) <+ V(swing, VSS) + kq*pow(V(swing, VSS), 2) + kc*pow(V(swing, VSS), 3) - V(level, VSS);
+        // OUTPUT SWING
+        // The swing node solves level = f(swing). f is odd, because a current into INN mirrors
+        // one into INP. Within the span f is the fitted polynomial, and past it f goes on at the
+        // polynomial's end slope to stay monotonic, so the solution is unique. The transistors
+        // leave saturation past the span, where the model no longer holds.
+        x = abs(V(swing, VSS))/span;
+        if (x <= 1) begin
+            level_of_swing = V(swing, VSS)*(1 + x*(k1 + x*(k2 + x*(k3 + x*(k4 + x*(k5 + x*k6))))));
+        end else begin
+            end_level = span*(1 + k1 + k2 + k3 + k4 + k5 + k6);
+            end_slope = 1 + 2*k1 + 3*k2 + 4*k3 + 5*k4 + 6*k5 + 7*k6;
+            if (V(swing, VSS) > 0)
+                level_of_swing = end_level + end_slope*(V(swing, VSS) - span);
+            else
+                level_of_swing = -end_level + end_slope*(V(swing, VSS) + span);
+        end
+        I(swing, VSS) <+ level_of_swing - V(level, VSS);
 
         // OUTPUTS AND SUPPLY
         I(OUTP, VSS) <+ (V(OUTP, VSS) - vocm - 0.5*V(swing, VSS))/rout;

@@ -18,9 +18,8 @@ proc ambient_limit::ramp_top {code} {
     expr {$drop/[dict get $networks $code]}
 }
 
-# The deck: rest until 40 us, then a 4 ms ramp of ambient from zero to the top. The least
-# margin of all devices is built up pairwise, because ngspice has no vector minimum across
-# vectors, and its first fall through zero is the limit.
+# The deck: rest until 40 us, then a 4 ms ramp of ambient from zero to the top. The first fall
+# of the least margin through zero is the limit.
 proc ambient_limit::deck {header netlist root devices code} {
     variable start
     variable length
@@ -31,13 +30,34 @@ proc ambient_limit::deck {header netlist root devices code} {
     lappend lines ".include \"[file join $root benches fixture.spice]\"" ".param code=$code" "" \
         "XDUT vdd 0 inp inn outp outn gain0 gain1 test tsel ibias satrel" \
         "IAMBIENT vdd inp pwl(0 0 $start 0 $stop $top)" "" \
-        ".control" "set num_threads=1"
+        ".control" "set num_threads=1" [save_line $devices] "tran 100n $stop 0 1u" \
+        {*}[margin_lines $devices]
+    set rest [expr {$start - 1e-6}]
+    lappend lines "meas tran limit_time when worst=0 fall=1 from=$start"
+    set index 0
+    foreach device $devices {
+        lappend lines "meas tran rest$index find margin$index at=$rest" \
+            "meas tran at$index find margin$index when worst=0 fall=1 from=$start"
+        incr index
+    }
+    lappend lines ".endc" ".end"
+    join $lines \n
+}
+
+# The probes that the margins need, for one save line
+proc ambient_limit::save_line {devices} {
     set saved {}
     foreach device $devices {
         lassign $device path model
         lappend saved "@n.$path.$model\[vds\]" "@n.$path.$model\[vdss\]"
     }
-    lappend lines "save [join $saved]" "tran 100n $stop 0 1u"
+    return "save [join $saved]"
+}
+
+# Vds - Vdsat of every device as marginN, and their least as worst. The least is built up
+# pairwise, because ngspice has no vector minimum across vectors.
+proc ambient_limit::margin_lines {devices} {
+    set lines {}
     set index 0
     foreach device $devices {
         lassign $device path model
@@ -49,16 +69,20 @@ proc ambient_limit::deck {header netlist root devices code} {
         }
         incr index
     }
-    set rest [expr {$start - 1e-6}]
-    lappend lines "meas tran limit_time when worst=0 fall=1 from=$start"
-    set index 0
-    foreach device $devices {
-        lappend lines "meas tran rest$index find margin$index at=$rest" \
-            "meas tran at$index find margin$index when worst=0 fall=1 from=$start"
-        incr index
+    return $lines
+}
+
+# The project's cells with the netlist that signoff hands over, and the amplifier transistors
+# found in them below satrel instance xdut
+proc ambient_limit::devices {root netlist} {
+    set text [ngspice::read_file $netlist]
+    foreach level $headroom::levels {
+        append text \n [ngspice::read_file [file join $root $level]]
     }
-    lappend lines ".endc" ".end"
-    join $lines \n
+    set cells [headroom::parse_netlist $text]
+    set devices [headroom::transistors $cells satrel xdut]
+    headroom::check_count $devices [headroom::schematic_count $root]
+    list $cells $devices
 }
 
 proc ambient_limit::number {text name} {
@@ -168,13 +192,7 @@ proc ambient_limit::main {} {
     ramp_top $code
 
     set root [pwd]
-    set text [ngspice::read_file $env(SIGNOFF_NETLIST)]
-    foreach level $headroom::levels {
-        append text \n [ngspice::read_file [file join $root $level]]
-    }
-    set cells [headroom::parse_netlist $text]
-    set devices [headroom::transistors $cells satrel xdut]
-    headroom::check_count $devices [headroom::schematic_count $root]
+    lassign [devices $root $env(SIGNOFF_NETLIST)] cells devices
 
     set path [file join $env(SIGNOFF_DIR) ambient_limit.sp]
     ngspice::write_file $path [deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root $devices $code]

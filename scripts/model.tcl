@@ -1,5 +1,5 @@
-source [file join [file dirname [info script]] loopgain.tcl]
-source [file join [file dirname [info script]] ngspice.tcl]
+source [file join [file dirname [file normalize [info script]]] loopgain.tcl]
+source [file join [file dirname [file normalize [info script]]] ambient_limit.tcl]
 
 namespace eval model {
     variable pi [expr {acos(-1)}]
@@ -8,6 +8,7 @@ namespace eval model {
     variable photodiode 10e-12  ;# the bench photodiode, benches/photodiode.spice
     variable load 1e-12         ;# each output's load in the fixture
     variable osdi build/model/satrel.osdi
+    variable swing_terms 6      ;# k1 to k6 of each code in model/satrel.va
 }
 
 # COMPLEX ARITHMETIC
@@ -108,22 +109,37 @@ proc model::bandwidth {rows} {
     error "the response never falls 3 dB below its level at [lindex $rows 0 0] Hz"
 }
 
-# Worst relative error of the model's bandwidth against the channel's, in percent, over
-# codes given as {code model channel}
-proc model::bandwidth_error {pairs} {
+# Worst relative error of the model against the channel, in percent, over codes given as
+# {code model channel}. The channel's figure must be positive.
+proc model::worst_error {pairs} {
     if {![llength $pairs]} {
-        error "no bandwidths to compare"
+        error "no figures to compare"
     }
-    set worst ""
+    set errors {}
     foreach pair $pairs {
         lassign $pair code ours theirs
         if {![string is double -strict $ours] || ![string is double -strict $theirs] || $theirs <= 0.0} {
-            error "code $code: bandwidths '$ours' and '$theirs' can't be compared"
+            error "code $code: figures '$ours' and '$theirs' can't be compared"
         }
-        set error [expr {100.0*abs($ours - $theirs)/$theirs}]
-        if {$worst eq "" || $error > [lindex $worst 1]} {
-            set worst [list $code $error]
+        lappend errors [list $code [expr {100.0*abs($ours - $theirs)/$theirs}]]
+    }
+    worst_code $errors 1
+}
+
+# The code with the greatest figure in one column of rows {code figure ...}, as {code figure}
+proc model::worst_code {rows column} {
+    set worst ""
+    foreach row $rows {
+        set value [lindex $row $column]
+        if {![string is double -strict $value]} {
+            error "code [lindex $row 0]: '$value' is not a number"
         }
+        if {$worst eq "" || $value > [lindex $worst 1]} {
+            set worst [list [lindex $row 0] $value]
+        }
+    }
+    if {$worst eq ""} {
+        error "no figures to compare"
     }
     return $worst
 }
@@ -258,81 +274,170 @@ proc model::close_loop {amplifier points} {
     return $rows
 }
 
-# COMPRESSION
-# The loaded amplifier's DC sweep gives x(vod), the input that each differential output
-# needs, and the network gives I R = x + vod at DC. The fit takes the stretch around the centre
-# where the sweep's slope stays above half its central value, and its output span is the
-# smaller of the two ends. Fitting x = g0 + g1 v + g2 v^2 + g3 v^3 there leaves
-# vlin = v + k2 v^2 + k3 v^3, with vlin = I R/(1 + g1) the output that a linear channel gives.
-proc model::compression {rows} {
+# AMBIENT LIMIT
+# Rows of the swing deck's table, {current vod current worst}, checked and read as
+# {current vod worst}
+proc model::swing_points {rows} {
     set points {}
     foreach row $rows {
         if {[llength $row] != 4} {
-            error "the sweep table must hold x, vid, x, vod"
+            error "the swing table must hold the current, vod, the current and the least margin"
         }
-        lassign $row sweep vid again vod
-        if {$sweep != $again} {
-            error "the sweep columns disagree"
+        lassign $row current vod again worst
+        if {$current != $again} {
+            error "the swing table's current columns disagree"
         }
-        lappend points [list $vid $vod]
+        lappend points [list $current $vod $worst]
     }
     if {[llength $points] < 20} {
-        error "the sweep holds only [llength $points] points"
+        error "the swing table holds only [llength $points] points"
     }
-    set centre 0
-    foreach point $points {
-        if {abs([lindex $point 0]) < abs([lindex $points $centre 0])} {
-            set centre [lsearch -exact $points $point]
-        }
-    }
-    if {$centre == 0 || $centre == [llength $points] - 1} {
-        error "the sweep does not run through zero input"
-    }
-    set central [slope $points $centre]
-    if {$central <= 0.0} {
-        error "the sweep gives no positive gain at its centre"
-    }
-    set high $centre
-    while {$high < [llength $points] - 2 && [slope $points [expr {$high + 1}]] >= 0.5*$central} {
-        incr high
-    }
-    set low $centre
-    while {$low > 1 && [slope $points [expr {$low - 1}]] >= 0.5*$central} {
-        incr low -1
-    }
-    if {$high == [llength $points] - 2 || $low == 1} {
-        error "the sweep ends before the amplifier's gain falls to half"
-    }
-    set span [expr {min(abs([lindex $points $high 1]), abs([lindex $points $low 1]))}]
-    set rows {}
-    foreach point [lrange $points $low $high] {
-        lassign $point x v
-        if {abs($v) <= $span} {
-            lappend rows [list 1.0 [list 1.0 $v [expr {$v*$v}] [expr {$v*$v*$v}]] $x]
-        }
-    }
-    if {[llength $rows] < 8} {
-        error "only [llength $rows] sweep points lie within the output span of $span V"
-    }
-    lassign [least_squares $rows] g0 g1 g2 g3
-    if {$g1 <= 0.0} {
-        error "the fit gives no positive gain at the centre"
-    }
-    if {$g3 < 0.0 || $g2*$g2 >= 3.0*$g3*(1.0 + $g1)} {
-        error "the fitted output does not compress steadily (g1 = $g1, g2 = $g2, g3 = $g3)"
-    }
-    dict create gain [expr {1.0/$g1}] k2 [expr {$g2/(1.0 + $g1)}] k3 [expr {$g3/(1.0 + $g1)}] \
-        offset [expr {$g0/$g1}] span $span
+    return $points
 }
 
-# Central-difference slope d vod/d vid at one point of a sweep
+# The current at which the least saturation margin first falls through zero, interpolated
+# between the sweep points on either side
+proc model::ambient_limit {points} {
+    set rest [lindex $points 0 2]
+    if {$rest <= 0.0} {
+        error [format "an amplifier transistor is out of saturation with no ambient (%.4g mV)" [expr {1e3*$rest}]]
+    }
+    set last [lindex $points 0]
+    foreach point [lrange $points 1 end] {
+        lassign $point current vod worst
+        if {$worst <= 0.0} {
+            lassign $last current0 vod0 worst0
+            return [expr {$current0 + ($current - $current0)*$worst0/($worst0 - $worst)}]
+        }
+        set last $point
+    }
+    error [format "every amplifier transistor stayed saturated up to %.4g uA, the end of the sweep" \
+        [expr {1e6*[lindex $points end 0]}]]
+}
+
+# OUTPUT SWING
+# The model's level is zt I, and its swing v solves zt I = v (1 + k1 x + ... + k6 x^6) with
+# x = v/span, so its small-signal Zt is zt/(1 + 2 k1 x + ... + 7 k6 x^6). The transistors' v is
+# the change of their output from zero current, and span is v at the ambient limit. The fit
+# takes both equations at every sweep point below the limit, each divided through to a relative
+# error: the DC output as zt I/v - 1 and the slope as zt/Zt - 1.
+proc model::swing {points zt limit} {
+    variable swing_terms
+    if {$zt <= 0.0} {
+        error "the transimpedance $zt Ohm is not positive"
+    }
+    set origin [lindex $points 0 1]
+    set span ""
+    set below {}
+    for {set index 1} {$index < [llength $points] - 1} {incr index} {
+        lassign [lindex $points $index] current vod
+        lassign [lindex $points [expr {$index - 1}]] before_current before_vod
+        if {$current > $limit} {
+            set span [expr {$before_vod - $origin + ($vod - $before_vod)*($limit - $before_current)/($current - $before_current)}]
+            break
+        }
+        set v [expr {$vod - $origin}]
+        if {$current <= 0.0 || $v <= 0.0} {
+            error [format "the output does not rise with current into INP (%.4g mV at %.4g uA)" \
+                [expr {1e3*$v}] [expr {1e6*$current}]]
+        }
+        set slope [slope $points $index]
+        if {$slope <= 0.0} {
+            error [format "the output falls with current into INP at %.4g uA" [expr {1e6*$current}]]
+        }
+        lappend below [list $current $v $slope]
+    }
+    if {$span eq ""} {
+        error [format "the sweep ends before the ambient limit of %.4g uA" [expr {1e6*$limit}]]
+    }
+    if {[llength $below] < 4*$swing_terms} {
+        error "only [llength $below] sweep points lie below the ambient limit"
+    }
+
+    set rows {}
+    foreach point $below {
+        lassign $point current v slope
+        set x [expr {$v/$span}]
+        set level {}
+        set small_signal {}
+        for {set n 1} {$n <= $swing_terms} {incr n} {
+            lappend level [expr {$x**$n}]
+            lappend small_signal [expr {($n + 1)*$x**$n}]
+        }
+        lappend rows [list 1.0 $level [expr {$zt*$current/$v - 1.0}]] \
+            [list 1.0 $small_signal [expr {$zt/$slope - 1.0}]]
+    }
+    set coefficients [least_squares $rows]
+    foreach point $below {
+        set x [expr {[lindex $point 1]/$span}]
+        if {[swing_slope $coefficients $x] <= 0.0} {
+            error [format "the fitted swing turns back at %.4g mV" [expr {1e3*[lindex $point 1]}]]
+        }
+    }
+    dict create coefficients $coefficients span $span limit $limit
+}
+
+# The fitted swing for a level below the span, by Newton's method from the level itself
+proc model::swing_at {coefficients span level} {
+    set v $level
+    for {set step 0} {$step < 50} {incr step} {
+        set x [expr {$v/$span}]
+        set gain 1.0
+        set n 1
+        foreach k $coefficients {
+            set gain [expr {$gain + $k*$x**$n}]
+            incr n
+        }
+        set change [expr {($v*$gain - $level)/[swing_slope $coefficients $x]}]
+        set v [expr {$v - $change}]
+        if {abs($change) <= 1e-12*abs($level)} {
+            return $v
+        }
+    }
+    error [format "the fitted swing does not settle for a level of %.4g mV" [expr {1e3*$level}]]
+}
+
+# Worst relative error of the fitted swing against the sweep below the limit, in percent, as
+# {dc zt}: the DC output and the small-signal Zt
+proc model::swing_errors {fit points zt} {
+    set coefficients [dict get $fit coefficients]
+    set span [dict get $fit span]
+    set origin [lindex $points 0 1]
+    lassign {0.0 0.0} dc small_signal
+    for {set index 1} {$index < [llength $points] - 1} {incr index} {
+        lassign [lindex $points $index] current vod
+        if {$current > [dict get $fit limit]} {
+            break
+        }
+        set slope [slope $points $index]
+        set theirs [expr {$vod - $origin}]
+        set ours [swing_at $coefficients $span [expr {$zt*$current}]]
+        set ours_slope [expr {$zt/[swing_slope $coefficients [expr {$ours/$span}]]}]
+        set dc [expr {max($dc, 100.0*abs($ours/$theirs - 1.0))}]
+        set small_signal [expr {max($small_signal, 100.0*abs($ours_slope/$slope - 1.0))}]
+    }
+    list $dc $small_signal
+}
+
+# Central-difference slope d vod/d I at one point of a sweep
 proc model::slope {points index} {
     lassign [lindex $points [expr {$index - 1}]] x0 v0
     lassign [lindex $points [expr {$index + 1}]] x1 v1
     if {$x1 == $x0} {
-        error "two sweep points share one input"
+        error "two sweep points share one current"
     }
     expr {($v1 - $v0)/($x1 - $x0)}
+}
+
+# d level/d swing of the fitted swing at x = v/span
+proc model::swing_slope {coefficients x} {
+    set sum 1.0
+    set n 1
+    foreach k $coefficients {
+        set sum [expr {$sum + ($n + 1)*$k*$x**$n}]
+        incr n
+    }
+    return $sum
 }
 
 # Least squares over {weight basis target} rows, basis a list of the same length in each
@@ -488,37 +593,51 @@ proc model::network_deck {context vicm code} {
     join $lines \n
 }
 
-# The amplifier loaded by the network at one code, its inputs swept apart around the common
-# mode. The sweep runs from the most negative point so that each step starts from its
-# neighbour's solution.
-proc model::sweep_deck {context vicm code {span 0.15}} {
-    set lines [preamble "Satrel model: DC sweep of the loaded amplifier at code $code" $context]
+# The amplifier and network at one code, wired as in satrel, with a DC sweep of current from
+# VDD into INP alone as the photodiode drives it. The least saturation margin of the amplifier
+# transistors is written with the output.
+proc model::swing_deck {context code devices top {steps 400}} {
+    set lines [preamble "Satrel model: DC sweep of photocurrent into INP at code $code" $context]
     lappend lines {*}[gain_pins $code] "" \
         "XAMP vdd 0 inp inn outp outn nbias trim satrel_amp" \
         "XCMFB vdd 0 outp outn trim nbias ref satrel_cmfb" \
         "XFB inp inn outp outn gain0 gain1 vdd 0 satrel_fbnet" \
         "XBIAS vdd 0 ibias test tsel inp inn ref nbias ref satrel_bias" \
-        "VCM cm 0 $vicm" "VSWEEP inp cm dc 0" "EMIRROR inn cm inp cm -1" "" \
-        ".control" "set num_threads=1" \
-        "dc VSWEEP -$span $span [expr {$span/100.0}]" \
-        "let vid = v(inp) - v(inn)" "let vod = v(outp) - v(outn)" \
-        "wrdata sweep$code.txt vid vod" ".endc" ".end"
+        "IAMBIENT vdd inp dc 0" "" \
+        ".control" "set num_threads=1" "save v(outp) v(outn)" [ambient_limit::save_line $devices] \
+        [format "dc IAMBIENT 0 %.6g %.6g" $top [expr {$top/$steps}]] \
+        "let vod = v(outp) - v(outn)" {*}[ambient_limit::margin_lines $devices] \
+        "wrdata swing$code.txt vod worst" ".endc" ".end"
     join $lines \n
 }
 
-# The whole channel at one code, as the ac bench runs it
-proc model::channel_deck {context code} {
+# The output at rest and with a DC ambient current in the photodiode, and Zt at 1 kHz there
+proc model::ambient_lines {ambient} {
+    list "op" "let rest_vod = v(outp) - v(outn)" "print rest_vod" \
+        [format "alterparam ambient=%.6g" $ambient] "reset" \
+        "op" "let lit_vod = v(outp) - v(outn)" "print lit_vod" \
+        "ac lin 1 1k 1k" "let lit_zt = mag(v(outp) - v(outn))" "print lit_zt"
+}
+
+# The DC output's change and Zt from a log of those lines
+proc model::ambient_point {log} {
+    dict create dc [expr {[printed $log lit_vod] - [printed $log rest_vod]}] zt [printed $log lit_zt]
+}
+
+# The whole channel at one code, as the ac bench runs it, then at an ambient current
+proc model::channel_deck {context code ambient} {
     set lines [preamble "Satrel model: the transistor channel at code $code" $context]
     lappend lines {*}[gain_pins $code] "" \
         "XDUT vdd 0 inp inn outp outn gain0 gain1 test tsel ibias satrel" \
         "ISIGNAL vdd inp dc 0 ac 1" "" \
         ".control" "set num_threads=1" "save v(outp) v(outn)" "ac dec 40 100 100meg" \
-        "let zt = v(outp) - v(outn)" "wrdata channel$code.txt zt" ".endc" ".end"
+        "let zt = v(outp) - v(outn)" "wrdata channel$code.txt zt" {*}[ambient_lines $ambient] \
+        ".endc" ".end"
     join $lines \n
 }
 
 # The model in the same fixture, at one code
-proc model::model_deck {context parameters code {noise 0}} {
+proc model::model_deck {context parameters code ambient {noise 0}} {
     set lines [preamble "Satrel model: the Verilog-A model at code $code" $context]
     lappend lines {*}[gain_pins $code] "" \
         "NDUT vdd 0 inp inn outp outn gain0 gain1 test tsel ibias satrel_channel" \
@@ -529,7 +648,7 @@ proc model::model_deck {context parameters code {noise 0}} {
         lappend lines "noise v(outp,outn) ISIGNAL dec 40 10 40k" "setplot noise2" \
             "let model_noise_pa = inoise_total*1e12" "print model_noise_pa"
     }
-    lappend lines ".endc" ".end"
+    lappend lines {*}[ambient_lines $ambient] ".endc" ".end"
     join $lines \n
 }
 
@@ -565,6 +684,19 @@ proc model::table {context name columns} {
 }
 
 # FIT
+# The swing deck places satrel's four blocks under satrel's own instance names, so the devices
+# found below the channel's instance xdut keep their paths there without that prefix.
+proc model::block_devices {context} {
+    lassign [ambient_limit::devices [dict get $context root] [dict get $context netlist]] cells devices
+    lmap device $devices {
+        lassign $device path model
+        if {![string match xdut.* $path]} {
+            error "device $path does not lie below xdut"
+        }
+        list [string range $path 5 end] $model
+    }
+}
+
 # Every block simulation of one corner, and the model's parameters from them
 proc model::fit {context} {
     variable codes
@@ -584,6 +716,7 @@ proc model::fit {context} {
     run $context voltage_noise [noise_deck $context $vicm]
     set noise [voltage_noise [table $context voltage_noise.txt 2]]
 
+    set devices [block_devices $context]
     set parameters [dict create]
     set summary [dict create amplifier $amplifier operating $operating noise $noise]
     foreach code $codes {
@@ -591,15 +724,21 @@ proc model::fit {context} {
         set points [network [table $context network$code.txt 12]]
         set resistance [resistance $points]
         set closed [fit_two_pole [close_loop $amplifier $points]]
-        run $context sweep$code [sweep_deck $context $vicm $code]
-        set compressed [compression [table $context sweep$code.txt 4]]
+        run $context swing$code [swing_deck $context $code $devices [ambient_limit::ramp_top $code]]
+        set points [swing_points [table $context swing$code.txt 4]]
+        set swing [swing $points [dict get $closed gain] [ambient_limit $points]]
         dict set parameters zt$code [dict get $closed gain]
         dict set parameters fn$code [dict get $closed fn]
         dict set parameters q$code [dict get $closed q]
         dict set parameters rf$code $resistance
-        dict set parameters kq$code [dict get $compressed k2]
-        dict set parameters kc$code [dict get $compressed k3]
-        dict set summary code$code [dict create network $resistance closed $closed compression $compressed]
+        set n 1
+        foreach k [dict get $swing coefficients] {
+            dict set parameters k${n}_$code $k
+            incr n
+        }
+        dict set parameters span$code [dict get $swing span]
+        dict set summary code$code [dict create network $resistance closed $closed swing $swing \
+            fit_errors [swing_errors $swing $points [dict get $closed gain]]]
     }
     dict set parameters cin $cin
     dict set parameters cdiode $photodiode
@@ -614,22 +753,37 @@ proc model::fit {context} {
 
 
 # MODEL AGAINST TRANSISTORS
-proc model::compare {context parameters} {
+# Bandwidth at zero ambient, and the DC output and Zt at half of each code's ambient limit
+proc model::compare {context parameters summary} {
     variable codes
-    set pairs {}
+    set pairs {bandwidth {} dc {} zt {}}
     set lines {}
+    set fit_errors {}
     foreach code $codes {
-        run $context channel$code [channel_deck $context $code]
+        lappend fit_errors [list $code {*}[dict get $summary code$code fit_errors]]
+        set limit [dict get $summary code$code swing limit]
+        set ambient [expr {0.5*$limit}]
+        set log [run $context channel$code [channel_deck $context $code $ambient]]
         set theirs [table $context channel$code.txt 3]
-        set log [run $context model$code [model_deck $context $parameters $code [expr {$code == 0}]]]
+        set lit_theirs [ambient_point $log]
+        set log [run $context model$code [model_deck $context $parameters $code $ambient [expr {$code == 0}]]]
         set ours [table $context model$code.txt 3]
+        set lit_ours [ambient_point $log]
         set bandwidth_ours [bandwidth $ours]
         set bandwidth_theirs [bandwidth $theirs]
-        lappend pairs [list $code $bandwidth_ours $bandwidth_theirs]
+        dict lappend pairs bandwidth [list $code $bandwidth_ours $bandwidth_theirs]
+        foreach name {dc zt} {
+            dict lappend pairs $name [list $code [dict get $lit_ours $name] [dict get $lit_theirs $name]]
+        }
         lappend lines [format "model_bw%d_khz = %.5g" $code [expr {$bandwidth_ours/1e3}]] \
             [format "channel_bw%d_khz = %.5g" $code [expr {$bandwidth_theirs/1e3}]] \
             [format "model_zt%d_dbohm = %.5g" $code [expr {20.0*log10([magnitude [lrange [lindex $ours 0] 1 2]])}]] \
-            [format "channel_zt%d_dbohm = %.5g" $code [expr {20.0*log10([magnitude [lrange [lindex $theirs 0] 1 2]])}]]
+            [format "channel_zt%d_dbohm = %.5g" $code [expr {20.0*log10([magnitude [lrange [lindex $theirs 0] 1 2]])}]] \
+            [format "ambient_limit%d_ua = %.4g" $code [expr {1e6*$limit}]] \
+            [format "model_lit_dc%d_mv = %.5g" $code [expr {1e3*[dict get $lit_ours dc]}]] \
+            [format "channel_lit_dc%d_mv = %.5g" $code [expr {1e3*[dict get $lit_theirs dc]}]] \
+            [format "model_lit_zt%d_kohm = %.5g" $code [expr {1e-3*[dict get $lit_ours zt]}]] \
+            [format "channel_lit_zt%d_kohm = %.5g" $code [expr {1e-3*[dict get $lit_theirs zt]}]]
         if {$code == 0} {
             lappend lines [format "noise_pa = %.5g" [printed $log model_noise_pa]]
         }
@@ -640,8 +794,16 @@ proc model::compare {context parameters} {
     }
     lappend lines [format "output_cm_mv = %.4g" [expr {1e3*[dict get $parameters vocm]}]] \
         [format "input_cm_mv = %.4g" [expr {1e3*[dict get $parameters vicm]}]]
-    lassign [bandwidth_error $pairs] worst error
-    lappend lines [format "bw_err_pct = %.4g" $error] "worst code: $worst"
+    foreach {name figure} {bandwidth bw_err_pct dc lit_dc_err_pct zt lit_zt_err_pct} {
+        lassign [worst_error [dict get $pairs $name]] worst error
+        lappend lines [format "%s = %.4g" $figure $error] "worst code of $figure: $worst"
+    }
+
+    # the fit against the block sweep, at every point up to the limit
+    foreach figure {swing_fit_dc_err_pct swing_fit_zt_err_pct} column {1 2} {
+        lassign [worst_code $fit_errors $column] worst error
+        lappend lines [format "%s = %.4g" $figure $error] "worst code of $figure: $worst"
+    }
     return $lines
 }
 
@@ -655,7 +817,8 @@ proc model::report {parameters summary} {
         lappend lines [format "amplifier %s %.6g" $name $value]
     }
     foreach code {0 1 2 3} {
-        lappend lines [format "code %d output span %.4g V" $code [dict get $summary code$code compression span]]
+        lappend lines [format "code %d ambient limit %.4g uA, output span %.4g V" $code \
+            [expr {1e6*[dict get $summary code$code swing limit]}] [dict get $summary code$code swing span]]
     }
     return $lines
 }
@@ -687,7 +850,7 @@ if {[info script] eq $argv0} {
     if {[catch {
         set context [model::context]
         lassign [model::fitted $context] parameters summary
-        puts [join [model::compare $context $parameters] \n]
+        puts [join [model::compare $context $parameters $summary] \n]
     } message]} {
         puts stderr "model: $message"
         exit 1

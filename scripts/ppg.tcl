@@ -88,17 +88,15 @@ proc ppg::peak_current {} {
     expr {$photocurrent*(1.0 + 3.0*$wander + $pulsatile) + $ambient}
 }
 
-# The highest-gain code whose output at the record's largest current stays within the span
-# where the fitted compression holds
-proc ppg::choose_code {parameters summary} {
+# The highest-gain code whose ambient limit holds the record's largest current
+proc ppg::choose_code {summary} {
     set peak [peak_current]
     foreach code {0 1 2 3} {
-        set output [expr {[dict get $parameters zt$code]*$peak}]
-        if {$output <= [dict get $summary code$code compression span]} {
+        if {$peak <= [dict get $summary code$code swing limit]} {
             return $code
         }
     }
-    error [format "no code keeps %.3g A within its output span" $peak]
+    error [format "no code holds %.3g uA within its ambient limit" [expr {1e6*$peak}]]
 }
 
 proc ppg::deck {context parameters code beating name} {
@@ -163,7 +161,7 @@ proc ppg::measure {rows quiet} {
 proc ppg::record {context parameters summary} {
     variable photocurrent
     variable ambient
-    set code [choose_code $parameters $summary]
+    set code [choose_code $summary]
     set records {}
     foreach beating {1 0} name {ppg quiet} {
         model::run $context $name [deck $context $parameters $code $beating $name]
@@ -171,6 +169,8 @@ proc ppg::record {context parameters summary} {
     }
     lassign [measure {*}$records] before after error
     list [format "code = %d" $code] \
+        [format "peak_ua = %.4g" [expr {1e6*[peak_current]}]] \
+        [format "code_limit_ua = %.4g" [expr {1e6*[dict get $summary code$code swing limit]}]] \
         [format "before_mv = %.5g" [expr {1e3*$before}]] \
         [format "after_mv = %.5g" [expr {1e3*$after}]] \
         [format "amplitude_err_pct = %.4g" $error] \

@@ -54,6 +54,38 @@ test deck-ramp {the deck ramps from zero at 40 us to the top at 4.04 ms} -body {
     regexp -inline -line {^IAMBIENT .*$} [ambient_limit::deck header.spice cells.spice /root $devices 1]
 } -result {{IAMBIENT vdd inp pwl(0 0 40e-6 0 0.00404 2.4e-6)}}
 
+test save-line {one save line holds Vds and Vdsat of every device} -body {
+    ambient_limit::save_line $pair
+} -result {save @n.xdut.xamp.xpair.x0.nsg13_lv_nmos[vds] @n.xdut.xamp.xpair.x0.nsg13_lv_nmos[vdss] @n.xdut.xamp.xpair.x1.nsg13_lv_nmos[vds] @n.xdut.xamp.xpair.x1.nsg13_lv_nmos[vdss]}
+
+test margin-sign {each margin is Vds less Vdsat} -body {
+    lindex [ambient_limit::margin_lines $pair] 0
+} -result {let margin0 = @n.xdut.xamp.xpair.x0.nsg13_lv_nmos[vds] - @n.xdut.xamp.xpair.x0.nsg13_lv_nmos[vdss]}
+
+# DEVICE SEARCH
+proc leaves_netlist {} {
+    set root [file normalize [file join [file dirname [info script]] ..]]
+    set text ""
+    foreach file $headroom::leaves {
+        append text [ngspice::read_file [file join $root $file]] \n
+    }
+    set netlist [file join [temporaryDirectory] leaves.spice]
+    ngspice::write_file $netlist $text
+    return $netlist
+}
+
+test devices-schematic {the leaves' schematics with the levels above give all 31 devices} -body {
+    set root [file normalize [file join [file dirname [info script]] ..]]
+    set netlist [leaves_netlist]
+    lassign [ambient_limit::devices $root $netlist] cells devices
+    file delete $netlist
+    list [llength $devices] [dict exists $cells satrel] [lindex $devices 0]
+} -result {31 1 {xdut.xamp.xpair.xa1 nsg13_lv_nmos}}
+
+test devices-no-netlist {a missing netlist is an error} -body {
+    ambient_limit::devices [file normalize [file join [file dirname [info script]] ..]] [file join [temporaryDirectory] none.spice]
+} -returnCodes error -match glob -result {can't read *none.spice}
+
 # WORST DEVICE
 test limiting-second {the device with the lower margin at the crossing wins when it comes second} -body {
     dict get [ambient_limit::read_log [log_of 1.04e-03 {1.8e-01 1.9e-01} {1.2e-01 1.0e-17}] $pair 0] device

@@ -62,18 +62,36 @@ test bandwidth-single-pole {a lone 50 kHz pole has its -3 dB point at 50 kHz} -b
 test compare-twenty-percent {a model 20% off in bandwidth fails the 15% comparison} -body {
     set channel [model::bandwidth [response 1e6 90e3 600e3]]
     set ours [model::bandwidth [response 1e6 108e3 720e3]]
-    lassign [model::bandwidth_error [list [list 0 $ours $channel]]] code error
+    lassign [model::worst_error [list [list 0 $ours $channel]]] code error
     list $code [near $error 20.0 0.01] [expr {$error > 15.0}]
 } -result {0 1 1}
 
 test compare-worst-either-order {the worst code is found whichever comes first} -body {
     set pairs {{0 100.0 100.0} {1 110.0 100.0} {2 95.0 100.0}}
-    list [lindex [model::bandwidth_error $pairs] 0] [lindex [model::bandwidth_error [lreverse $pairs]] 0]
+    list [lindex [model::worst_error $pairs] 0] [lindex [model::worst_error [lreverse $pairs]] 0]
 } -result {1 1}
 
 test compare-missing {a code with no bandwidth fails} -body {
-    model::bandwidth_error {{0 {} 100.0}}
+    model::worst_error {{0 {} 100.0}}
 } -returnCodes error -match glob -result {*can't be compared*}
+
+test compare-negative-channel {a channel figure of the wrong sign can't be compared} -body {
+    model::worst_error {{0 95.0 -95.0}}
+} -returnCodes error -match glob -result {*can't be compared*}
+
+test compare-none {no codes to compare fails} -body {
+    model::worst_error {}
+} -returnCodes error -result {no figures to compare}
+
+test worst-code-either-order {the greatest figure of a column wins whichever comes first} -body {
+    set rows {{0 0.5 3.0} {1 2.0 1.0} {2 1.0 2.0}}
+    list [model::worst_code $rows 1] [model::worst_code [lreverse $rows] 1] \
+        [model::worst_code $rows 2] [model::worst_code [lreverse $rows] 2]
+} -result {{1 2.0} {1 2.0} {0 3.0} {0 3.0}}
+
+test worst-code-garbled {a figure that is not a number fails} -body {
+    model::worst_code {{0 0.5} {1 1.2e}} 1
+} -returnCodes error -result {code 1: '1.2e' is not a number}
 
 # CLOSED LOOP
 # A flat amplifier (gm 60 uS, go 5 uS) and a bare 100 kOhm network: at DC,
@@ -118,32 +136,165 @@ test amplifier-wrong-width {a row with vectors missing fails} -body {
     model::amplifier_points [list [lrange [injection_row 1e3] 0 29]]
 } -returnCodes error -match glob -result {*vectors, not 14*}
 
-# COMPRESSION
-# x = v/10 + 0.5 v^3 gives vlin = v + k3 v^3 with k3 = 0.5/(1 + 0.1) = 0.4545 V^-2.
-proc sweep_rows {g1 g3} {
+# AMBIENT LIMIT
+# A swing table as the deck writes it: the least margin falls linearly from 50 mV and crosses
+# zero at the given current, the output rises as zt I.
+proc limit_table {crossing {zt 1e6} {top 0.6e-6} {steps 400}} {
     set rows {}
-    for {set k -300} {$k <= 300} {incr k} {
-        set v [expr {$k*0.002}]
-        set x [expr {$g1*$v + $g3*$v**3}]
-        lappend rows [list $k $x $k $v]
+    for {set k 0} {$k <= $steps} {incr k} {
+        set current [expr {$k*$top/$steps}]
+        lappend rows [list $current [expr {1e-3 + $zt*$current}] $current [expr {0.05*(1.0 - $current/$crossing)}]]
     }
     return $rows
 }
 
-test compression-cubic {a known cubic comes back as its compression} -body {
-    set fit [model::compression [sweep_rows 0.1 0.5]]
-    list [near [dict get $fit gain] 10.0 1e-6] [near [dict get $fit k3] 0.454545 1e-4] \
-        [expr {abs([dict get $fit k2]) < 1e-9}]
-} -result {1 1 1}
+test limit-known {a margin that falls through zero at 0.2047 uA gives that current} -body {
+    format %.4f [expr {1e6*[model::ambient_limit [model::swing_points [limit_table 0.2047e-6]]]}]
+} -result 0.2047
 
-test compression-span {the span ends where the slope falls to half} -body {
-    # slope 1/(g1 + 3 g3 v^2) halves at v = sqrt(g1/(3 g3)) = 0.258 V
-    near [dict get [model::compression [sweep_rows 0.1 0.5]] span] 0.258 0.02
+test limit-first-fall {the first fall through zero is the limit, not a later one} -body {
+    set points {}
+    foreach current {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20} \
+            margin {5 4 3 2 1 -1 -2 1 2 3 -1 -2 -3 -4 -5 -6 -7 -8 -9 -10 -11} {
+        lappend points [list [expr {$current*1e-7}] 0.0 [expr {$margin*1e-3}]]
+    }
+    format %.3f [expr {1e6*[model::ambient_limit $points]}]
+} -result 0.450
+
+test limit-saturated-at-rest {a device out of saturation with no ambient fails} -body {
+    set rows [limit_table 0.2e-6]
+    lset rows 0 3 -2e-3
+    model::ambient_limit [model::swing_points $rows]
+} -returnCodes error -match glob -result {an amplifier transistor is out of saturation with no ambient*}
+
+test limit-never {a sweep that leaves every device saturated fails, and gives no limit} -body {
+    model::ambient_limit [model::swing_points [limit_table 1e-6]]
+} -returnCodes error -result {every amplifier transistor stayed saturated up to 0.6 uA, the end of the sweep}
+
+test swing-table-columns {a swing table row with a column missing fails} -body {
+    model::swing_points [lmap row [limit_table 0.2e-6] {lrange $row 0 2}]
+} -returnCodes error -match glob -result {the swing table must hold*}
+
+test swing-table-disagree {current columns that disagree fail} -body {
+    set rows [limit_table 0.2e-6]
+    lset rows 5 2 1.0
+    model::swing_points $rows
+} -returnCodes error -result {the swing table's current columns disagree}
+
+test swing-table-short {a table of ten rows fails} -body {
+    model::swing_points [lrange [limit_table 0.2e-6] 0 9]
+} -returnCodes error -match glob -result {*only 10 points}
+
+# OUTPUT SWING
+# Points {current vod margin} of a channel whose swing v solves zt I = v (1 - 0.1 x + 0.2 x^2)
+# with x = v/0.2 V, stepped evenly in v up to 1.5 times the span. The margin crosses zero where
+# v is 0.2 V, so that is the span.
+proc swing_sweep {zt {sign 1.0} {offset 2e-3}} {
+    set span 0.2
+    set limit [expr {$span*1.1/$zt}]
+    set points {}
+    for {set k 0} {$k <= 300} {incr k} {
+        set v [expr {$k*0.001}]
+        set x [expr {$v/$span}]
+        set current [expr {$v*(1.0 - 0.1*$x + 0.2*$x*$x)/$zt}]
+        lappend points [list $current [expr {$offset + $sign*$v}] [expr {0.05*(1.0 - $current/$limit)}]]
+    }
+    return $points
+}
+
+test swing-known {the fit gives back the span, the limit and the small-signal Zt of a known swing} -body {
+    set points [swing_sweep 36e3]
+    set limit [model::ambient_limit $points]
+    set fit [model::swing $points 36e3 $limit]
+    set coefficients [dict get $fit coefficients]
+    # d level/d v = 1 - 0.2 x + 0.6 x^2 is 1.05 at x = 0.5 and 1.4 at x = 1
+    list [near $limit [expr {0.22/36e3}] 1e-9] [near [dict get $fit span] 0.2 1e-6] \
+        [near [model::swing_slope $coefficients 0.5] 1.05 1e-4] [near [model::swing_slope $coefficients 1.0] 1.4 1e-3] \
+        [llength $coefficients]
+} -result {1 1 1 1 6}
+
+test swing-follows {the fitted swing follows the sweep's DC output and Zt at every point} -body {
+    set points [swing_sweep 36e3]
+    set fit [model::swing $points 36e3 [model::ambient_limit $points]]
+    lassign [model::swing_errors $fit $points 36e3] dc zt
+    list [expr {$dc < 0.01}] [expr {$zt < 0.01}]
+} -result {1 1}
+
+test swing-factor-two {a transimpedance off by a factor of 2 leaves a large fit error} -body {
+    set points [swing_sweep 36e3]
+    set fit [model::swing $points 72e3 [model::ambient_limit $points]]
+    lassign [model::swing_errors $fit $points 72e3] dc zt
+    expr {$dc > 10.0 && $zt > 10.0}
 } -result 1
 
-test compression-linear-sweep {a sweep that never compresses is refused} -body {
-    model::compression [sweep_rows 0.1 0.0]
-} -returnCodes error -match glob -result {*ends before*}
+test swing-swapped-sign {an output that falls with current into INP fails} -body {
+    set points [swing_sweep 36e3 -1.0]
+    model::swing $points 36e3 [model::ambient_limit $points]
+} -returnCodes error -match glob -result {the output does not rise with current into INP*}
+
+test swing-sweep-too-short {a sweep that ends before the limit fails} -body {
+    set points [swing_sweep 36e3]
+    model::swing $points 36e3 1.0
+} -returnCodes error -match glob -result {the sweep ends before the ambient limit*}
+
+test swing-too-few {a limit that leaves too few points below it fails} -body {
+    set points [swing_sweep 36e3]
+    model::swing $points 36e3 [lindex $points 10 0]
+} -returnCodes error -match glob -result {only * sweep points lie below the ambient limit}
+
+test swing-at-known {the fitted swing solves the level equation} -body {
+    # level = v (1 - 0.1 x + 0.2 x^2) at v = 0.1 V, x = 0.5, is 0.1 (1 - 0.05 + 0.05) = 0.1 V
+    list [format %.9f [model::swing_at {-0.1 0.2 0 0 0 0} 0.2 0.1]] \
+        [format %.9f [model::swing_at {-0.1 0.2 0 0 0 0} 0.2 [expr {0.2*1.1}]]]
+} -result {0.100000000 0.200000000}
+
+test swing-slope-known {d level/d swing of 1 - 0.2 x + 0.6 x^2 is 1.4 at x = 1} -body {
+    list [format %.6f [model::swing_slope {-0.1 0.2} 1.0]] [format %.6f [model::swing_slope {-0.1 0.2} 0.0]]
+} -result {1.400000 1.000000}
+
+test sweep-slope {the central difference of a line of slope 3 is 3} -body {
+    model::slope {{0.0 1.0} {1.0 4.0} {2.0 7.0}} 1
+} -result 3.0
+
+# AMBIENT POINT
+test ambient-point {the DC output is the change from zero ambient, and Zt as printed} -body {
+    set log "rest_vod = 1.000000e-03\nlit_vod = 9.600000e-02\nlit_zt = 3.664000e+04"
+    set point [model::ambient_point $log]
+    list [near [dict get $point dc] 0.095 1e-9] [near [dict get $point zt] 36640 1e-9]
+} -result {1 1}
+
+test ambient-point-missing {a log with no Zt fails} -body {
+    model::ambient_point "rest_vod = 1.0e-03\nlit_vod = 9.6e-02"
+} -returnCodes error -result {no value of lit_zt in the ngspice log}
+
+test ambient-point-garbled {a log cut inside a number fails} -body {
+    model::ambient_point "rest_vod = 1.0e-03\nlit_vod = 9.6e-\nlit_zt = 3.6e+04"
+} -returnCodes error -result {no value of lit_vod in the ngspice log}
+
+test ambient-lines {the deck sets the ambient between its two operating points} -body {
+    set lines [model::ambient_lines 2.135e-6]
+    list [lsearch -inline $lines alterparam*] [expr {[lsearch $lines "print rest_vod"] < [lsearch $lines alterparam*]}] \
+        [expr {[lsearch $lines alterparam*] < [lsearch $lines "print lit_vod"]}]
+} -result {{alterparam ambient=2.135e-06} 1 1}
+
+# BLOCK DEVICES
+test block-devices {the swing deck's devices are the channel's, without the xdut prefix} -body {
+    set root [file normalize [file join [file dirname [info script]] ..]]
+    set netlist [file join [temporaryDirectory] block_cells.spice]
+    set text ""
+    foreach file $headroom::leaves {
+        append text [ngspice::read_file [file join $root $file]] \n
+    }
+    ngspice::write_file $netlist $text
+    set devices [model::block_devices [dict create root $root netlist $netlist]]
+    file delete $netlist
+    list [llength $devices] [lindex $devices 0] [llength [lsearch -all $devices xdut.*]]
+} -result {31 {xamp.xpair.xa1 nsg13_lv_nmos} 0}
+
+test block-devices-missing {a missing netlist fails} -body {
+    set root [file normalize [file join [file dirname [info script]] ..]]
+    model::block_devices [dict create root $root netlist [file join [temporaryDirectory] missing.spice]]
+} -returnCodes error -match glob -result {can't read *missing.spice}
 
 # NOISE
 test noise-white-and-flicker {30 nV and a 5 kHz corner come back} -body {
@@ -190,12 +341,27 @@ test ppg-records-differ {records sampled at different times fail} -body {
     ppg::measure $rows [lrange $quiet 1 end]
 } -returnCodes error -match glob -result {*hold*samples*}
 
-test ppg-code-choice {the highest-gain code whose output fits its span is chosen} -body {
-    set parameters [dict create zt0 1e6 zt1 2.5e5 zt2 5e4 zt3 4e4]
-    set summary [dict create code0 {compression {span 0.4}} code1 {compression {span 0.4}} \
-        code2 {compression {span 0.2}} code3 {compression {span 0.15}}]
-    # the record peaks at 1 uA (1.06) + 1 uA, so code 1 gives 0.515 V and code 2 0.103 V
-    ppg::choose_code $parameters $summary
+test ppg-code-choice {the highest-gain code whose ambient limit holds the record's peak is chosen} -body {
+    # the record peaks at 1 uA (1.07) + 1 uA = 2.07 uA
+    set summary [dict create code0 {swing {limit 0.2e-6}} code1 {swing {limit 2.0e-6}} \
+        code2 {swing {limit 4.3e-6}} code3 {swing {limit 5.0e-6}}]
+    ppg::choose_code $summary
 } -result 2
+
+test ppg-code-first-fit {a higher-gain code that holds the peak wins over a later one} -body {
+    set summary [dict create code0 {swing {limit 0.2e-6}} code1 {swing {limit 2.1e-6}} \
+        code2 {swing {limit 4.3e-6}} code3 {swing {limit 1.0e-6}}]
+    ppg::choose_code $summary
+} -result 1
+
+test ppg-code-none {a record beyond every code's limit fails} -body {
+    set summary [dict create code0 {swing {limit 0.2e-6}} code1 {swing {limit 0.8e-6}} \
+        code2 {swing {limit 1.9e-6}} code3 {swing {limit 2.0e-6}}]
+    ppg::choose_code $summary
+} -returnCodes error -result {no code holds 2.07 uA within its ambient limit}
+
+test ppg-code-missing {a summary without a code's limit fails} -body {
+    ppg::choose_code [dict create code0 {swing {limit 0.2e-6}}]
+} -returnCodes error -match glob -result {*code1*}
 
 cleanupTests

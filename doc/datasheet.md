@@ -133,7 +133,7 @@ The plot shows the 2 uA ambient step at code 3 (ambient bench at tt, slow and fa
 
 ## Verilog-A model
 
-model/satrel.va is compiled by OpenVAF (`make model` builds it and runs the model bench at CORNER). For each code it has a transimpedance and a pole pair (natural frequency and q), an input capacitance, an input-referred noise with a white floor, a 1/f corner and the rise of the amplifier's voltage noise across the input capacitance, the output common mode, the compression of the output swing, and one tenth of the reference current into INP while TEST is high.
+model/satrel.va is compiled by OpenVAF (`make model` builds it and runs the model bench at CORNER). For each code it has a transimpedance and a pole pair (natural frequency and q), an input capacitance, an input-referred noise with a white floor, a 1/f corner and the rise of the amplifier's voltage noise across the input capacitance, the output common mode, the output swing up to the code's ambient limit, and one tenth of the reference current into INP (into INN with TSEL high) while TEST is high.
 
 The model bench fits every parameter from block simulations at its own corner and never from the channel's own response:
 
@@ -141,11 +141,13 @@ The model bench fits every parameter from block simulations at its own corner an
 - Each code's network comes from satrel_fbnet alone, as its two-port admittances.
 - The input capacitance is read at INP in the broken loop, less the photodiode.
 - The voltage noise is .noise of the amplifier with its inputs held.
-- The compression comes from a DC sweep of the amplifier loaded by each code's network.
+- The output swing comes from a DC sweep of current into INP alone, on the amplifier, common-mode loop, bias and network, as the photodiode drives it. The same sweep gives the code's ambient limit, the current at which the first amplifier transistor leaves saturation, and the fit ends there.
 
 The fit then closes the loop with the 10 pF photodiode and 1 pF loads and fits the pole pair of each code. The bench simulates the transistor channel's AC at the same corner and compares the bandwidths. The model's input is a low-impedance sense, so it is valid for the 10 pF photodiode that its poles were closed with.
 
-The PPG bench fits again at its corner, then runs an 8 s record on the model: 1 uA of LED photocurrent with a 1% pulse at 1.1 beats per second, 2% rms of baseline wander from a seeded PWL with a value every 2 s, and a 1 uA ambient-light step at 4 s. It takes the highest-gain code whose output at the record's largest current stays within the span where the compression fit holds. The pulse amplitude is fitted over three beats before the step and three beats after it, on the record less the same record without its pulse, so that wander and the step cancel. The amplitude error is the compression alone and is zero for a linear model. Against the 1% stretch row it is missed at every corner, by most at fast, where the record runs at code 1.
+The swing v of each code solves zt I = v (1 + k1 x + ... + k6 x^6), where x is v over the output at the ambient limit. The coefficients are fitted to the transistors' DC output and to their small-signal Zt at every point of the sweep. A current into INN gives the mirror image. Past the ambient limit the model goes on at its end slope and no longer follows the transistors, which leave saturation there. The bench holds the model's DC output and its Zt at 1 kHz at half of each code's limit against the transistor channel with the same ambient current.
+
+The PPG bench fits again at its corner, then runs an 8 s record on the model: 1 uA of LED photocurrent with a 1% pulse at 1.1 beats per second, 2% rms of baseline wander from a seeded PWL with a value every 2 s, and a 1 uA ambient-light step at 4 s. It takes the highest-gain code whose ambient limit holds the record's largest current, 2.07 uA with the wander at three sigma. The pulse amplitude is fitted over three beats before the step and three beats after it, on the record less the same record without its pulse, so that wander and the step cancel. The amplitude error is the change of the model's small-signal Zt between the two operating points, and is zero for a linear model.
 
 <!-- model -->
 Written by scripts/datasheet.tcl from make datasheet on commit 023f153, 2026-12-23 (the simulations; the tables were written by scripts/datasheet.tcl of commit a2b9c52, which reads the same run folders), the three drawn blocks extracted and the rest schematic.
