@@ -147,7 +147,7 @@ The fit then closes the loop with the 10 pF photodiode and 1 pF loads and fits t
 
 The swing v of each code solves zt I = v (1 + k1 x + ... + k6 x^6), where x is v over the output at the ambient limit. The coefficients are fitted to the transistors' DC output and to their small-signal Zt at every point of the sweep. A current into INN gives the mirror image. Past the ambient limit the model goes on at its end slope and no longer follows the transistors, which leave saturation there. The bench holds the model's DC output and its Zt at 1 kHz at half of each code's limit against the transistor channel with the same ambient current.
 
-The PPG bench fits again at its corner, then runs an 8 s record on the model: 1 uA of LED photocurrent with a 1% pulse at 1.1 beats per second, 2% rms of baseline wander from a seeded PWL with a value every 2 s, and a 1 uA ambient-light step at 4 s. It takes the highest-gain code whose ambient limit holds the record's largest current, 2.07 uA with the wander at three sigma. The pulse amplitude is fitted over three beats before the step and three beats after it, on the record less the same record without its pulse, so that wander and the step cancel. The amplitude error is the change of the model's small-signal Zt between the two operating points, and is zero for a linear model.
+The PPG bench fits again at its corner, then runs an 8 s record on the model: 1 uA of LED photocurrent with a 1% pulse at 1.1 beats per second, 2% rms of baseline wander from a seeded PWL with a value every 2 s, and a 1 uA ambient-light step at 4 s. It takes the highest-gain code whose ambient limit holds the record's largest current, 2.07 uA with the wander at three sigma. The pulse amplitude is fitted over three beats before the step and three beats after it, on the record less the same record without its pulse, so that wander and the step cancel. The amplitude error is the change of the model's small-signal Zt between the two operating points, and is zero for a linear model. The record runs at code 2 at every corner and meets the 1% stretch row, with 0.09% at slow to 0.62% at fast (`signoff sim signoff/satrel.toml model ppg --corner CORNER` at each corner on commit c8065b1).
 
 <!-- model -->
 Written by scripts/datasheet.tcl from make datasheet on commit 023f153, 2026-12-23 (the simulations; the tables were written by scripts/datasheet.tcl of commit a2b9c52, which reads the same run folders), the three drawn blocks extracted and the rest schematic.
