@@ -108,24 +108,29 @@ budget: setup layout
 	done
 
 # DATASHEET TABLES
-# Every code at every corner, the model and PPG record, noise, overload, 100 offset samples per
-# code and the ambient limit, each into its own folder. signoff sim exits with 1 whenever a row
-# held at one code is run at the others, so its status is not used: scripts/datasheet.tcl
-# fails on any figure that a run did not print.
+# Every code at every corner, Zt over temperature and supply at tt, the model and PPG record,
+# noise for every code, overload with and without the photodiode junction, 30 supply-ripple and
+# 100 offset samples per code and the ambient limit, each into its own folder. signoff sim exits
+# with 1 whenever a row held at one code is run at the others, so its status is not used:
+# scripts/datasheet.tcl fails on any figure that a run did not print.
 datasheet: setup layout $(OSDI)
 	@mkdir -p build/datasheet
-	-signoff sim $(DATASHEET) ac loop --corner $(ALL_CORNERS) --at code=0,1,2,3 --out build/datasheet/codes >build/datasheet/codes.log 2>&1
+	-signoff sim $(DATASHEET) ac loop --corner $(ALL_CORNERS) --at code=0,1,2,3 -j 2 --out build/datasheet/codes >build/datasheet/codes.log 2>&1
+	-signoff sim $(DATASHEET) ac --corner tt --at code=0,1,2,3 --at temp=-10,27,70 -j 2 --out build/datasheet/temperature >build/datasheet/temperature.log 2>&1
+	-signoff sim $(DATASHEET) ac --corner tt --at code=0,1,2,3 --at vdd=1.08,1.2,1.32 -j 2 --out build/datasheet/supply >build/datasheet/supply.log 2>&1
 	-signoff sim $(DATASHEET) testmode --corner $(ALL_CORNERS) --at code=0,1,2,3 --out build/datasheet/testmode >build/datasheet/testmode.log 2>&1
-	-signoff sim $(DATASHEET) model ppg power --corner $(ALL_CORNERS) --out build/datasheet/model >build/datasheet/model.log 2>&1
-	-signoff sim $(DATASHEET) noise --corner $(ALL_CORNERS) --out build/datasheet/noise >build/datasheet/noise.log 2>&1
-	-signoff sim $(DATASHEET) overload --out build/datasheet/overload >build/datasheet/overload.log 2>&1
-	-signoff sim $(DATASHEET) ambient_limit --out build/datasheet/ambient_limit >build/datasheet/ambient_limit.log 2>&1
-	-signoff sim $(DATASHEET) offset --samples 100 --out build/datasheet/offset >build/datasheet/offset.log 2>&1
+	-signoff sim $(DATASHEET) model ppg power --corner $(ALL_CORNERS) -j 2 --out build/datasheet/model >build/datasheet/model.log 2>&1
+	-signoff sim $(DATASHEET) noise --corner $(ALL_CORNERS) --at code=0,1,2,3 -j 2 --out build/datasheet/noise >build/datasheet/noise.log 2>&1
+	-signoff sim $(DATASHEET) overload overload_junction --corner $(ALL_CORNERS) -j 2 --out build/datasheet/overload >build/datasheet/overload.log 2>&1
+	-signoff sim $(DATASHEET) psrr --corner tt --at code=0,3 --samples 30 -j 2 --out build/datasheet/psrr >build/datasheet/psrr.log 2>&1
+	-signoff sim $(DATASHEET) ambient_limit -j 2 --out build/datasheet/ambient_limit >build/datasheet/ambient_limit.log 2>&1
+	-signoff sim $(DATASHEET) offset --samples 100 -j 2 --out build/datasheet/offset >build/datasheet/offset.log 2>&1
 	tclsh scripts/datasheet.tcl build/datasheet doc/datasheet.md \
-		"make datasheet on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip benches layout scripts model 'signoff/*.toml' || echo ' with uncommitted changes'), $$(date -u +%Y-%m-%d), the three drawn blocks extracted and the rest schematic"
+		"make datasheet on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip benches layout scripts model 'signoff/*.toml' || echo ' with uncommitted changes'), $$(date -u +%Y-%m-%d); signoff printed '$$(grep -o -m 1 'Schematic of [^;]*' build/datasheet/codes.log)', so every other leaf ran extracted"
 
 # DATASHEET PLOTS
-# The curves come from the ac, noise and ambient benches through signoff sim, and the pictures
+# The curves come from the ac, noise and ambient benches through signoff sim, Zt against
+# temperature and supply from the ac bench at tt, and the pictures
 # from the GDS that make layout draws. Both are written into doc/ and committed.
 plots: setup layout
 	@command -v gnuplot >/dev/null || { \

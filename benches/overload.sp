@@ -7,7 +7,7 @@ IOVERLOAD vdd inp pwl(0 0 40u 0 41u 10u 91u 10u 92u 0)
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(inp)
+save v(outp) v(outn) v(inp) v(vdd) v(xdut.xfb.b333p) v(xdut.xfb.b56p)
 
 * A 50 ns step limit carries the run through the clipping edges.
 tran 100n 300u 0 50n
@@ -17,6 +17,8 @@ meas tran final avg vdiff from=280u to=300u
 meas tran peak max vdiff from=40u to=92u
 meas tran input_rest avg v(inp) from=30u to=40u
 meas tran input_peak max v(inp) from=40u to=92u
+let above_supply = v(inp) - v(vdd)
+meas tran input_high max above_supply from=40u to=92u
 meas tran undershoot min vdiff from=92u to=300u
 
 * Full scale is taken as the clipped swing that the pulse itself reaches, so the tolerance is 1%
@@ -29,8 +31,17 @@ let recovery_us = 1e6*(back - 92u)
 let peak_mv = 1000*(peak - rest)
 let undershoot_mv = 1000*(undershoot - rest)
 let input_peak_mv = 1000*(input_peak - input_rest)
+let input_over_vdd_mv = 1000*input_high
 let rest_shift_mv = 1000*(final - rest)
-print peak_mv undershoot_mv input_peak_mv rest_shift_mv
+print peak_mv undershoot_mv input_peak_mv input_over_vdd_mv rest_shift_mv
+
+* SWITCHED BRANCHES
+* Every branch is a chain of one rhigh unit (18 for Rf, 6 and 1 for the switched ones), so the
+* share of the network current that passes the two gain switches that code 0 holds off needs no resistance value.
+let rf_units = (v(inp) - v(outn))/18
+let switched_units = (v(xdut.xfb.b333p) - v(outn))/6 + v(xdut.xfb.b56p) - v(outn)
+let switched = 100*switched_units/(rf_units + switched_units)
+meas tran switch_share_pct find switched at=90u
 
 * The last fall of the error is the recovery only if the output stays inside the tolerance to
 * the end, so an output still outside it at 280 us voids the figure.

@@ -8,8 +8,8 @@ namespace eval datasheet {
 }
 
 # RUN FOLDERS
-# signoff sim leaves one folder per run under OUT/spec/BENCH, named CORNER, then _code_N and
-# _sample_K where they apply. A deck prints "name = value" into run.log, its post script into
+# signoff sim leaves one folder per run under OUT/spec/BENCH, named CORNER, then _code_N,
+# _temp_T, _vdd_V and _sample_K where they apply. A deck prints "name = value" into run.log, its post script into
 # post.log and a command bench into command.log.
 proc datasheet::runs {out bench} {
     set folders [glob -nocomplain -types d [file join $out spec $bench *]]
@@ -19,7 +19,8 @@ proc datasheet::runs {out bench} {
     set runs {}
     foreach folder $folders {
         set name [file tail $folder]
-        if {![regexp {^(.+?)(?:_code_(\d+)(?:\.0)?)?(?:_sample_(\d+))?$} $name -> corner code sample]} {
+        if {![regexp {^(.+?)(?:_code_(\d+)(?:\.0)?)?(?:_temp_(-?[0-9.]+))?(?:_vdd_([0-9.]+))?(?:_sample_(\d+))?$} \
+                $name -> corner code temp vdd sample]} {
             error "can't read the run folder name $name"
         }
         set values {}
@@ -35,7 +36,8 @@ proc datasheet::runs {out bench} {
         if {!$logs} {
             error "run $name of $bench left no log"
         }
-        lappend runs [dict create corner $corner code $code sample $sample values $values folder $folder]
+        lappend runs [dict create corner $corner code $code temp $temp vdd $vdd sample $sample \
+            values $values folder $folder]
     }
     return $runs
 }
@@ -50,13 +52,19 @@ proc datasheet::figures {text} {
     return $values
 }
 
-# The runs whose keys (corner, code, sample) have the wanted values
+# The runs whose keys (corner, code, temp, vdd, sample) have the wanted values. Numbers are
+# compared as numbers, because folder names carry -10.0 where a table asks for -10.
 proc datasheet::matching {runs wanted} {
     set found {}
     foreach run $runs {
         set match 1
         dict for {key value} $wanted {
-            if {[dict get $run $key] ne $value} {
+            set have [dict get $run $key]
+            if {[string is double -strict $have] && [string is double -strict $value]} {
+                if {$have != $value} {
+                    set match 0
+                }
+            } elseif {$have ne $value} {
                 set match 0
             }
         }
@@ -67,13 +75,18 @@ proc datasheet::matching {runs wanted} {
     return $found
 }
 
-# One figure of one run, which must be there
-proc datasheet::value {runs name args} {
+# The one run that matches
+proc datasheet::one {runs args} {
     set found [matching $runs $args]
     if {[llength $found] != 1} {
-        error "[llength $found] runs match $args for $name, not one"
+        error "[llength $found] runs match $args, not one"
     }
-    set values [dict get [lindex $found 0] values]
+    lindex $found 0
+}
+
+# One figure of one run, which must be there
+proc datasheet::value {runs name args} {
+    set values [dict get [one $runs {*}$args] values]
     if {![dict exists $values $name]} {
         error "no $name in the run with $args"
     }
@@ -109,8 +122,42 @@ proc datasheet::mean_sigma {values} {
     list $mean [expr {sqrt($square/($n - 1))}]
 }
 
+# The median and the greatest value
+proc datasheet::median_worst {values} {
+    set sorted [lsort -real $values]
+    set n [llength $sorted]
+    if {$n < 2} {
+        error "fewer than two values for a median"
+    }
+    set middle [expr {$n/2}]
+    if {$n % 2} {
+        set median [lindex $sorted $middle]
+    } else {
+        set median [expr {([lindex $sorted [expr {$middle - 1}]] + [lindex $sorted $middle])/2.0}]
+    }
+    list $median [lindex $sorted end]
+}
+
+# Change of a transimpedance in dBOhm from low to high, in percent of the low value in Ohm
+proc datasheet::change_pct {low high} {
+    expr {100.0*(10**(($high - $low)/20.0) - 1.0)}
+}
+
 proc datasheet::number {value {digits 4}} {
     format "%.${digits}g" $value
+}
+
+# Rounded to a number of significant digits and written without an exponent (1187 as 1190)
+proc datasheet::plain {value {digits 3}} {
+    if {$value == 0} {
+        return 0
+    }
+    set places [expr {$digits - 1 - int(floor(log10(abs($value))))}]
+    if {$places >= 0} {
+        return [format %.${places}f $value]
+    }
+    set step [expr {10**(-$places)}]
+    format %.0f [expr {round($value/double($step))*$step}]
 }
 
 proc datasheet::row {cells} {
@@ -166,29 +213,104 @@ proc datasheet::model_table {model ppg} {
     return $lines
 }
 
-# Integrated noise, density at three frequencies, output common mode and overload recovery
-proc datasheet::corner_table {noise model power overload} {
+# Integrated noise and density at three frequencies at code 0, power and common modes
+proc datasheet::corner_table {noise model power} {
     variable corners
-    set lines [header {Corner "Noise, 10 Hz to 40 kHz (pA)" "Density at 100 Hz, 1 kHz, 10 kHz (fA/rtHz)" "Power (uW)" "Output common mode (mV)" "Input common mode (mV)" "Recovery at code 0 (us)" "Overload peak (mV)"}]
+    set lines [header {Corner "Noise, 10 Hz to 40 kHz (pA)" "Density at 100 Hz, 1 kHz, 10 kHz (fA/rtHz)" "Power (uW)" "Output common mode (mV)" "Input common mode (mV)"}]
     foreach corner $corners {
-        set run [lsearch -inline -index 1 [lmap r $noise {list $r [dict get $r corner]}] $corner]
-        if {$run eq ""} {
-            error "no noise run at $corner"
-        }
+        set run [one $noise corner $corner code 0]
         set densities {}
         foreach f {100 1e3 1e4} {
-            lappend densities [number [expr {1e15*[density [lindex $run 0] $f]}] 3]
+            lappend densities [plain [expr {1e15*[density $run $f]}]]
         }
-        if {[catch {value $overload recovery_us corner $corner} recovery]} {
-            set recovery "not run"
-            set peak "not run"
-        } else {
-            set recovery [number $recovery 3]
-            set peak [number [value $overload peak_mv corner $corner] 3]
+        lappend lines [row [list $corner [number [value $noise inoise_parms corner $corner code 0]] [join $densities {, }] \
+            [number [value $power power_uw corner $corner]] [number [value $model output_cm_mv corner $corner]] [number [value $model input_cm_mv corner $corner]]]]
+    }
+    return $lines
+}
+
+# Integrated noise and density at 10 kHz for every code, corners across
+proc datasheet::noise_table {noise} {
+    variable corners
+    variable codes
+    set cells {Code}
+    foreach corner $corners {
+        lappend cells "$corner (pA)"
+    }
+    foreach corner $corners {
+        lappend cells "$corner (fA/rtHz)"
+    }
+    set lines [header $cells]
+    foreach code $codes {
+        set totals {}
+        set densities {}
+        foreach corner $corners {
+            lappend totals [plain [value $noise inoise_parms corner $corner code $code]]
+            lappend densities [plain [expr {1e15*[density [one $noise corner $corner code $code] 1e4]}]]
         }
-        lappend lines [row [list $corner [number [value $noise inoise_parms corner $corner]] [join $densities {, }] \
-            [number [value $power power_uw corner $corner]] [number [value $model output_cm_mv corner $corner]] [number [value $model input_cm_mv corner $corner]] \
-            $recovery $peak]]
+        lappend lines [row [list $code {*}$totals {*}$densities]]
+    }
+    return $lines
+}
+
+# Zt at 1 kHz of every code over a sweep of temp or vdd at tt, and its change across the sweep
+proc datasheet::sweep_table {ac key points unit} {
+    variable codes
+    set cells {Code}
+    foreach point $points {
+        lappend cells "$point $unit (dBOhm)"
+    }
+    lappend cells "Change, [lindex $points 0] to [lindex $points end] $unit (%)"
+    set lines [header $cells]
+    foreach code $codes {
+        set cells [list $code]
+        set zts {}
+        foreach point $points {
+            set zt [value $ac zt_dbohm corner tt code $code $key $point]
+            lappend zts $zt
+            lappend cells [format %.2f $zt]
+        }
+        lappend cells [format %+.1f [change_pct [lindex $zts 0] [lindex $zts end]]]
+        lappend lines [row $cells]
+    }
+    return $lines
+}
+
+# Median and worst (highest) of the mismatch samples, the photodiode's cathode on VDD and on a
+# quiet node
+proc datasheet::psrr_table {psrr} {
+    set lines [header {Code Frequency Samples "Cathode on VDD, median (dB)" "Cathode on VDD, worst (dB)" "Cathode quiet, median (dB)" "Cathode quiet, worst (dB)"}]
+    foreach code {0 3} {
+        foreach {frequency suffix} {"1 kHz" 1k "100 kHz" 100k} {
+            set bench [samples $psrr supply_${suffix}_db corner tt code $code]
+            set quiet [samples $psrr quiet_${suffix}_db corner tt code $code]
+            if {[llength $bench] != [llength $quiet]} {
+                error "[llength $bench] samples of supply_${suffix}_db but [llength $quiet] of quiet_${suffix}_db at code $code"
+            }
+            set cells [list $code $frequency [llength $bench]]
+            foreach value [concat [median_worst $bench] [median_worst $quiet]] {
+                lappend cells [format %.1f $value]
+            }
+            lappend lines [row $cells]
+        }
+    }
+    return $lines
+}
+
+# Recovery and clamping at code 0, in the bench and with the photodiode's junction added
+proc datasheet::overload_table {overload junction} {
+    variable corners
+    set lines [header {Corner "Recovery (us)" "Output peak (mV)" "INP rise above rest (mV)" "INP above VDD (mV)" "Network current through the off switches (%)" "With junction, INP above VDD (mV)" "With junction, junction current (uA)" "With junction, recovery (us)"}]
+    foreach corner $corners {
+        set cells [list $corner]
+        foreach name {recovery_us peak_mv input_peak_mv input_over_vdd_mv} {
+            lappend cells [plain [value $overload $name corner $corner]]
+        }
+        lappend cells [format %.0f [value $overload switch_share_pct corner $corner]]
+        foreach name {input_over_vdd_mv junction_ua recovery_us} {
+            lappend cells [plain [value $junction $name corner $corner]]
+        }
+        lappend lines [row $cells]
     }
     return $lines
 }
@@ -299,7 +421,11 @@ proc datasheet::main {out document run} {
     set ppg [runs $out/model ppg]
     set power [runs $out/model power]
     set noise [runs $out/noise noise]
+    set temperature [runs $out/temperature ac]
+    set supply [runs $out/supply ac]
+    set psrr [runs $out/psrr psrr]
     set overload [runs $out/overload overload]
+    set junction [runs $out/overload overload_junction]
     set offset [runs $out/offset offset]
     set limits [runs $out/ambient_limit ambient_limit]
     set testmode [runs $out/testmode testmode]
@@ -308,7 +434,12 @@ proc datasheet::main {out document run} {
     foreach {marker lines} [list \
             codes [codes_table $ac $loop] \
             model [model_table $model $ppg] \
-            corners [corner_table $noise $model $power $overload] \
+            corners [corner_table $noise $model $power] \
+            noise [noise_table $noise] \
+            temperature [sweep_table $temperature temp {-10 27 70} C] \
+            supply [sweep_table $supply vdd {1.08 1.2 1.32} V] \
+            psrr [psrr_table $psrr] \
+            overload [overload_table $overload $junction] \
             offset [offset_table $offset] \
             ambient [ambient_table $limits] \
             tester [tester_table $testmode $worst]] {

@@ -8,25 +8,28 @@ proc fail {message} {
 }
 
 # SIMULATION
-# One signoff sim per corner and code, so every run has a folder of its own to read back.
-# signoff sim also exits with 1 when a row misses its limit, which the rows held at one code do
-# at the others, so the run itself is judged from its summary line.
-proc simulate {bench corner code data} {
+# One signoff sim per corner, code and setting, so every run has a folder of its own to read
+# back. signoff sim also exits with 1 when a row misses its limit, which the rows held at one
+# code do at the others, so the run itself is judged from its summary line.
+proc simulate {bench corner code data {settings {}}} {
     global config out
-    set folder $out/$bench/${corner}_code$code
+    set folder $out/$bench/${corner}_code$code[join [lmap setting $settings {string map {= _} _$setting}] {}]
     file mkdir [file dirname $folder]
     set log $folder.log
-    catch {exec signoff sim $config $bench --corner $corner --at code=$code -j 2 \
-        --out $folder >& $log}
+    set at {}
+    foreach setting [concat code=$code $settings] {
+        lappend at --at $setting
+    }
+    catch {exec signoff sim $config $bench --corner $corner {*}$at -j 2 --out $folder >& $log}
     set handle [open $log]
-    set summary [regexp -inline -line "^$bench $corner \\S+: .*\$" [read $handle]]
+    set summary [regexp -inline -line "^$bench $corner \[^:\]*: .*\$" [read $handle]]
     close $handle
     if {![llength $summary]} {
-        fail "signoff sim $bench at $corner, code $code printed no summary (see $log)"
+        fail "signoff sim $bench at $corner, code $code $settings printed no summary (see $log)"
     }
     foreach figure [split [lindex [split [lindex $summary 0] :] end] ,] {
         if {![regexp {^\s*\w+=(\S+)$} $figure -> value] || ![string is double -strict $value]} {
-            fail "signoff sim $bench at $corner, code $code failed: [lindex $summary 0] (see $log)"
+            fail "signoff sim $bench at $corner, code $code $settings failed: [lindex $summary 0] (see $log)"
         }
     }
     set runs [glob -nocomplain -types d $folder/spec/$bench/*]
@@ -36,13 +39,25 @@ proc simulate {bench corner code data} {
     set run [lindex $runs 0]
     set path $run/$data
     if {![file isfile $path]} {
-        fail "the $bench run at $corner, code $code wrote no $data"
+        fail "the $bench run at $corner, code $code $settings wrote no $data"
     }
     set rows [count_rows $path]
     if {$rows < 10} {
         fail "$path holds $rows rows of data"
     }
-    dict create path $path netlist [netlist $run]
+    dict create path $path netlist [netlist $run] folder $run
+}
+
+# A figure as the deck printed it into run.log, because the summary line rounds it to five digits
+proc figure {run name} {
+    set path [dict get $run folder]/run.log
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line "^$name\\s+=\\s+(\\S+)\\s*\$" $text -> value] || ![string is double -strict $value]} {
+        fail "$path holds no $name"
+    }
+    return $value
 }
 
 proc count_rows {path} {
@@ -94,13 +109,13 @@ proc same_netlist {runs} {
 }
 
 # DRAWING
-proc draw {name lines} {
+proc draw {name lines {size 680,440}} {
     global out
     set script $out/$name.gp
     set png doc/$name.png
     file delete $png
     set handle [open $script w]
-    puts $handle "set terminal pngcairo size 680,440 font 'sans,9'"
+    puts $handle "set terminal pngcairo size $size font 'sans,9'"
     puts $handle "set output '$png'"
     puts $handle "set grid"
     puts $handle "set key top right"
@@ -115,12 +130,13 @@ proc draw {name lines} {
     puts "$png: [file size $png] bytes"
 }
 
+# Block names hold underscores, which gnuplot's enhanced text would take as subscripts.
 proc caption {heading deck netlist} {
     set detail "$deck, plotted by scripts/plots.tcl"
     if {$netlist eq "extracted core"} {
         append detail ", drawn blocks from layout and the rest schematic"
     }
-    return "set title \"$heading, $netlist\\n$detail\" font 'sans,9'"
+    return "set title \"$heading\\n$netlist\\n$detail\" font 'sans,9' noenhanced"
 }
 
 if {[auto_execok signoff] eq ""} {
@@ -184,3 +200,43 @@ draw satrel_ambient [list \
     "set xlabel 'Time (us)'" \
     "set ylabel 'V(OUTP) - V(OUTN) (mV)'" \
     "plot [join $curves {, }]"]
+
+# ZT AGAINST TEMPERATURE AND SUPPLY
+# The 1 kHz Zt of each code at tt, as its change from the middle of the sweep, so that all four
+# codes share one axis.
+proc sweep {name key points middle unit axis heading} {
+    global out
+    set runs {}
+    set table {}
+    foreach point $points {
+        foreach code {0 1 2 3} {
+            set run [simulate ac tt $code zt.txt [list $key=$point]]
+            lappend runs $run
+            dict set zt $code $point [figure $run zt_dbohm]
+        }
+    }
+    set handle [open $out/$name.dat w]
+    foreach point $points {
+        set row [list $point]
+        foreach code {0 1 2 3} {
+            set change [expr {100.0*(10**(([dict get $zt $code $point] - [dict get $zt $code $middle])/20.0) - 1.0)}]
+            lappend row [format %.3f $change]
+        }
+        puts $handle [join $row " "]
+    }
+    close $handle
+    set curves {}
+    foreach code {0 1 2 3} {
+        lappend curves "'$out/$name.dat' using 1:[expr {$code + 2}] with linespoints lw 1.5 pt 7 ps 0.6 title 'code $code'"
+    }
+    draw $name [list \
+        [caption $heading benches/ac.sp [same_netlist $runs]] \
+        "set key bottom left" \
+        "set xrange \[[lindex $points 0]:[lindex $points end]\]" \
+        "set xlabel '$axis'" \
+        "set ylabel 'Change of Zt from $middle $unit (%)'" \
+        "plot [join $curves {, }]"] 480,320
+}
+
+sweep satrel_zt_temperature temp {-10 27 70} 27 C "Temperature (C)" "Zt at 1 kHz against temperature, tt, 1.2 V"
+sweep satrel_zt_supply vdd {1.08 1.2 1.32} 1.2 V "VDD (V)" "Zt at 1 kHz against supply, tt, 27 C"

@@ -116,7 +116,7 @@ make test               # what CI runs: layout, the script tests, then signoff r
 | `make testmode CODE=n` | the differential output step that a tester reads when TEST rises at gain code n |
 | `make model CORNER=c` | compiles model/satrel.va with OpenVAF into build/model/, fits it from block simulations at corner c and compares its bandwidth with the transistors' |
 | `make budget` | the noise error budget against .noise at tt, slow and fast (doc/error_budget.md) |
-| `make datasheet` | every code at every corner, the model, noise, overload, offset under mismatch, the ambient limit and the tester's steps, written into doc/datasheet.md |
+| `make datasheet` | every code at every corner, Zt over temperature and supply, the model, noise at every code, supply rejection, overload at every corner, offset under mismatch, the ambient limit and the tester's steps, written into doc/datasheet.md |
 | `make plots` | the datasheet's curves and layout pictures in doc/ (installs gnuplot-nox from Debian where it is missing) |
 
 The project needs these tools:
