@@ -45,7 +45,7 @@ All figures are taken with the bench of the specification: a 10 pF photodiode wi
 Every branch is a chain of one 55.6 kOhm rhigh unit, so the networks are 18, 18 || 6, 18 || 1 and 18 || 6 || 1 units (1 MOhm, 250 kOhm, 52.6 kOhm and 45.5 kOhm nominal). "Step less ratio" is how far each code's step from code 0 lies from the step of its network ratio (-12.04, -25.58 and -26.85 dB). At codes 2 and 3 the network feeds signal current forward into the outputs, and Zt is close to Rf - 1/gm, so the step there is set by gm about as much as by the ratio. Phase margin is that of the transimpedance loop, broken between the amplifier and the network.
 
 <!-- codes -->
-Written by scripts/datasheet.tcl from make datasheet on commit 023f153, 2026-12-23 (the simulations; the tables were written by scripts/datasheet.tcl of commit a2b9c52, which reads the same run folders), the three drawn blocks extracted and the rest schematic.
+Written by scripts/datasheet.tcl from make datasheet on commit 98d06be, 2026-12-23; signoff printed 'Schematic of satrel_cmfb, satrel_injsw', so every other leaf ran extracted.
 
 | Code | Corner | Zt (dBOhm) | Step (dB) | Step less ratio (dB) | Bandwidth (kHz) | Phase margin (deg) |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -59,13 +59,13 @@ Written by scripts/datasheet.tcl from make datasheet on commit 023f153, 2026-12-
 | 1 | fast | 103.06 | -12.70 | -0.66 | 425.6 | 90.8 |
 | 1 | fast_wcs | 107.99 | -12.41 | -0.37 | 278.5 | 96.3 |
 | 1 | slow_bcs | 105.07 | -12.50 | -0.46 | 414.5 | 90.2 |
-| 2 | tt | 91.13 | -28.22 | -2.65 | 833.5 | 84.4 |
-| 2 | slow | 94.96 | -27.18 | -1.60 | 781.1 | 83.3 |
+| 2 | tt | 91.13 | -28.22 | -2.65 | 833.6 | 84.4 |
+| 2 | slow | 94.96 | -27.18 | -1.60 | 781.2 | 83.3 |
 | 2 | fast | 85.19 | -30.58 | -5.00 | 855.2 | 87.4 |
 | 2 | fast_wcs | 92.38 | -28.02 | -2.45 | 747.6 | 85.1 |
 | 2 | slow_bcs | 88.87 | -28.69 | -3.12 | 914.2 | 84.6 |
 | 3 | tt | 89.29 | -30.06 | -3.21 | 860.7 | 85.0 |
-| 3 | slow | 93.36 | -28.78 | -1.93 | 825.9 | 83.5 |
+| 3 | slow | 93.36 | -28.78 | -1.93 | 826 | 83.5 |
 | 3 | fast | 82.67 | -33.10 | -6.25 | 873.3 | 88.2 |
 | 3 | fast_wcs | 90.59 | -29.81 | -2.96 | 777.3 | 85.5 |
 | 3 | slow_bcs | 86.86 | -30.70 | -3.86 | 935.6 | 85.4 |
@@ -73,36 +73,126 @@ Written by scripts/datasheet.tcl from make datasheet on commit 023f153, 2026-12-
 
 ![Zt against frequency](satrel_zt.png)
 
-The plot was made by `make plots` (scripts/plots.tcl) on commit a2b9c52 from the ac bench at tt, extracted core.
+The plot was made by `make plots` (scripts/plots.tcl) on commit 98d06be from the ac bench at tt, with satrel_pair and satrel_fbnet extracted and the rest schematic.
+
+### Temperature and supply
+
+The tables give Zt at 1 kHz for every code at tt, over the temperature range at 1.2 V and over the supply range at 27 C (the ac bench with `--at temp` and `--at vdd`). The change is taken from the first point of the sweep to the last, in percent of Zt in Ohm.
+
+Code 0 falls 18.6% from -10 to 70 C, close to the 18.4% that rhigh's -2300 ppm/K gives over 80 K. Code 3 falls 33.2%, because its Zt is close to Rf - 1/gm and the pair's gm falls as it warms. The steps between codes therefore widen with temperature. The supply moves Zt by 0.3% or less over 1.08 to 1.32 V.
+
+<!-- temperature -->
+Written by scripts/datasheet.tcl from make datasheet on commit 98d06be, 2026-12-23; signoff printed 'Schematic of satrel_cmfb, satrel_injsw', so every other leaf ran extracted.
+
+| Code | -10 C (dBOhm) | 27 C (dBOhm) | 70 C (dBOhm) | Change, -10 to 70 C (%) |
+| --- | --- | --- | --- | --- |
+| 0 | 120.16 | 119.35 | 118.38 | -18.6 |
+| 1 | 107.80 | 106.92 | 105.84 | -20.2 |
+| 2 | 92.49 | 91.13 | 89.33 | -30.5 |
+| 3 | 90.78 | 89.29 | 87.28 | -33.2 |
+<!-- /temperature -->
+
+![Zt against temperature](satrel_zt_temperature.png)
+
+<!-- supply -->
+Written by scripts/datasheet.tcl from make datasheet on commit 98d06be, 2026-12-23; signoff printed 'Schematic of satrel_cmfb, satrel_injsw', so every other leaf ran extracted.
+
+| Code | 1.08 V (dBOhm) | 1.2 V (dBOhm) | 1.32 V (dBOhm) | Change, 1.08 to 1.32 V (%) |
+| --- | --- | --- | --- | --- |
+| 0 | 119.35 | 119.35 | 119.36 | +0.1 |
+| 1 | 106.92 | 106.92 | 106.92 | +0.1 |
+| 2 | 91.15 | 91.13 | 91.12 | -0.3 |
+| 3 | 89.31 | 89.29 | 89.29 | -0.2 |
+<!-- /supply -->
+
+![Zt against supply](satrel_zt_supply.png)
+
+Both plots were made by `make plots` on commit 98d06be from the ac bench at tt, with satrel_pair and satrel_fbnet extracted and the rest schematic. They show the change from Zt at 27 C and at 1.2 V.
 
 ## Noise, power and operating point
 
-Noise is integrated from 10 Hz to 40 kHz at code 0 with no ambient and the photodiode noiseless. The two feedback resistors give 37.0 pA of the 46.5 pA at tt, and the input pair and the trim sources the rest, mostly 1/f (`make budget` on commit a2b9c52). The error budget (doc/error_budget.md) gives the expression and compares it with .noise term by term. Power includes the reference branch. The overload is a 10 uA photocurrent pulse of 50 us with 1 us edges at code 0, and recovery is the time from its end until the output stays within 1% of the swing that the pulse reached.
+Noise is integrated from 10 Hz to 40 kHz at code 0 with no ambient and the photodiode noiseless. The two feedback resistors give 37.0 pA of the 46.5 pA at tt, and the input pair and the trim sources the rest, mostly 1/f (`make budget` on commit a2b9c52). The error budget (doc/error_budget.md) gives the expression and compares it with .noise term by term. Power includes the reference branch.
 
 <!-- corners -->
-Written by scripts/datasheet.tcl from make datasheet on commit 023f153, 2026-12-23 (the simulations; the tables were written by scripts/datasheet.tcl of commit a2b9c52, which reads the same run folders), the three drawn blocks extracted and the rest schematic.
+Written by scripts/datasheet.tcl from make datasheet on commit 98d06be, 2026-12-23; signoff printed 'Schematic of satrel_cmfb, satrel_injsw', so every other leaf ran extracted.
 
-| Corner | Noise, 10 Hz to 40 kHz (pA) | Density at 100 Hz, 1 kHz, 10 kHz (fA/rtHz) | Power (uW) | Output common mode (mV) | Input common mode (mV) | Recovery at code 0 (us) | Overload peak (mV) |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 46.48 | 768, 301, 209 | 16.07 | 561.6 | 562.1 | 19.9 | 624 |
-| slow | 37.42 | 550, 225, 167 | 14.45 | 702.7 | 703.4 | 21.5 | 611 |
-| fast | 61.5 | 1.14e+03, 431, 277 | 18 | 439.1 | 439.6 | 16.2 | 738 |
-| fast_wcs | 46.97 | 736, 294, 210 | 15.52 | 523.1 | 523.7 | not run | not run |
-| slow_bcs | 48.78 | 879, 334, 219 | 13.17 | 574.7 | 575.1 | not run | not run |
+| Corner | Noise, 10 Hz to 40 kHz (pA) | Density at 100 Hz, 1 kHz, 10 kHz (fA/rtHz) | Power (uW) | Output common mode (mV) | Input common mode (mV) |
+| --- | --- | --- | --- | --- | --- |
+| tt | 46.48 | 768, 301, 209 | 16.07 | 561.6 | 562.1 |
+| slow | 37.42 | 550, 225, 167 | 14.45 | 702.7 | 703.4 |
+| fast | 61.49 | 1140, 431, 277 | 18.01 | 439.1 | 439.6 |
+| fast_wcs | 46.97 | 736, 294, 210 | 15.53 | 523.1 | 523.8 |
+| slow_bcs | 48.78 | 879, 334, 219 | 13.17 | 574.7 | 575.1 |
 <!-- /corners -->
 
 ![Input noise density](satrel_noise.png)
 
-The noise density plot was made by the same run from the noise bench at tt, slow and fast, code 0, extracted core.
+The noise density plot was made by the same `make plots` run from the noise bench at tt, slow and fast, code 0.
 
-During the overload INP rises 0.8 to 1.1 V above its rest, until a junction of the gain switches clamps it above VDD. A real photodiode would forward-bias and clamp it sooner, which the bench's photodiode (a capacitor and current sources) does not model.
+### Noise at every code
+
+The same noise bench was run at every code (`--at code=0,1,2,3`). The table gives the noise integrated from 10 Hz to 40 kHz and the density at 10 kHz. The noise rises as the code lowers Zt, from 46.5 pA at code 0 to 122 pA at code 1 and 748 pA at code 3 at tt. Fast is the worst corner at every code and slow the best. The 80 pA limit of the specification applies to code 0.
+
+<!-- noise -->
+Written by scripts/datasheet.tcl from make datasheet on commit 98d06be, 2026-12-23; signoff printed 'Schematic of satrel_cmfb, satrel_injsw', so every other leaf ran extracted.
+
+| Code | tt (pA) | slow (pA) | fast (pA) | fast_wcs (pA) | slow_bcs (pA) | tt (fA/rtHz) | slow (fA/rtHz) | fast (fA/rtHz) | fast_wcs (fA/rtHz) | slow_bcs (fA/rtHz) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 0 | 46.5 | 37.4 | 61.5 | 47.0 | 48.8 | 209 | 167 | 277 | 210 | 219 |
+| 1 | 122 | 90.3 | 179 | 119 | 135 | 513 | 386 | 741 | 506 | 561 |
+| 2 | 611 | 391 | 1190 | 576 | 734 | 2320 | 1500 | 4480 | 2200 | 2760 |
+| 3 | 748 | 464 | 1580 | 701 | 918 | 2820 | 1770 | 5920 | 2660 | 3430 |
+<!-- /noise -->
+
+## Supply rejection
+
+The psrr bench gives the fixture's supply source an AC magnitude of 1 V and reads the differential output, with the rest of the bench as every other bench uses it. The figure is
+
+    20 log10(|V(OUTP) - V(OUTN)| / |V(VDD)|)   (dB)
+
+so a more negative figure is a better rejection, and the worst sample is the highest. The gain, TEST and TSEL pins and the reference sink are driven from quiet sources.
+
+The bench photodiode has its cathode on VDD, so its 10 pF turns the ripple into a current of 2 pi f x 10 pF per volt into INP, which the channel amplifies as it does the photocurrent. At code 0 and 1 kHz this is 2 pi x 1 kHz x 10 pF x 928 kOhm, or -24.7 dB, which is the figure. A second reading in the same run moves the 10 pF from VDD to VSS, as if the cathode sat on a quiet node, and leaves the ripple that passes the channel itself. The channel is symmetric, so that share comes mostly from mismatch, and its worst sample lies at least 16.7 dB below the median of the first reading (code 3, 1 kHz). The photodiode's path therefore makes at least 85% of the output ripple in every row, and all but 0.5% at code 0. A photodiode whose cathode is on a filtered node brings the figure down towards the second reading.
+
+The table gives the median and the worst of 30 fixed-seed mismatch samples at tt for codes 0 and 3.
+
+<!-- psrr -->
+Written by scripts/datasheet.tcl from make datasheet on commit 98d06be, 2026-12-23; signoff printed 'Schematic of satrel_cmfb, satrel_injsw', so every other leaf ran extracted.
+
+| Code | Frequency | Samples | Cathode on VDD, median (dB) | Cathode on VDD, worst (dB) | Cathode quiet, median (dB) | Cathode quiet, worst (dB) |
+| --- | --- | --- | --- | --- | --- | --- |
+| 0 | 1 kHz | 30 | -24.6 | -24.5 | -82.5 | -71.4 |
+| 0 | 100 kHz | 30 | 11.9 | 12.0 | -65.8 | -58.4 |
+| 3 | 1 kHz | 30 | -54.6 | -54.2 | -83.5 | -71.3 |
+| 3 | 100 kHz | 30 | -14.7 | -14.2 | -73.3 | -66.5 |
+<!-- /psrr -->
+
+## Overload
+
+The overload bench applies a 10 uA photocurrent pulse of 50 us with 1 us edges at code 0, 29 to 90 times the code's ambient limit, at every corner. Recovery is the time from the end of the pulse until the output stays within 1% of the swing that the pulse reached.
+
+During the pulse the output clips and INP leaves its virtual ground. In the bench it rises until the PMOS devices of the two gain switches that code 0 holds off begin to conduct. Their gates are at VDD, so with INP 0.22 to 0.43 V above VDD they pass the pulse into the 333 kOhm and 56 kOhm branches towards OUTN. At the end of the pulse they carry 86 to 95% of the current that leaves INP through the network. The bench takes this share from the voltages across the branches, which are chains of one resistor unit, so it needs no resistance value.
+
+A real photodiode is forward-biased once INP rises above its cathode at VDD, which the bench photodiode (a capacitor and current sources) never is. The overload_junction bench repeats the run with a diode from INP to VDD in parallel with the bench photodiode. Its saturation current is the bench's 1 nA dark current at every temperature, and it replaces the dark current source. A photodiode with 1 nA of dark current can have no larger saturation current, so this run gives the lowest clamp that such a photodiode sets. With the junction INP stops 0.21 to 0.23 V above VDD at every corner, the junction takes 1.2 to 9.4 uA of the pulse (least at fast, where the switches conduct from 0.22 V), and recovery is up to 2 us shorter. A photodiode with a smaller saturation current clamps higher, up to the level that the switches set.
+
+<!-- overload -->
+Written by scripts/datasheet.tcl from make datasheet on commit 98d06be, 2026-12-23; signoff printed 'Schematic of satrel_cmfb, satrel_injsw', so every other leaf ran extracted.
+
+| Corner | Recovery (us) | Output peak (mV) | INP rise above rest (mV) | INP above VDD (mV) | Network current through the off switches (%) | With junction, INP above VDD (mV) | With junction, junction current (uA) | With junction, recovery (us) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 19.9 | 623 | 944 | 307 | 92 | 231 | 7.55 | 19.2 |
+| slow | 21.5 | 611 | 802 | 426 | 95 | 208 | 9.39 | 19.5 |
+| fast | 16.2 | 738 | 1100 | 217 | 86 | 208 | 1.15 | 16.2 |
+| fast_wcs | 23.9 | 510 | 806 | 250 | 95 | 227 | 2.17 | 23.7 |
+| slow_bcs | 14.0 | 616 | 870 | 365 | 90 | 206 | 8.86 | 12.8 |
+<!-- /overload -->
 
 ## Offset
 
-The untrimmed differential output offset at rest is given from 100 fixed-seed mismatch samples at tt, extracted core. The offset bench cancels the photodiode's 1 nA dark current before it reads the output, and its share of the output is given beside. With a capacitive source the DC noise gain is one, so the pair's input offset reaches the output unscaled and the offset does not depend on the code.
+The untrimmed differential output offset at rest is given from 100 fixed-seed mismatch samples at tt. The offset bench cancels the photodiode's 1 nA dark current before it reads the output, and its share of the output is given beside. With a capacitive source the DC noise gain is one, so the pair's input offset reaches the output unscaled and the offset does not depend on the code.
 
 <!-- offset -->
-Written by scripts/datasheet.tcl from make datasheet on commit 023f153, 2026-12-23 (the simulations; the tables were written by scripts/datasheet.tcl of commit a2b9c52, which reads the same run folders), the three drawn blocks extracted and the rest schematic.
+Written by scripts/datasheet.tcl from make datasheet on commit 98d06be, 2026-12-23; signoff printed 'Schematic of satrel_cmfb, satrel_injsw', so every other leaf ran extracted.
 
 | Code | Samples | Mean (mV) | Sigma (mV) | Dark-current share (mV) |
 | --- | --- | --- | --- | --- |
@@ -114,10 +204,10 @@ Written by scripts/datasheet.tcl from make datasheet on commit 023f153, 2026-12-
 
 ## Ambient light
 
-An ambient current lowers the INP device's Vds by the network drop. The table gives the largest ambient current at which every one of the 31 amplifier transistors stays saturated, from a 4 ms ramp (the ambient_limit bench, extracted core). At every corner and code the INP device limits. At code 3 the channel accepts the 2 uA of the specification with 36% to spare at fast_wcs, where the input Vgs is least and the network largest.
+An ambient current lowers the INP device's Vds by the network drop. The table gives the largest ambient current at which every one of the 31 amplifier transistors stays saturated, from a 4 ms ramp (the ambient_limit bench). At every corner and code the INP device limits. At code 3 the channel accepts the 2 uA of the specification with 36% to spare at fast_wcs, where the input Vgs is least and the network largest.
 
 <!-- ambient -->
-Written by scripts/datasheet.tcl from make datasheet on commit 023f153, 2026-12-23 (the simulations; the tables were written by scripts/datasheet.tcl of commit a2b9c52, which reads the same run folders), the three drawn blocks extracted and the rest schematic.
+Written by scripts/datasheet.tcl from make datasheet on commit 98d06be, 2026-12-23; signoff printed 'Schematic of satrel_cmfb, satrel_injsw', so every other leaf ran extracted.
 
 | Code | tt (uA) | slow (uA) | fast (uA) | fast_wcs (uA) | slow_bcs (uA) |
 | --- | --- | --- | --- | --- | --- |
@@ -129,7 +219,7 @@ Written by scripts/datasheet.tcl from make datasheet on commit 023f153, 2026-12-
 
 ![Ambient step at code 3](satrel_ambient.png)
 
-The plot shows the 2 uA ambient step at code 3 (ambient bench at tt, slow and fast, extracted core, `make plots` on commit a2b9c52). The output settles to 1% within 1.7 us at every corner.
+The plot shows the 2 uA ambient step at code 3 (ambient bench at tt, slow and fast, `make plots` on commit 98d06be). The output settles to 1% within 1.7 us at every corner.
 
 ## Verilog-A model
 
@@ -148,15 +238,15 @@ The fit then closes the loop with the 10 pF photodiode and 1 pF loads and fits t
 The PPG bench fits again at its corner, then runs an 8 s record on the model: 1 uA of LED photocurrent with a 1% pulse at 1.1 beats per second, 2% rms of baseline wander from a seeded PWL with a value every 2 s, and a 1 uA ambient-light step at 4 s. It takes the highest-gain code whose output at the record's largest current stays within the span where the compression fit holds. The pulse amplitude is fitted over three beats before the step and three beats after it, on the record less the same record without its pulse, so that wander and the step cancel. The amplitude error is the compression alone and is zero for a linear model. Against the 1% stretch row it is missed at every corner, by most at fast, where the record runs at code 1.
 
 <!-- model -->
-Written by scripts/datasheet.tcl from make datasheet on commit 023f153, 2026-12-23 (the simulations; the tables were written by scripts/datasheet.tcl of commit a2b9c52, which reads the same run folders), the three drawn blocks extracted and the rest schematic.
+Written by scripts/datasheet.tcl from make datasheet on commit 98d06be, 2026-12-23; signoff printed 'Schematic of satrel_cmfb, satrel_injsw', so every other leaf ran extracted.
 
 | Corner | Code 0, model/channel (kHz) | Code 1, model/channel (kHz) | Code 2, model/channel (kHz) | Code 3, model/channel (kHz) | Worst error (%) | Model noise (pA) | PPG code | PPG amplitude error (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 90.5 / 90.48 | 334.7 / 335.4 | 816.6 / 835 | 850.3 / 862.2 | 2.21 | 45.1 | 2 | 2.09 |
-| slow | 65.56 / 65.54 | 257.3 / 257.3 | 771.8 / 782.4 | 811 / 827.3 | 1.98 | 36.2 | 2 | 1.29 |
+| tt | 90.5 / 90.49 | 334.7 / 335.4 | 816.6 / 835.1 | 850.3 / 862.2 | 2.21 | 45.1 | 2 | 2.06 |
+| slow | 65.56 / 65.55 | 257.3 / 257.3 | 771.8 / 782.4 | 811 / 827.3 | 1.98 | 36.2 | 2 | 1.29 |
 | fast | 128 / 128 | 424.9 / 426.4 | 845 / 856.9 | 876.1 / 875.1 | 1.38 | 59.5 | 1 | 5.31 |
-| fast_wcs | 73.86 / 73.83 | 278.3 / 279 | 732 / 749 | 766.7 / 778.6 | 2.27 | 45.4 | 2 | 1.75 |
-| slow_bcs | 117.7 / 117.7 | 412.7 / 415.2 | 897.6 / 915.8 | 927.6 / 937.4 | 1.99 | 47.4 | 1 | 1.37 |
+| fast_wcs | 73.86 / 73.83 | 278.3 / 279 | 732 / 749 | 766.7 / 778.7 | 2.27 | 45.4 | 2 | 1.78 |
+| slow_bcs | 117.7 / 117.7 | 412.7 / 415.2 | 897.6 / 915.9 | 927.6 / 937.4 | 1.99 | 47.4 | 1 | 1.37 |
 <!-- /model -->
 
 ## Tester's procedure
@@ -164,7 +254,7 @@ Written by scripts/datasheet.tcl from make datasheet on commit 023f153, 2026-12-
 `make testmode CODE=n` selects code n, raises TEST at 40 us and prints the differential step of the output. The test current is one tenth of the current drawn out of IBIAS, so the step is I_ref/10 x Zt of the code. The table gives the step at each corner (extracted core) and the window that a tester may apply. The window runs from the least step over the five corners to the greatest, each widened by the worst ratio error of the 300-sample mismatch run in doc/mismatch.md. It assumes the 1 uA reference. At code 3 the step is only 1.4 to 4.7 mV, so codes 0 and 1 carry the test's resolution.
 
 <!-- tester -->
-Written by scripts/datasheet.tcl from make datasheet on commit 023f153, 2026-12-23 (the simulations; the tables were written by scripts/datasheet.tcl of commit a2b9c52, which reads the same run folders), the three drawn blocks extracted and the rest schematic.
+Written by scripts/datasheet.tcl from make datasheet on commit 98d06be, 2026-12-23; signoff printed 'Schematic of satrel_cmfb, satrel_injsw', so every other leaf ran extracted.
 
 | Code | tt (mV) | slow (mV) | fast (mV) | fast_wcs (mV) | slow_bcs (mV) | Window (mV) |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -188,4 +278,4 @@ The procedure for each part:
 | satrel_fbnet | 66.2 x 68.2 um | ![satrel_fbnet](satrel_fbnet.png) |
 | satrel_injsw | 3.6 x 4.9 um | ![satrel_injsw](satrel_injsw.png) |
 
-The pictures were drawn by layout/picture.py (`make plots` on commit a2b9c52) from the GDS that `make layout` writes, with the kit's layer colours. Each block passes DRC and LVS in its own configuration (README, drawn blocks).
+The pictures were drawn by layout/picture.py (`make plots` on commit 98d06be) from the GDS that `make layout` writes, with the kit's layer colours. Each block passes DRC and LVS in its own configuration (README, drawn blocks).
