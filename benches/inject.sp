@@ -15,7 +15,7 @@ IPULSEN vdd inn pwl(0 0 160u 0 161u {100n*tsel})
 * then taken against the current that leaves the IBIAS pin, as the tester measures it.
 .control
 set num_threads=1
-save v(outp) v(outn) i(VIBIAS)
+save v(outp) v(outn) i(VIBIAS) @n.xdut.xbias.xm13.nsg13_lv_pmos[ids]
 
 * The 50 ns step limit is a workaround: without it, slow sample 12 stopped with 'timestep too
 * small' on the TEST edge.
@@ -29,5 +29,13 @@ meas tran reference avg i(VIBIAS) from=90u to=100u
 let injected = 100n*(tested - before)/(pulsed - rested)
 let ratio_err_pct = 100*(10*injected/reference - 1)
 print ratio_err_pct
+
+* SAME PART, AT THE SOURCE
+* The injector cascode's drain current while TEST is high, in the same sample. The direct bench
+* reads the current where it enters the input, but its netlist differs, so its sample n is
+* another draw of mismatch.
+meas tran sourced avg @n.xdut.xbias.xm13.nsg13_lv_pmos[ids] from=90u to=100u
+let source_err_pct = 100*(10*abs(sourced)/reference - 1)
+print source_err_pct
 .endc
 .end
