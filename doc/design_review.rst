@@ -194,6 +194,86 @@ First cut
      - Not used. The crossing is mended by the network alone.
      - saturation at fast_wcs.
 
+Production test and model
+-------------------------
+
+The built channel was read again against its use on a tester and in a system model. These
+cases come from runs on that tree and from the plan's later review. Figures name their runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 8 22 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The test-ratio bench read the channel's compression
+     - The 100 nA reference pulse rode on the 100 nA test current, 201 nA at code 0 against a
+       code-0 ambient limit of 0.168 uA at fast. The bench printed +1.67% at fast where a sense
+       source at the injector's INP switch read -0.09% (doc/failures/inject-stacked-currents.rst).
+     - serious
+     - Both steps are taken from the resting output with TEST low, and the pulse follows once
+       TEST has fallen, so no two currents are stacked. Row test_ratio_direct reads the current
+       where it enters the input, and row test_ratio_source reads the injector cascode in the
+       channel's own sample.
+     - Rows test_ratio, test_ratio_inn, test_ratio_source and test_ratio_direct, 30 samples at
+       tt, slow and fast. make mc: MC_SUMMARY.
+   * - A larger Rf, the test current or the function pulse could push the INP device into
+       triode at code 0 unseen
+     - At code 0 the INP device keeps Vgs - Vdsat - I Rf, and 0.101 uA is 91% of the code-0
+       ambient limit at fast_wcs (0.111 uA).
+     - serious
+     - Rf stays 1 MOhm. The headroom bench runs code 0 with TEST high and the dark current and
+       reads the INP devices' margin once settled.
+     - Row test_headroom at every corner: TEST_HEADROOM.
+   * - The test reached only the INP half of the channel
+     - At DC no current flows in the INN network, so a GAIN1 switch on the INN side held closed
+       at code 0 left the code-0 step at 93.23 against 93.24 mV (tt).
+     - serious
+     - Pin TSEL steers the test current into INN through a third switch, a copy of the INP
+       switch in the same IINJ well, decoded from TEST and TSEL by one inverter and two NAND
+       gates in satrel_injsw. TEST low sends the current to REF whatever TSEL is.
+     - Rows leakage_inn (channel) and injsw_leakage_inn (block), test_ratio_inn; DRC and LVS of
+       satrel_injsw; the defect table (doc/defects.md), where DEFECT_ALONE of the 15 defects escape
+       the INP checks alone.
+   * - The tester's windows spanned the five corners of the specification
+     - A tester runs at one temperature and supply, but the windows ran over -10 to 70 C and
+       1.08 to 1.32 V, and the code-2 and code-3 windows overlapped (1.75 to 5.81 and 1.3 to
+       4.82 mV).
+     - serious
+     - Windows at 27 C and 1.2 V over tt, ss and ff transistors with typical, wcs and bcs
+       passives, widened by the worst ratio error of make mc. Ratio checks on the same part
+       (codes 1 to 3 against code 0, code 3 against code 2) separate codes 2 and 3. A part with
+       Rf 20% low at typical still passes, because at 27 C it reads as a part with bcs passives
+       (datasheet, tester's procedure).
+     - make tester and make defects: DEFECT_RESULT.
+   * - The model's swing came from a drive that no photodiode makes
+     - A symmetric drive split the network drop over both input devices. At fast, code 1, 2 uA
+       into INP the transistors gave 216 mV and 33 kOhm small-signal, the model 278 mV and
+       132 kOhm, and the PPG record ran code 1 past its ambient limit
+       (doc/failures/model-swing-drive.rst).
+     - serious
+     - The swing is fitted from a DC sweep of current into INP alone, on the amplifier and
+       network blocks, up to each code's ambient limit. The PPG record picks the highest code
+       whose limit holds its largest current.
+     - Rows model_ambient_dc and model_ambient_zt at every code and corner: MODEL_AMBIENT.
+       ppg_record is met at every corner at code 2: PPG_RESULT.
+   * - The model's span ended where the pair's Vgs is used up
+     - The 0.33 V at tt, code 0 is reached only in triode; the code-0 limit is 0.206 uA.
+     - moderate
+     - The fit ends at the first current at which any amplifier transistor leaves saturation,
+       found as the ambient_limit bench finds it: 0.2047 against 0.2056 uA at tt, code 0, and
+       5.028 against 5.030 uA at code 3 (signoff sim model and ambient_limit at tt, c8065b1).
+     - The model rows above.
+   * - A new user's first command failed on a fresh clone
+     - make sim and make testmode did not build the layout and stopped on a missing GDS.
+     - moderate
+     - Both build the layout first, and make testmode fails when the bench prints no step.
+     - On a fresh clone of c20a232 with an empty HOME: make testmode CODE=2 TSEL=1 printed
+       -3.5986 mV, and make sim CORNER=slow ran every bench and ended with exit 0.
+
 Planted faults
 --------------
 

@@ -132,11 +132,10 @@ proc draw {name lines {size 680,440}} {
 
 # Block names hold underscores, which gnuplot's enhanced text would take as subscripts.
 proc caption {heading deck netlist} {
-    set detail "$deck, plotted by scripts/plots.tcl"
     if {$netlist eq "extracted core"} {
-        append detail ", drawn blocks from layout and the rest schematic"
+        set netlist "drawn blocks from layout, the rest schematic"
     }
-    return "set title \"$heading\\n$netlist\\n$detail\" font 'sans,9' noenhanced"
+    return "set title \"$heading\\n$netlist\\n$deck, plotted by scripts/plots.tcl\" font 'sans,9' noenhanced"
 }
 
 if {[auto_execok signoff] eq ""} {

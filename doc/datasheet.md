@@ -46,7 +46,7 @@ All figures are taken with the bench of the specification: a 10 pF photodiode wi
 Every branch is a chain of one 55.6 kOhm rhigh unit, so the networks are 18, 18 || 6, 18 || 1 and 18 || 6 || 1 units (1 MOhm, 250 kOhm, 52.6 kOhm and 45.5 kOhm nominal). "Step less ratio" is how far each code's step from code 0 lies from the step of its network ratio (-12.04, -25.58 and -26.85 dB). At codes 2 and 3 the network feeds signal current forward into the outputs, and Zt is close to Rf - 1/gm, so the step there is set by gm about as much as by the ratio. Phase margin is that of the transimpedance loop, broken between the amplifier and the network.
 
 <!-- codes -->
-Written by scripts/datasheet.tcl from make datasheet on commit 98d06be, 2026-12-23; signoff printed 'Schematic of satrel_cmfb, satrel_injsw', so every other leaf ran extracted.
+Written by scripts/datasheet.tcl from make datasheet on commit 4c842c8, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
 
 | Code | Corner | Zt (dBOhm) | Step (dB) | Step less ratio (dB) | Bandwidth (kHz) | Phase margin (deg) |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -60,8 +60,8 @@ Written by scripts/datasheet.tcl from make datasheet on commit 98d06be, 2026-12-
 | 1 | fast | 103.06 | -12.70 | -0.66 | 425.6 | 90.8 |
 | 1 | fast_wcs | 107.99 | -12.41 | -0.37 | 278.5 | 96.3 |
 | 1 | slow_bcs | 105.07 | -12.50 | -0.46 | 414.5 | 90.2 |
-| 2 | tt | 91.13 | -28.22 | -2.65 | 833.6 | 84.4 |
-| 2 | slow | 94.96 | -27.18 | -1.60 | 781.2 | 83.3 |
+| 2 | tt | 91.13 | -28.22 | -2.65 | 833.5 | 84.4 |
+| 2 | slow | 94.96 | -27.18 | -1.60 | 781.1 | 83.3 |
 | 2 | fast | 85.19 | -30.58 | -5.00 | 855.2 | 87.4 |
 | 2 | fast_wcs | 92.38 | -28.02 | -2.45 | 747.6 | 85.1 |
 | 2 | slow_bcs | 88.87 | -28.69 | -3.12 | 914.2 | 84.6 |
@@ -83,7 +83,7 @@ The tables give Zt at 1 kHz for every code at tt, over the temperature range at 
 Code 0 falls 18.6% from -10 to 70 C, close to the 18.4% that rhigh's -2300 ppm/K gives over 80 K. Code 3 falls 33.2%, because its Zt is close to Rf - 1/gm and the pair's gm falls as it warms. The steps between codes therefore widen with temperature. The supply moves Zt by 0.3% or less over 1.08 to 1.32 V.
 
 <!-- temperature -->
-Written by scripts/datasheet.tcl from make datasheet on commit 98d06be, 2026-12-23; signoff printed 'Schematic of satrel_cmfb, satrel_injsw', so every other leaf ran extracted.
+Written by scripts/datasheet.tcl from make datasheet on commit 4c842c8, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
 
 | Code | -10 C (dBOhm) | 27 C (dBOhm) | 70 C (dBOhm) | Change, -10 to 70 C (%) |
 | --- | --- | --- | --- | --- |
@@ -96,7 +96,7 @@ Written by scripts/datasheet.tcl from make datasheet on commit 98d06be, 2026-12-
 ![Zt against temperature](satrel_zt_temperature.png)
 
 <!-- supply -->
-Written by scripts/datasheet.tcl from make datasheet on commit 98d06be, 2026-12-23; signoff printed 'Schematic of satrel_cmfb, satrel_injsw', so every other leaf ran extracted.
+Written by scripts/datasheet.tcl from make datasheet on commit 4c842c8, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
 
 | Code | 1.08 V (dBOhm) | 1.2 V (dBOhm) | 1.32 V (dBOhm) | Change, 1.08 to 1.32 V (%) |
 | --- | --- | --- | --- | --- |
@@ -115,7 +115,7 @@ Both plots were made by `make plots` on commit 98d06be from the ac bench at tt, 
 Noise is integrated from 10 Hz to 40 kHz at code 0 with no ambient and the photodiode noiseless. The two feedback resistors give 37.0 pA of the 46.5 pA at tt, and the input pair and the trim sources the rest, mostly 1/f (`make budget` on commit a2b9c52). The error budget (doc/error_budget.md) gives the expression and compares it with .noise term by term. Power includes the reference branch.
 
 <!-- corners -->
-Written by scripts/datasheet.tcl from make datasheet on commit 98d06be, 2026-12-23; signoff printed 'Schematic of satrel_cmfb, satrel_injsw', so every other leaf ran extracted.
+Written by scripts/datasheet.tcl from make datasheet on commit 4c842c8, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
 
 | Corner | Noise, 10 Hz to 40 kHz (pA) | Density at 100 Hz, 1 kHz, 10 kHz (fA/rtHz) | Power (uW) | Output common mode (mV) | Input common mode (mV) |
 | --- | --- | --- | --- | --- | --- |
@@ -135,7 +135,7 @@ The noise density plot was made by the same `make plots` run from the noise benc
 The same noise bench was run at every code (`--at code=0,1,2,3`). The table gives the noise integrated from 10 Hz to 40 kHz and the density at 10 kHz. The noise rises as the code lowers Zt, from 46.5 pA at code 0 to 122 pA at code 1 and 748 pA at code 3 at tt. Fast is the worst corner at every code and slow the best. The 80 pA limit of the specification applies to code 0.
 
 <!-- noise -->
-Written by scripts/datasheet.tcl from make datasheet on commit 98d06be, 2026-12-23; signoff printed 'Schematic of satrel_cmfb, satrel_injsw', so every other leaf ran extracted.
+Written by scripts/datasheet.tcl from make datasheet on commit 4c842c8, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
 
 | Code | tt (pA) | slow (pA) | fast (pA) | fast_wcs (pA) | slow_bcs (pA) | tt (fA/rtHz) | slow (fA/rtHz) | fast (fA/rtHz) | fast_wcs (fA/rtHz) | slow_bcs (fA/rtHz) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -158,14 +158,14 @@ The bench photodiode has its cathode on VDD, so its 10 pF turns the ripple into 
 The table gives the median and the worst of 30 fixed-seed mismatch samples at tt for codes 0 and 3.
 
 <!-- psrr -->
-Written by scripts/datasheet.tcl from make datasheet on commit 98d06be, 2026-12-23; signoff printed 'Schematic of satrel_cmfb, satrel_injsw', so every other leaf ran extracted.
+Written by scripts/datasheet.tcl from make datasheet on commit 4c842c8, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
 
 | Code | Frequency | Samples | Cathode on VDD, median (dB) | Cathode on VDD, worst (dB) | Cathode quiet, median (dB) | Cathode quiet, worst (dB) |
 | --- | --- | --- | --- | --- | --- | --- |
 | 0 | 1 kHz | 30 | -24.6 | -24.5 | -82.5 | -71.4 |
-| 0 | 100 kHz | 30 | 11.9 | 12.0 | -65.8 | -58.4 |
+| 0 | 100 kHz | 30 | 11.9 | 12.0 | -65.7 | -58.3 |
 | 3 | 1 kHz | 30 | -54.6 | -54.2 | -83.5 | -71.3 |
-| 3 | 100 kHz | 30 | -14.7 | -14.2 | -73.3 | -66.5 |
+| 3 | 100 kHz | 30 | -14.7 | -14.2 | -73.3 | -66.6 |
 <!-- /psrr -->
 
 ## Overload
@@ -177,7 +177,7 @@ During the pulse the output clips and INP leaves its virtual ground. In the benc
 A real photodiode is forward-biased once INP rises above its cathode at VDD, which the bench photodiode (a capacitor and current sources) never is. The overload_junction bench repeats the run with a diode from INP to VDD in parallel with the bench photodiode. Its saturation current is the bench's 1 nA dark current at every temperature, and it replaces the dark current source. A photodiode with 1 nA of dark current can have no larger saturation current, so this run gives the lowest clamp that such a photodiode sets. With the junction INP stops 0.21 to 0.23 V above VDD at every corner, the junction takes 1.2 to 9.4 uA of the pulse (least at fast, where the switches conduct from 0.22 V), and recovery is up to 2 us shorter. A photodiode with a smaller saturation current clamps higher, up to the level that the switches set.
 
 <!-- overload -->
-Written by scripts/datasheet.tcl from make datasheet on commit 98d06be, 2026-12-23; signoff printed 'Schematic of satrel_cmfb, satrel_injsw', so every other leaf ran extracted.
+Written by scripts/datasheet.tcl from make datasheet on commit 4c842c8, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
 
 | Corner | Recovery (us) | Output peak (mV) | INP rise above rest (mV) | INP above VDD (mV) | Network current through the off switches (%) | With junction, INP above VDD (mV) | With junction, junction current (uA) | With junction, recovery (us) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -193,7 +193,7 @@ Written by scripts/datasheet.tcl from make datasheet on commit 98d06be, 2026-12-
 The untrimmed differential output offset at rest is given from 100 fixed-seed mismatch samples at tt. The offset bench cancels the photodiode's 1 nA dark current before it reads the output, and its share of the output is given beside. With a capacitive source the DC noise gain is one, so the pair's input offset reaches the output unscaled and the offset does not depend on the code.
 
 <!-- offset -->
-Written by scripts/datasheet.tcl from make datasheet on commit 98d06be, 2026-12-23; signoff printed 'Schematic of satrel_cmfb, satrel_injsw', so every other leaf ran extracted.
+Written by scripts/datasheet.tcl from make datasheet on commit 4c842c8, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
 
 | Code | Samples | Mean (mV) | Sigma (mV) | Dark-current share (mV) |
 | --- | --- | --- | --- | --- |
@@ -208,7 +208,7 @@ Written by scripts/datasheet.tcl from make datasheet on commit 98d06be, 2026-12-
 An ambient current lowers the INP device's Vds by the network drop. The table gives the largest ambient current at which every one of the 31 amplifier transistors stays saturated, from a 4 ms ramp (the ambient_limit bench). At every corner and code the INP device limits. At code 3 the channel accepts the 2 uA of the specification with 36% to spare at fast_wcs, where the input Vgs is least and the network largest.
 
 <!-- ambient -->
-Written by scripts/datasheet.tcl from make datasheet on commit 98d06be, 2026-12-23; signoff printed 'Schematic of satrel_cmfb, satrel_injsw', so every other leaf ran extracted.
+Written by scripts/datasheet.tcl from make datasheet on commit 4c842c8, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
 
 | Code | tt (uA) | slow (uA) | fast (uA) | fast_wcs (uA) | slow_bcs (uA) |
 | --- | --- | --- | --- | --- | --- |
@@ -241,15 +241,15 @@ The swing v of each code solves zt I = v (1 + k1 x + ... + k6 x^6), where x is v
 The PPG bench fits again at its corner, then runs an 8 s record on the model: 1 uA of LED photocurrent with a 1% pulse at 1.1 beats per second, 2% rms of baseline wander from a seeded PWL with a value every 2 s, and a 1 uA ambient-light step at 4 s. It takes the highest-gain code whose ambient limit holds the record's largest current, 2.07 uA with the wander at three sigma. The pulse amplitude is fitted over three beats before the step and three beats after it, on the record less the same record without its pulse, so that wander and the step cancel. The amplitude error is the change of the model's small-signal Zt between the two operating points, and is zero for a linear model. The record runs at code 2 at every corner and meets the 1% stretch row, with 0.09% at slow to 0.62% at fast (`signoff sim signoff/satrel.toml model ppg --corner CORNER` at each corner on commit c8065b1).
 
 <!-- model -->
-Written by scripts/datasheet.tcl from make datasheet on commit 98d06be, 2026-12-23; signoff printed 'Schematic of satrel_cmfb, satrel_injsw', so every other leaf ran extracted.
+Written by scripts/datasheet.tcl from make datasheet on commit 4c842c8, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
 
 | Corner | Code 0, model/channel (kHz) | Code 1, model/channel (kHz) | Code 2, model/channel (kHz) | Code 3, model/channel (kHz) | Worst error (%) | Model noise (pA) | PPG code | PPG amplitude error (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 90.5 / 90.49 | 334.7 / 335.4 | 816.6 / 835.1 | 850.3 / 862.2 | 2.21 | 45.1 | 2 | 2.06 |
-| slow | 65.56 / 65.55 | 257.3 / 257.3 | 771.8 / 782.4 | 811 / 827.3 | 1.98 | 36.2 | 2 | 1.29 |
-| fast | 128 / 128 | 424.9 / 426.4 | 845 / 856.9 | 876.1 / 875.1 | 1.38 | 59.5 | 1 | 5.31 |
-| fast_wcs | 73.86 / 73.83 | 278.3 / 279 | 732 / 749 | 766.7 / 778.7 | 2.27 | 45.4 | 2 | 1.78 |
-| slow_bcs | 117.7 / 117.7 | 412.7 / 415.2 | 897.6 / 915.9 | 927.6 / 937.4 | 1.99 | 47.4 | 1 | 1.37 |
+| tt | 90.5 / 90.49 | 334.7 / 335.4 | 816.5 / 835 | 850.3 / 862.2 | 2.21 | 45.1 | 2 | 0.46 |
+| slow | 65.56 / 65.55 | 257.3 / 257.3 | 771.8 / 782.4 | 811 / 827.3 | 1.98 | 36.2 | 2 | 0.09 |
+| fast | 128 / 128 | 424.9 / 426.4 | 845 / 856.9 | 876.1 / 875.1 | 1.38 | 59.5 | 2 | 0.62 |
+| fast_wcs | 73.86 / 73.83 | 278.3 / 279 | 732 / 749 | 766.7 / 778.6 | 2.27 | 45.4 | 2 | 0.61 |
+| slow_bcs | 117.7 / 117.7 | 412.7 / 415.2 | 897.6 / 915.8 | 927.6 / 937.4 | 1.99 | 47.4 | 2 | 0.60 |
 <!-- /model -->
 
 ## Tester's procedure
