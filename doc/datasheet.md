@@ -74,7 +74,7 @@ Written by scripts/datasheet.tcl from make datasheet on commit 4c842c8, 2026-12-
 
 ![Zt against frequency](satrel_zt.png)
 
-The plot was made by `make plots` (scripts/plots.tcl) on commit 98d06be from the ac bench at tt, with satrel_pair and satrel_fbnet extracted and the rest schematic.
+The plot was made by `make plots` (scripts/plots.tcl) on commit b646e78 from the ac bench at tt, with the three drawn blocks extracted and the rest schematic.
 
 ### Temperature and supply
 
@@ -108,7 +108,7 @@ Written by scripts/datasheet.tcl from make datasheet on commit 4c842c8, 2026-12-
 
 ![Zt against supply](satrel_zt_supply.png)
 
-Both plots were made by `make plots` on commit 98d06be from the ac bench at tt, with satrel_pair and satrel_fbnet extracted and the rest schematic. They show the change from Zt at 27 C and at 1.2 V.
+Both plots were made by `make plots` on commit b646e78 from the ac bench at tt, with the three drawn blocks extracted and the rest schematic. They show the change from Zt at 27 C and at 1.2 V.
 
 ## Noise, power and operating point
 
@@ -220,7 +220,7 @@ Written by scripts/datasheet.tcl from make datasheet on commit 4c842c8, 2026-12-
 
 ![Ambient step at code 3](satrel_ambient.png)
 
-The plot shows the 2 uA ambient step at code 3 (ambient bench at tt, slow and fast, `make plots` on commit 98d06be). The output settles to 1% within 1.7 us at every corner.
+The plot shows the 2 uA ambient step at code 3 (ambient bench at tt, slow and fast, `make plots` on commit b646e78). The output settles to 1% within 1.7 us at every corner.
 
 ## Verilog-A model
 
@@ -310,4 +310,4 @@ The windows span the passive corners, and the bcs passives alone take the code-0
 | satrel_fbnet | 66.2 x 68.2 um | ![satrel_fbnet](satrel_fbnet.png) |
 | satrel_injsw | 5.8 x 6.2 um | ![satrel_injsw](satrel_injsw.png) |
 
-The pictures were drawn by layout/picture.py (`make plots` on commit 98d06be) from the GDS that `make layout` writes, with the kit's layer colours. Each block passes DRC and LVS in its own configuration (README, drawn blocks).
+The pictures were drawn by layout/picture.py (`make plots` on commit b646e78) from the GDS that `make layout` writes, with the kit's layer colours. Each block passes DRC and LVS in its own configuration (README, drawn blocks).
