@@ -81,7 +81,7 @@ mc: setup layout
 	signoff sim $(CONFIG) inject direct --corner tt,slow,fast --samples 300 -j $(JOBS) --out build/mc/run | tee build/mc/inject.log
 	echo "$$(cat build/mc/label.txt); signoff printed '$$(grep -o 'Schematic of [^;]*' build/mc/inject.log)', so every other leaf ran extracted" >build/mc/label.txt
 	tclsh scripts/mc.tcl build/mc/run/spec/values.csv doc/mismatch.md "$$(cat build/mc/label.txt)" \
-		test_ratio test_ratio_inn test_ratio_source test_ratio_direct
+		test_ratio test_ratio_inn test_ratio_source test_ratio_source_inn test_ratio_direct
 
 # TESTER'S WINDOWS
 # Every code and input at the nine corners of the tester's condition (27 C, 1.2 V), and 30

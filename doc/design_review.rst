@@ -219,7 +219,7 @@ cases come from runs on that tree and from the plan's later review. Figures name
        where it enters the input, and row test_ratio_source reads the injector cascode in the
        channel's own sample.
      - Rows test_ratio, test_ratio_inn, test_ratio_source and test_ratio_direct, 30 samples at
-       tt, slow and fast. make mc: MC_SUMMARY.
+       tt, slow and fast. make mc: all 900 samples of each row inside +-5%, worst 1.91% (slow, INN), means -0.05 to -0.18%, sigma 0.58 to 0.67%; the in-channel and cascode readings of one sample agree within 0.11% (doc/mismatch.md, make mc on 4c842c8).
    * - A larger Rf, the test current or the function pulse could push the INP device into
        triode at code 0 unseen
      - At code 0 the INP device keeps Vgs - Vdsat - I Rf, and 0.101 uA is 91% of the code-0
@@ -236,7 +236,7 @@ cases come from runs on that tree and from the plan's later review. Figures name
        switch in the same IINJ well, decoded from TEST and TSEL by one inverter and two NAND
        gates in satrel_injsw. TEST low sends the current to REF whatever TSEL is.
      - Rows leakage_inn (channel) and injsw_leakage_inn (block), test_ratio_inn; DRC and LVS of
-       satrel_injsw; the defect table (doc/defects.md), where DEFECT_ALONE of the 15 defects escape
+       satrel_injsw; the defect table (doc/defects.md), where 7 of the 15 defects escape
        the INP checks alone.
    * - The tester's windows spanned the five corners of the specification
      - A tester runs at one temperature and supply, but the windows ran over -10 to 70 C and
@@ -248,7 +248,7 @@ cases come from runs on that tree and from the plan's later review. Figures name
        (codes 1 to 3 against code 0, code 3 against code 2) separate codes 2 and 3. A part with
        Rf 20% low at typical still passes, because at 27 C it reads as a part with bcs passives
        (datasheet, tester's procedure).
-     - make tester and make defects: DEFECT_RESULT.
+     - make tester and make defects: all 15 defects rejected, and 30 of 30 mismatch samples at tester_tt pass (make tester and make defects on 46d3f9b, with the mismatch record of 4c842c8).
    * - The model's swing came from a drive that no photodiode makes
      - A symmetric drive split the network drop over both input devices. At fast, code 1, 2 uA
        into INP the transistors gave 216 mV and 33 kOhm small-signal, the model 278 mV and

@@ -265,38 +265,38 @@ The procedure for each part:
 The step windows below run from the least step over the nine corners to the greatest, each end widened by the worst test-current ratio error of the 300-sample mismatch record (doc/mismatch.md). `make tester` writes them.
 
 <!-- tester -->
-Written by scripts/tester.tcl from trial.
+Written by scripts/tester.tcl from make tester on commit 46d3f9b, 2026-12-23, the three drawn blocks extracted and the rest schematic, with the mismatch record of make mc (signoff sim inject direct --samples 300) on commit 4c842c8, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
 
 | Code | Input | Least step (mV) | Greatest step (mV) | Window (mV) |
 |---|---|---|---|---|
-| 0 | INP | 68.99 (tester_ss_bcs) | 117.4 (tester_ff_wcs) | 68.68 to 117.9 |
-| 0 | INN | -117.4 (tester_ff_wcs) | -69 (tester_ss_bcs) | -117.9 to -68.68 |
-| 1 | INP | 16.15 (tester_ss_bcs) | 28.41 (tester_ff_wcs) | 16.07 to 28.54 |
-| 1 | INN | -28.41 (tester_ff_wcs) | -16.15 (tester_ss_bcs) | -28.54 to -16.07 |
-| 2 | INP | 2.239 (tester_ss_bcs) | 4.955 (tester_ff_wcs) | 2.228 to 4.978 |
-| 2 | INN | -4.956 (tester_ff_wcs) | -2.239 (tester_ss_bcs) | -4.979 to -2.229 |
-| 3 | INP | 1.72 (tester_ss_bcs) | 4.094 (tester_ff_wcs) | 1.713 to 4.113 |
-| 3 | INN | -4.095 (tester_ff_wcs) | -1.721 (tester_ss_bcs) | -4.113 to -1.713 |
+| 0 | INP | 68.99 (tester_ss_bcs) | 117.4 (tester_ff_wcs) | 67.68 to 119.6 |
+| 0 | INN | -117.4 (tester_ff_wcs) | -69 (tester_ss_bcs) | -119.6 to -67.68 |
+| 1 | INP | 16.15 (tester_ss_bcs) | 28.41 (tester_ff_wcs) | 15.84 to 28.95 |
+| 1 | INN | -28.41 (tester_ff_wcs) | -16.15 (tester_ss_bcs) | -28.95 to -15.84 |
+| 2 | INP | 2.239 (tester_ss_bcs) | 4.955 (tester_ff_wcs) | 2.196 to 5.05 |
+| 2 | INN | -4.956 (tester_ff_wcs) | -2.239 (tester_ss_bcs) | -5.051 to -2.196 |
+| 3 | INP | 1.72 (tester_ss_bcs) | 4.094 (tester_ff_wcs) | 1.687 to 4.172 |
+| 3 | INN | -4.095 (tester_ff_wcs) | -1.721 (tester_ss_bcs) | -4.173 to -1.688 |
 
-The step windows are widened by 0.458 %, the worst test-current ratio error of the mismatch record. Of the 3 mismatch samples at tester_tt, 3 pass the whole procedure.
+The step windows are widened by 1.912 %, the worst test-current ratio error of the mismatch record. Of the 30 mismatch samples at tester_tt, 30 pass the whole procedure.
 
 <!-- /tester -->
 
 The step windows of codes 2 and 3 overlap, so the ratios separate them. A ratio of two steps on the same part does not depend on the test current or on the absolute value of rhigh, so its windows are much narrower than the steps'. Each ratio window spans the nine corners and is widened by the largest deviation of that ratio, over 30 mismatch samples at tester_tt, from its value without mismatch.
 
 <!-- tester_ratios -->
-Written by scripts/tester.tcl from trial.
+Written by scripts/tester.tcl from make tester on commit 46d3f9b, 2026-12-23, the three drawn blocks extracted and the rest schematic, with the mismatch record of make mc (signoff sim inject direct --samples 300) on commit 4c842c8, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
 
 | Ratio | Input | Least (corner) | Greatest (corner) | Mismatch spread (%) | Window |
 |---|---|---|---|---|---|
-| code 1 / code 0 | INP | 0.2340 (tester_ss_bcs) | 0.2421 (tester_ff_wcs) | 0.27 | 0.2334 to 0.2427 |
-| code 1 / code 0 | INN | 0.2340 (tester_ss_bcs) | 0.2421 (tester_ff_wcs) | 0.50 | 0.2329 to 0.2433 |
-| code 2 / code 0 | INP | 0.0324 (tester_ss_bcs) | 0.0422 (tester_ff_wcs) | 2.00 | 0.0318 to 0.0431 |
-| code 2 / code 0 | INN | 0.0325 (tester_ss_bcs) | 0.0422 (tester_ff_wcs) | 5.77 | 0.0306 to 0.0447 |
-| code 3 / code 0 | INP | 0.0249 (tester_ss_bcs) | 0.0349 (tester_ff_wcs) | 2.39 | 0.0243 to 0.0357 |
-| code 3 / code 0 | INN | 0.0249 (tester_ss_bcs) | 0.0349 (tester_ff_wcs) | 5.82 | 0.0235 to 0.0369 |
-| code 3 / code 2 | INP | 0.7685 (tester_ss_bcs) | 0.8262 (tester_ff_wcs) | 0.40 | 0.7654 to 0.8295 |
-| code 3 / code 2 | INN | 0.7685 (tester_ss_bcs) | 0.8262 (tester_ff_wcs) | 0.28 | 0.7664 to 0.8285 |
+| code 1 / code 0 | INP | 0.2340 (tester_ss_bcs) | 0.2421 (tester_ff_wcs) | 1.72 | 0.2300 to 0.2462 |
+| code 1 / code 0 | INN | 0.2340 (tester_ss_bcs) | 0.2421 (tester_ff_wcs) | 1.32 | 0.2309 to 0.2453 |
+| code 2 / code 0 | INP | 0.0324 (tester_ss_bcs) | 0.0422 (tester_ff_wcs) | 4.86 | 0.0309 to 0.0443 |
+| code 2 / code 0 | INN | 0.0325 (tester_ss_bcs) | 0.0422 (tester_ff_wcs) | 7.18 | 0.0301 to 0.0453 |
+| code 3 / code 0 | INP | 0.0249 (tester_ss_bcs) | 0.0349 (tester_ff_wcs) | 5.51 | 0.0236 to 0.0368 |
+| code 3 / code 0 | INN | 0.0249 (tester_ss_bcs) | 0.0349 (tester_ff_wcs) | 7.41 | 0.0231 to 0.0375 |
+| code 3 / code 2 | INP | 0.7685 (tester_ss_bcs) | 0.8262 (tester_ff_wcs) | 0.76 | 0.7626 to 0.8325 |
+| code 3 / code 2 | INN | 0.7685 (tester_ss_bcs) | 0.8262 (tester_ff_wcs) | 1.11 | 0.7600 to 0.8354 |
 
 <!-- /tester_ratios -->
 

@@ -5,7 +5,7 @@ The production test reads the step that TEST makes at each gain code, once with 
 The defects are an open and a stuck-closed switch in each branch, an open unit in Rf and in each branch, on each side, and the injector's INN steering switch held open. The readings are the differential steps in mV with the test current into INP and into INN. A defect that the procedure passes is listed as an escape with its reason and does not fail CI.
 
 <!-- defects -->
-Written by scripts/defects.tcl from trial.
+Written by scripts/defects.tcl from make defects on commit 46d3f9b, 2026-12-23, each copy's schematic at tester_tt.
 
 | Copy | Defect | Code 0, INP / INN (mV) | Code 1 | Code 2 | Code 3 | Procedure | INP checks alone |
 |---|---|---|---|---|---|---|---|
@@ -29,3 +29,5 @@ Written by scripts/defects.tcl from trial.
 15 defects, 15 rejected.
 
 <!-- /defects -->
+
+The last column judges the same readings with the INP checks alone, as the test was run before TSEL. Seven defects escape it: every branch switch and unit defect on the INN side except the open Rf unit, and the INN steering switch. The open Rf unit on the INN side also moves the INP steps (103.7 against 93.24 mV at code 0), so the INP checks see it too. Note that the readings are DC steps, so these copies run the schematic, which the capacitance-only extraction of the drawn blocks does not change at DC.
