@@ -227,7 +227,8 @@ cases come from runs on that tree and from the plan's later review. Figures name
      - serious
      - Rf stays 1 MOhm. The headroom bench runs code 0 with TEST high and the dark current and
        reads the INP devices' margin once settled.
-     - Row test_headroom at every corner: TEST_HEADROOM.
+     - Row test_headroom at every corner (CI run of a12311d): 91.4 mV at tt, 138.9 at slow, 37.9 at
+       fast, 175.1 at slow_bcs and 5.85 mV at fast_wcs, thinner than the 11 mV estimated by hand.
    * - The test reached only the INP half of the channel
      - At DC no current flows in the INN network, so a GAIN1 switch on the INN side held closed
        at code 0 left the code-0 step at 93.23 against 93.24 mV (tt).
@@ -258,8 +259,12 @@ cases come from runs on that tree and from the plan's later review. Figures name
      - The swing is fitted from a DC sweep of current into INP alone, on the amplifier and
        network blocks, up to each code's ambient limit. The PPG record picks the highest code
        whose limit holds its largest current.
-     - Rows model_ambient_dc and model_ambient_zt at every code and corner: MODEL_AMBIENT.
-       ppg_record is met at every corner at code 2: PPG_RESULT.
+     - Rows model_ambient_dc and model_ambient_zt at every code and corner: worst 0.061% and
+       0.049%, both at slow_bcs (CI run of a12311d). The fit and the check both run the four blocks
+       at DC, so these rows hold the fit and the model's equations rather than an independent
+       circuit.
+       ppg_record is met at every corner at code 2: 0.09% (slow) to 0.62% (fast), against 1.29 to
+       5.31% before (CI runs of a12311d and 47be84b).
    * - The model's span ended where the pair's Vgs is used up
      - The 0.33 V at tt, code 0 is reached only in triode; the code-0 limit is 0.206 uA.
      - moderate
