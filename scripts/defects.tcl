@@ -57,7 +57,7 @@ proc defects::table {windows folder patches} {
     set escapes {}
     foreach name [concat healthy [lsort [dict keys $patches]]] {
         set values [file join $folder $name run spec values.csv]
-        set readings [readings [tester::load $values]]
+        set readings [readings [ngspice::read_file $values]]
         set failed [tester::judge $steps $ratios $readings]
         set alone [tester::judge $steps $ratios $readings 0]
         if {$name eq "healthy"} {
@@ -77,10 +77,10 @@ proc defects::table {windows folder patches} {
 }
 
 proc defects::main {corners samples record folder doc run} {
-    set windows [tester::windows [tester::load $corners] [tester::load $samples] [tester::load $record]]
+    set windows [tester::windows [ngspice::read_file $corners] [ngspice::read_file $samples] [ngspice::read_file $record]]
     set patches {}
     foreach path [lsort [glob -nocomplain -directory tests/defects *.patch]] {
-        dict set patches [file rootname [file tail $path]] [tester::load $path]
+        dict set patches [file rootname [file tail $path]] [ngspice::read_file $path]
     }
     if {![dict size $patches]} {
         error "no defect patches in tests/defects"

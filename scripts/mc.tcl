@@ -1,8 +1,7 @@
 namespace eval mc {}
 
-# values.csv of a signoff run -> dict condition -> list of {sample value}, for one row. The
-# condition is the corner with any parameters of the row (tt, or tt tsel=1).
-proc mc::read_values {text row} {
+# values.csv of a signoff run -> list of {where value} for one row, in file order
+proc mc::rows {text row} {
     set lines [split [string trim $text] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         error "not a values table: the first line is '[lindex $lines 0]'"
@@ -19,11 +18,22 @@ proc mc::read_values {text row} {
         if {$name ne $row} {
             continue
         }
-        if {![regexp {^(\S+(?: \S+=\S+)*) sample (\d+)$} $where -> corner sample]} {
-            error "line $number: '$where' names no corner and sample"
-        }
         if {![string is double -strict $value]} {
             error "line $number: '$value' is not a number"
+        }
+        lappend found [list $where $value]
+    }
+    return $found
+}
+
+# One row's samples -> dict condition -> list of {sample value}. The condition is the corner
+# with any parameters of the row (tt, or tt tsel=1).
+proc mc::read_values {text row} {
+    set found {}
+    foreach entry [rows $text $row] {
+        lassign $entry where value
+        if {![regexp {^(\S+(?: \S+=\S+)*) sample (\d+)$} $where -> corner sample]} {
+            error "'$where' names no corner and sample"
         }
         dict lappend found $corner [list $sample $value]
     }

@@ -1,3 +1,4 @@
+source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
 source [file join [file dirname [file normalize [info script]]] mc.tcl]
 source [file join [file dirname [file normalize [info script]]] markers.tcl]
 
@@ -9,29 +10,8 @@ namespace eval tester {
 }
 
 # VALUES TABLES
-# values.csv of a signoff run -> list of {where value} for one row
 proc tester::rows {text row} {
-    set lines [split [string trim $text] \n]
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "not a values table: the first line is '[lindex $lines 0]'"
-    }
-    set found {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set cells [split $line ,]
-        if {[llength $cells] != 5} {
-            error "line $number has [llength $cells] cells, not 5: $line"
-        }
-        lassign $cells name where value
-        if {$name ne $row} {
-            continue
-        }
-        if {![string is double -strict $value]} {
-            error "line $number: '$value' is not a number"
-        }
-        lappend found [list $where $value]
-    }
+    set found [mc::rows $text $row]
     if {![llength $found]} {
         error "no value of row $row"
     }
@@ -273,18 +253,8 @@ proc tester::windows {corners samples record} {
         ratios [ratio_windows $steps $parts] parts $parts
 }
 
-proc tester::load {path} {
-    if {![file readable $path]} {
-        error "can't read $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc tester::main {corners samples record doc run} {
-    set windows [windows [load $corners] [load $samples] [load $record]]
+    set windows [windows [ngspice::read_file $corners] [ngspice::read_file $samples] [ngspice::read_file $record]]
     set steps [dict get $windows steps]
     set ratios [dict get $windows ratios]
     set passed 0

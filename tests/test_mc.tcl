@@ -31,7 +31,7 @@ test no-samples {a table without the row is an error} -body {
 
 test no-sample-number {a where without a sample is an error} -body {
     mc::read_values "$header\ntest_ratio,tt,0.5,%,extracted" test_ratio
-} -returnCodes error -result "line 2: 'tt' names no corner and sample"
+} -returnCodes error -result "'tt' names no corner and sample"
 
 # STATISTICS
 test known-mean-sigma {1, 2 and 3 give a mean of 2 and a sigma of 1} -body {
