@@ -72,19 +72,6 @@ proc ambient_limit::margin_lines {devices} {
     return $lines
 }
 
-# The project's cells with the netlist that signoff hands over, and the amplifier transistors
-# found in them below satrel instance xdut
-proc ambient_limit::devices {root netlist} {
-    set text [ngspice::read_file $netlist]
-    foreach level $headroom::levels {
-        append text \n [ngspice::read_file [file join $root $level]]
-    }
-    set cells [headroom::parse_netlist $text]
-    set devices [headroom::transistors $cells satrel xdut]
-    headroom::check_count $devices [headroom::schematic_count $root]
-    list $cells $devices
-}
-
 proc ambient_limit::number {text name} {
     if {![regexp -line "^$name\\s+=\\s+(\\S+)" $text -> value]} {
         error "no $name in the ngspice log"
@@ -165,7 +152,7 @@ proc ambient_limit::main {} {
     ramp_top $code
 
     set root [pwd]
-    lassign [devices $root $env(SIGNOFF_NETLIST)] cells devices
+    lassign [headroom::devices $root $env(SIGNOFF_NETLIST)] cells devices
 
     set path [file join $env(SIGNOFF_DIR) ambient_limit.sp]
     ngspice::write_file $path [deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root $devices $code]

@@ -256,18 +256,25 @@ proc headroom::check_count {devices expected} {
     }
 }
 
-proc headroom::main {} {
+# The project's cells with the netlist that signoff hands over, and the amplifier transistors
+# found in them below satrel instance xdut
+proc headroom::devices {root netlist} {
     variable levels
-    global env
-    ngspice::signoff_env {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR}
-    set root [pwd]
-    set text [ngspice::read_file $env(SIGNOFF_NETLIST)]
+    set text [ngspice::read_file $netlist]
     foreach level $levels {
         append text \n [ngspice::read_file [file join $root $level]]
     }
     set cells [parse_netlist $text]
     set devices [transistors $cells satrel xdut]
     check_count $devices [schematic_count $root]
+    list $cells $devices
+}
+
+proc headroom::main {} {
+    global env
+    ngspice::signoff_env {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR}
+    set root [pwd]
+    lassign [devices $root $env(SIGNOFF_NETLIST)] cells devices
     set path [file join $env(SIGNOFF_DIR) headroom.sp]
     ngspice::write_file $path [deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root $devices]
     set log [ngspice::run $path [file join $env(SIGNOFF_DIR) headroom.log]]

@@ -687,7 +687,7 @@ proc model::table {context name columns} {
 # The swing deck places satrel's four blocks under satrel's own instance names, so the devices
 # found below the channel's instance xdut keep their paths there without that prefix.
 proc model::block_devices {context} {
-    lassign [ambient_limit::devices [dict get $context root] [dict get $context netlist]] cells devices
+    lassign [headroom::devices [dict get $context root] [dict get $context netlist]] cells devices
     lmap device $devices {
         lassign $device path model
         if {![string match xdut.* $path]} {

@@ -77,13 +77,13 @@ proc leaves_netlist {} {
 test devices-schematic {the leaves' schematics with the levels above give all 31 devices} -body {
     set root [file normalize [file join [file dirname [info script]] ..]]
     set netlist [leaves_netlist]
-    lassign [ambient_limit::devices $root $netlist] cells devices
+    lassign [headroom::devices $root $netlist] cells devices
     file delete $netlist
     list [llength $devices] [dict exists $cells satrel] [lindex $devices 0]
 } -result {31 1 {xdut.xamp.xpair.xa1 nsg13_lv_nmos}}
 
 test devices-no-netlist {a missing netlist is an error} -body {
-    ambient_limit::devices [file normalize [file join [file dirname [info script]] ..]] [file join [temporaryDirectory] none.spice]
+    headroom::devices [file normalize [file join [file dirname [info script]] ..]] [file join [temporaryDirectory] none.spice]
 } -returnCodes error -match glob -result {can't read *none.spice}
 
 # WORST DEVICE
