@@ -229,18 +229,17 @@ proc datasheet::corner_table {noise model power} {
     return $lines
 }
 
+# One header cell for each corner, in unit
+proc datasheet::corner_cells {unit} {
+    variable corners
+    lmap corner $corners {string cat $corner " (" $unit ")"}
+}
+
 # Integrated noise and density at 10 kHz for every code, corners across
 proc datasheet::noise_table {noise} {
     variable corners
     variable codes
-    set cells {Code}
-    foreach corner $corners {
-        lappend cells "$corner (pA)"
-    }
-    foreach corner $corners {
-        lappend cells "$corner (fA/rtHz)"
-    }
-    set lines [header $cells]
+    set lines [header [list Code {*}[corner_cells pA] {*}[corner_cells fA/rtHz]]]
     foreach code $codes {
         set totals {}
         set densities {}
@@ -355,11 +354,7 @@ proc datasheet::offset_table {offset} {
 proc datasheet::ambient_table {limits} {
     variable corners
     variable codes
-    set cells {Code}
-    foreach corner $corners {
-        lappend cells "$corner (uA)"
-    }
-    set lines [header $cells]
+    set lines [header [list Code {*}[corner_cells uA]]]
     foreach code $codes {
         set cells [list $code]
         foreach corner $corners {
