@@ -35,7 +35,7 @@ XRFP15 rfp14 rfp15 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
 XRFP16 rfp15 rfp16 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
 XRFP17 rfp16 rfp17 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
 XRFP18 rfp17 INP VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
-XCFP INP OUTN cap_cmim w=28.2u l=28.2u ; 1.2 pF, bottom plate on the output to keep its substrate load off INP
+XCFP INP OUTN cap_cmim w=22.3u l=22.3u ; 0.75 pF sets the overdamped code-0 pole past 80 kHz at slow, bottom plate on the output to keep its substrate load off INP
 XRAP1 OUTN rap1 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0 ; GAIN0 branch, 6 units for 333 kOhm
 XRAP2 rap1 rap2 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
 XRAP3 rap2 rap3 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
@@ -63,7 +63,7 @@ XRFN15 rfn14 rfn15 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
 XRFN16 rfn15 rfn16 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
 XRFN17 rfn16 rfn17 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
 XRFN18 rfn17 INN VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
-XCFN INN OUTP cap_cmim w=28.2u l=28.2u ; copy of XCFP
+XCFN INN OUTP cap_cmim w=22.3u l=22.3u ; copy of XCFP
 XRAN1 OUTP ran1 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
 XRAN2 ran1 ran2 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
 XRAN3 ran2 ran3 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0

@@ -84,7 +84,8 @@ device fbnet_inverter_n sg13_lv_nmos {w 1 l 0.25 nf 1 guard 0 doports 0 topc 1 b
     viasrc 0 viadrn 0 viagate 0}
 device fbnet_inverter_p sg13_lv_pmos {w 2 l 0.25 nf 1 guard 0 doports 0 topc 0 botc 1
     viasrc 0 viadrn 0 viagate 0}
-device fbnet_cap cap_cmim {w 28.2 l 28.2 doports 0}
+set cap_side 22.3          ;# 0.75 pF, as the schematic's XCFP and XCFN
+device fbnet_cap cap_cmim [list w $cap_side l $cap_side doports 0]
 
 fresh satrel_fbnet
 
@@ -93,7 +94,7 @@ set pitch 0.98             ;# resistor pitch of the generator's array
 set head 8.81              ;# head contact centre above and below the array's centre
 set axis 35.77             ;# symmetry line of the switches and capacitors
 set row -17.35             ;# switch origin
-set cap_y -42.7
+set cap_top -28.0          ;# top edge of the capacitors' bottom plates, under the plate track
 
 # rails and tracks
 set top_track {p 9.75 n 10.55}
@@ -303,11 +304,13 @@ hline m3 0.25 [mirror 12.58] $vss_rail 0.6
 # FEEDBACK CAPACITORS
 # Each top plate reaches its input column through a TopVia1 island above the bottom plate,
 # which takes its output through a metal5 tab.
-set cap_x [expr {$axis - 0.6 - 14.7}]
+set cap_half [expr {$cap_side / 2.0 + 0.6}]  ;# bottom plate's half width, enclosure included
+set cap_x [expr {$axis - 0.6 - $cap_half}]
+set cap_y [expr {$cap_top - $cap_half}]
 foreach side {p n} input [list $inp_x $inn_x] output {29.77 41.77} {
     set cx [expr {$side eq "p" ? $cap_x : [mirror $cap_x]}]
     place fbnet_cap $cx $cap_y
-    set top_edge [expr {$cap_y + 14.7}]
+    set top_edge [expr {$cap_y + $cap_half}]
 
     set via [expr {$side eq "p" ? $input - 2.38 : $input + 2.38}]
     set island_far [expr {$side eq "p" ? $via - 0.9 : $via + 0.9}]

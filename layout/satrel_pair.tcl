@@ -1,20 +1,20 @@
 # DEVICE ROW
-# Six single-finger 3/2 um devices in the order dummy A1 B1 B2 A2 dummy. The drawing is mirror
-# symmetric about x = 0.
-set pitch 3.28
+# Six single-finger 3.6/3.3 um devices in the order dummy A1 B1 B2 A2 dummy. The drawing is
+# mirror symmetric about x = 0. The pitch keeps 0.64 um between neighbouring metal1 strips.
+set pitch 4.58
 set device [dict merge [sg13g2::sg13_lv_nmos_defaults] {
-    w 3 l 2 nf 1 m 1 guard 0 doports 0 topc 1 botc 0
+    w 3.6 l 3.3 nf 1 m 1 guard 0 doports 0 topc 1 botc 0
     viasrc 0 viadrn 0 viagate 0
 }]
 
 # Metal1 of one device as the generator draws it, relative to the origin of the draw. With no
 # bottom gate contact the device sits 0.095 um below that origin.
-set strip_in 1.06
-set strip_out 1.32
-set strip_bottom -1.525
-set strip_top 1.335
-set gate_bottom 1.545
-set gate_half 0.98
+set strip_in 1.71
+set strip_out 1.97
+set strip_bottom -1.825
+set strip_top 1.635
+set gate_bottom 1.845
+set gate_half 1.63
 set strip_half [expr {($strip_out - $strip_in) / 2.0}]
 
 # TRACKS
