@@ -7,79 +7,80 @@ module satrel_model(VDD, VSS, INP, INN, OUTP, OUTN, GAIN0, GAIN1, TEST, TSEL, IB
     electrical level, slope, swing, voltage_noise, current_noise;
 
     // TRANSIMPEDANCE PER CODE
-    parameter real zt0 = 928e3 from (0:inf);
-    parameter real zt1 = 222e3 from (0:inf);
-    parameter real zt2 = 36.0e3 from (0:inf);
-    parameter real zt3 = 29.2e3 from (0:inf);
+    parameter real zt0 = 919e3 from (0:inf);
+    parameter real zt1 = 221e3 from (0:inf);
+    parameter real zt2 = 37.5e3 from (0:inf);
+    parameter real zt3 = 30.8e3 from (0:inf);
 
     // POLE PAIR PER CODE
-    parameter real fn0 = 248e3 from (0:inf);
-    parameter real fn1 = 488e3 from (0:inf);
-    parameter real fn2 = 976e3 from (0:inf);
-    parameter real fn3 = 1.03e6 from (0:inf);
-    parameter real q0 = 0.33 from (0:inf);
-    parameter real q1 = 0.52 from (0:inf);
-    parameter real q2 = 0.61 from (0:inf);
-    parameter real q3 = 0.60 from (0:inf);
+    parameter real fn0 = 303e3 from (0:inf);
+    parameter real fn1 = 601e3 from (0:inf);
+    parameter real fn2 = 1.23e6 from (0:inf);
+    parameter real fn3 = 1.31e6 from (0:inf);
+    parameter real q0 = 0.326 from (0:inf);
+    parameter real q1 = 0.515 from (0:inf);
+    parameter real q2 = 0.579 from (0:inf);
+    parameter real q3 = 0.564 from (0:inf);
 
     // OUTPUT SWING PER CODE
     // level = swing (1 + k1 x + k2 x^2 + ... + k6 x^6), with x = |swing|/span and span the output
-    // at the code's ambient limit, where the fit ends. The defaults are the model bench's fit at tt.
-    parameter real k1_0 = -0.000101;
-    parameter real k2_0 = 0.0216;
-    parameter real k3_0 = -0.0922;
-    parameter real k4_0 = 0.186;
-    parameter real k5_0 = -0.179;
-    parameter real k6_0 = 0.0666;
-    parameter real k1_1 = -0.00372;
-    parameter real k2_1 = 0.0239;
-    parameter real k3_1 = -0.0982;
-    parameter real k4_1 = 0.197;
-    parameter real k5_1 = -0.188;
-    parameter real k6_1 = 0.0701;
-    parameter real k1_2 = -0.0406;
-    parameter real k2_2 = 0.0604;
-    parameter real k3_2 = -0.132;
-    parameter real k4_2 = 0.254;
-    parameter real k5_2 = -0.244;
-    parameter real k6_2 = 0.0925;
-    parameter real k1_3 = -0.054;
-    parameter real k2_3 = 0.0882;
-    parameter real k3_3 = -0.175;
-    parameter real k4_3 = 0.326;
-    parameter real k5_3 = -0.306;
-    parameter real k6_3 = 0.115;
-    parameter real span0 = 0.189 from (0:inf);
-    parameter real span1 = 0.185 from (0:inf);
-    parameter real span2 = 0.155 from (0:inf);
-    parameter real span3 = 0.148 from (0:inf);
+    // at the code's ambient limit, where the fit ends. The defaults are the model bench's fit at tt
+    // (signoff sim model on 2aaaf4e, the three drawn blocks extracted), to three digits.
+    parameter real k1_0 = -0.000883;
+    parameter real k2_0 = 0.0276;
+    parameter real k3_0 = -0.117;
+    parameter real k4_0 = 0.238;
+    parameter real k5_0 = -0.229;
+    parameter real k6_0 = 0.0854;
+    parameter real k1_1 = -0.00321;
+    parameter real k2_1 = 0.0291;
+    parameter real k3_1 = -0.121;
+    parameter real k4_1 = 0.243;
+    parameter real k5_1 = -0.234;
+    parameter real k6_1 = 0.0873;
+    parameter real k1_2 = -0.0248;
+    parameter real k2_2 = 0.0469;
+    parameter real k3_2 = -0.141;
+    parameter real k4_2 = 0.284;
+    parameter real k5_2 = -0.275;
+    parameter real k6_2 = 0.104;
+    parameter real k1_3 = -0.0319;
+    parameter real k2_3 = 0.056;
+    parameter real k3_3 = -0.15;
+    parameter real k4_3 = 0.3;
+    parameter real k5_3 = -0.291;
+    parameter real k6_3 = 0.111;
+    parameter real span0 = 0.195 from (0:inf);
+    parameter real span1 = 0.191 from (0:inf);
+    parameter real span2 = 0.165 from (0:inf);
+    parameter real span3 = 0.159 from (0:inf);
 
     // FEEDBACK RESISTANCE PER CODE
-    parameter real rf0 = 1.0e6 from (0:inf);
+    parameter real rf0 = 1e6 from (0:inf);
     parameter real rf1 = 250e3 from (0:inf);
-    parameter real rf2 = 53e3 from (0:inf);
-    parameter real rf3 = 46e3 from (0:inf);
+    parameter real rf2 = 53.1e3 from (0:inf);
+    parameter real rf3 = 45.8e3 from (0:inf);
 
     // INPUTS
-    parameter real cin = 0.13e-12 from [0:inf);
-    parameter real cdiode = 10e-12 from [0:inf); // the photodiode that the poles were fitted with
-    parameter real vicm = 0.56;
+    parameter real cin = 2.2e-13 from [0:inf);
+    parameter real cdiode = 1e-11 from [0:inf); // the photodiode that the poles were fitted with
+    parameter real vicm = 0.581;
     parameter real gsense = 1e-3 from (0:inf);   // 1 kOhm on the 10 pF photodiode, a 16 MHz pole
 
     // NOISE
-    parameter real en_white = 30e-9 from [0:inf);
-    parameter real en_corner = 1e3 from [0:inf);
+    parameter real en_white = 2.52e-08 from [0:inf);
+    parameter real en_corner = 4.39e4 from [0:inf);
 
     // OUTPUTS
-    parameter real vocm = 0.56;
+    parameter real vocm = 0.581;
     parameter real rout = 1e3 from (0:inf);
 
     // PINS AND SUPPLY
     parameter real iref = 1e-6 from (0:inf);
-    parameter real vsg_bias = 0.55 from (0:inf);
+    parameter real vsg_bias = 0.546 from (0:inf);
     parameter real gbias = 20e-6 from (0:inf);
     parameter real test_ratio = 0.1 from [0:1];
-    parameter real isupply = 13.4e-6 from [0:inf);
+    parameter real isupply = 1.81e-05 from [0:inf);
     parameter real vlogic = 0.02 from (0:inf);
 
     real b0, b1, w0, w1, w2, w3;

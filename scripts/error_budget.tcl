@@ -132,26 +132,22 @@ proc budget::pair_fingers {cells} {
     return $sides
 }
 
-# Loads and trim sources of the amplifier, by the output that each one drives
+# Loads and trim sources of the amplifier, by the output that each one drives. A load is the
+# chain of rhigh units from its output to VDD, so the loads may be drawn as the network's units.
 proc budget::amplifier_devices {cells} {
     set found {}
+    foreach output {outp outn} {
+        dict set found load $output [resistor_chain $cells satrel_amp $output vdd]
+    }
     foreach element [elements $cells satrel_amp] {
         lassign $element name master nodes
-        if {$master eq "rhigh"} {
-            foreach output {outp outn} {
-                if {$output in [lrange $nodes 0 1]} {
-                    dict set found load $output $name
-                }
-            }
-        } elseif {$master eq "sg13_lv_pmos" && [lindex $nodes 0] in {outp outn}} {
+        if {$master eq "sg13_lv_pmos" && [lindex $nodes 0] in {outp outn}} {
             dict set found trim [lindex $nodes 0] $name
         }
     }
-    foreach kind {load trim} {
-        foreach output {outp outn} {
-            if {![dict exists $found $kind $output]} {
-                error "satrel_amp has no $kind on [string toupper $output]"
-            }
+    foreach output {outp outn} {
+        if {![dict exists $found trim $output]} {
+            error "satrel_amp has no trim on [string toupper $output]"
         }
     }
     return $found
@@ -161,8 +157,14 @@ proc budget::amplifier_devices {cells} {
 # alone, without passing an output. The switched branches meet the input only through their
 # switches, so they stay out. The chain must end on the output that the side feeds back from.
 proc budget::feedback_chain {cells input output} {
+    resistor_chain $cells satrel_fbnet $input $output
+}
+
+# Every rhigh resistor of a cell reached from net start through resistors alone, without passing
+# an output or a supply. The chain must reach net end.
+proc budget::resistor_chain {cells cell start end} {
     set resistors {}
-    foreach element [elements $cells satrel_fbnet] {
+    foreach element [elements $cells $cell] {
         lassign $element name master nodes
         if {$master eq "rhigh" && [lindex $nodes 0] ne [lindex $nodes 1]} {
             lappend resistors [list $name [lindex $nodes 0] [lindex $nodes 1]]
@@ -171,8 +173,8 @@ proc budget::feedback_chain {cells input output} {
     set stops [list outp outn vss vdd]
     set chain {}
     set reached 0
-    set frontier [list $input]
-    set seen [list $input]
+    set frontier [list $start]
+    set seen [list $start]
     while {[llength $frontier]} {
         set net [lindex $frontier 0]
         set frontier [lrange $frontier 1 end]
@@ -188,7 +190,7 @@ proc budget::feedback_chain {cells input output} {
             if {$name ni $chain} {
                 lappend chain $name
             }
-            if {$other eq $output} {
+            if {$other eq $end} {
                 set reached 1
             }
             if {$other ni $seen && $other ni $stops} {
@@ -198,7 +200,7 @@ proc budget::feedback_chain {cells input output} {
         }
     }
     if {!$reached} {
-        error "no resistor chain from [string toupper $input] reaches [string toupper $output] in satrel_fbnet"
+        error "no resistor chain from [string toupper $start] reaches [string toupper $end] in $cell"
     }
     return $chain
 }
@@ -288,7 +290,11 @@ proc budget::op_probes {fingers amplifier} {
         foreach quantity {gm gds sid sfl fknee} {
             lappend probes [list trim_${output}_$quantity "@n.xdut.xamp.$trim.nsg13_lv_pmos\[$quantity\]"]
         }
-        lappend probes [list load_${output}_r "@n.xdut.xamp.[dict get $amplifier load $output].nr1\[r_dc\]"]
+        set index 0
+        foreach unit [dict get $amplifier load $output] {
+            lappend probes [list load_${output}_r$index "@n.xdut.xamp.$unit.nr1\[r_dc\]"]
+            incr index
+        }
     }
     foreach net {inp inn outp outn} {
         lappend probes [list v_$net "v($net)"]
@@ -648,7 +654,15 @@ proc budget::operating_point {channel network fingers wiring sources temp} {
         dict set op sfl_pair_$side $sfl
         dict set op sid_trim_$side [dict get $channel trim_${output}_sid]
         dict set op sfl_trim_$side [dict get $channel trim_${output}_sfl]
-        dict set op g_load_$side [expr {1.0/[dict get $channel load_${output}_r]}]
+        set units [dict keys $channel load_${output}_r*]
+        if {![llength $units]} {
+            error "no load resistance on [string toupper $output] in the operating point"
+        }
+        set load 0.0
+        foreach unit $units {
+            set load [expr {$load + [dict get $channel $unit]}]
+        }
+        dict set op g_load_$side [expr {1.0/$load}]
         dict set op gds_$side $gds
     }
     return $op
@@ -721,8 +735,14 @@ proc budget::main {} {
     set fingers [pair_fingers $cells]
     set amplifier [amplifier_devices $cells]
     set groups [dict create pair xdut.xamp.xpair]
-    foreach {group kind} {load load trim trim} {
-        dict set groups $group [lmap output {outp outn} {string cat xdut.xamp. [dict get $amplifier $kind $output]}]
+    foreach kind {load trim} {
+        set names {}
+        foreach output {outp outn} {
+            foreach device [dict get $amplifier $kind $output] {
+                lappend names xdut.xamp.$device
+            }
+        }
+        dict set groups $kind $names
     }
     dict set groups rf [lmap name [concat [feedback_chain $cells inp outn] [feedback_chain $cells inn outp]] {string cat xdut.xfb. $name}]
     set wiring [input_wiring $cells satrel xdut {inp inp inn inn}]

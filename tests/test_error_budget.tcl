@@ -175,6 +175,18 @@ test amplifier-devices {loads and trim sources by the output they drive} -body {
     budget::amplifier_devices [budget::parse_netlist [case_text budget_channel.spice]]
 } -result {load {outp xrlp outn xrln} trim {outp xtp outn xtn}}
 
+test amplifier-load-chain {a load drawn as a chain of units is every unit from the output to VDD} -body {
+    set text [string map {"XRLP VDD OUTP VSS rhigh w=0.5e-6 l=253.5e-6 m=1 b=0"
+        "XRLP1 VDD rlp1 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0\nXRLP2 rlp1 rlp2 VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0\nXRLP3 rlp2 OUTP VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0"} \
+        [case_text budget_channel.spice]]
+    dict get [budget::amplifier_devices [budget::parse_netlist $text]] load
+} -result {outp {xrlp3 xrlp2 xrlp1} outn xrln}
+
+test amplifier-load-open {a load chain that never reaches VDD is an error} -body {
+    set text [string map {"XRLN VDD OUTN" "XRLN TRIM OUTN"} [case_text budget_channel.spice]]
+    budget::amplifier_devices [budget::parse_netlist $text]
+} -returnCodes error -result "no resistor chain from OUTN reaches VDD in satrel_amp"
+
 # INP: 10 fF of wire load, then 1.5, 0.25 and 4 fF in the pair. INN: 10 fF and the 1.5 fF
 # between the inputs. The network's 3.3 fF is its block simulation's, so it is left out.
 test input-wiring {capacitance on each input over the hierarchy, the network left out} -body {
