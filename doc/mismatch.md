@@ -7,71 +7,75 @@ Each sample draws every device's mismatch with its own fixed seed, and sample n 
 ## Through the channel, into INP (row test_ratio)
 
 <!-- test_ratio -->
-Written by scripts/mc.tcl from make mc (signoff sim inject direct --samples 300) on commit 4c842c8, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
+Written by scripts/mc.tcl from make mc (signoff sim inject direct --samples 300) on commit 2aaaf4e, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
 
 | Condition | Samples | Mean (%) | Sigma (%) | Worst sample | Outside -5 to 5 % |
 |---|---|---|---|---|---|
-| tt | 300 | -0.117 | 0.625 | sample 72, -1.694 % | none |
-| slow | 300 | -0.053 | 0.671 | sample 105, 1.900 % | none |
-| fast | 300 | -0.184 | 0.581 | sample 72, -1.657 % | none |
+| tt | 300 | -0.087 | 0.613 | sample 133, 1.824 % | none |
+| slow | 300 | -0.025 | 0.655 | sample 133, 2.018 % | none |
+| fast | 300 | -0.148 | 0.572 | sample 294, -1.672 % | none |
 
 <!-- /test_ratio -->
 
 ## Through the channel, into INN (row test_ratio_inn)
 
 <!-- test_ratio_inn -->
-Written by scripts/mc.tcl from make mc (signoff sim inject direct --samples 300) on commit 4c842c8, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
+Written by scripts/mc.tcl from make mc (signoff sim inject direct --samples 300) on commit 2aaaf4e, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
 
 | Condition | Samples | Mean (%) | Sigma (%) | Worst sample | Outside -5 to 5 % |
 |---|---|---|---|---|---|
-| tt tsel=1 | 300 | -0.115 | 0.625 | sample 105, 1.696 % | none |
-| slow tsel=1 | 300 | -0.051 | 0.671 | sample 105, 1.912 % | none |
-| fast tsel=1 | 300 | -0.181 | 0.581 | sample 72, -1.639 % | none |
+| tt tsel=1 | 300 | -0.086 | 0.613 | sample 133, 1.839 % | none |
+| slow tsel=1 | 300 | -0.025 | 0.656 | sample 133, 2.028 % | none |
+| fast tsel=1 | 300 | -0.146 | 0.573 | sample 133, 1.664 % | none |
 
 <!-- /test_ratio_inn -->
 
 ## At the injector cascode, in the channel's own sample (rows test_ratio_source and test_ratio_source_inn)
 
-The record below was made while one row, test_ratio_source, held both inputs (tsel 0 for INP, tsel 1 for INN). It has since been split into test_ratio_source (INP) and test_ratio_source_inn (INN), which share their runs with test_ratio and test_ratio_inn, so CI runs no sample twice. The figures are the same readings.
+test_ratio_source (INP) and test_ratio_source_inn (INN) share their runs with test_ratio and test_ratio_inn, so CI runs no sample twice.
 
 <!-- test_ratio_source -->
-Written by scripts/mc.tcl from make mc (signoff sim inject direct --samples 300) on commit 4c842c8, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
+Written by scripts/mc.tcl from make mc (signoff sim inject direct --samples 300) on commit 2aaaf4e, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
 
 | Condition | Samples | Mean (%) | Sigma (%) | Worst sample | Outside -5 to 5 % |
 |---|---|---|---|---|---|
-| tt tsel=0 | 300 | -0.063 | 0.626 | sample 105, 1.744 % | none |
-| tt tsel=1 | 300 | -0.063 | 0.626 | sample 105, 1.744 % | none |
-| slow tsel=0 | 300 | -0.048 | 0.672 | sample 105, 1.904 % | none |
-| slow tsel=1 | 300 | -0.048 | 0.672 | sample 105, 1.905 % | none |
-| fast tsel=0 | 300 | -0.109 | 0.583 | sample 72, -1.580 % | none |
-| fast tsel=1 | 300 | -0.109 | 0.583 | sample 72, -1.579 % | none |
+| tt | 300 | -0.035 | 0.614 | sample 133, 1.887 % | none |
+| slow | 300 | -0.015 | 0.656 | sample 133, 2.035 % | none |
+| fast | 300 | -0.087 | 0.573 | sample 133, 1.715 % | none |
 
 <!-- /test_ratio_source -->
 
 <!-- test_ratio_source_inn -->
-(in the record above, under tsel=1)
+Written by scripts/mc.tcl from make mc (signoff sim inject direct --samples 300) on commit 2aaaf4e, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
+
+| Condition | Samples | Mean (%) | Sigma (%) | Worst sample | Outside -5 to 5 % |
+|---|---|---|---|---|---|
+| tt tsel=1 | 300 | -0.035 | 0.614 | sample 133, 1.887 % | none |
+| slow tsel=1 | 300 | -0.015 | 0.656 | sample 133, 2.034 % | none |
+| fast tsel=1 | 300 | -0.087 | 0.573 | sample 133, 1.714 % | none |
+
 <!-- /test_ratio_source_inn -->
 
 ## Where it enters the input (row test_ratio_direct, tsel 0 for INP and 1 for INN)
 
 <!-- test_ratio_direct -->
-Written by scripts/mc.tcl from make mc (signoff sim inject direct --samples 300) on commit 4c842c8, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
+Written by scripts/mc.tcl from make mc (signoff sim inject direct --samples 300) on commit 2aaaf4e, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
 
 | Condition | Samples | Mean (%) | Sigma (%) | Worst sample | Outside -5 to 5 % |
 |---|---|---|---|---|---|
-| tt tsel=0 | 300 | -0.104 | 0.595 | sample 122, -1.995 % | none |
-| tt tsel=1 | 300 | -0.104 | 0.595 | sample 122, -1.995 % | none |
+| tt tsel=0 | 300 | -0.105 | 0.595 | sample 122, -1.995 % | none |
+| tt tsel=1 | 300 | -0.105 | 0.595 | sample 122, -1.995 % | none |
 | slow tsel=0 | 300 | -0.091 | 0.637 | sample 122, -2.100 % | none |
 | slow tsel=1 | 300 | -0.091 | 0.637 | sample 122, -2.100 % | none |
-| fast tsel=0 | 300 | -0.137 | 0.555 | sample 122, -1.912 % | none |
-| fast tsel=1 | 300 | -0.137 | 0.555 | sample 122, -1.912 % | none |
+| fast tsel=0 | 300 | -0.139 | 0.555 | sample 122, -1.914 % | none |
+| fast tsel=1 | 300 | -0.139 | 0.555 | sample 122, -1.914 % | none |
 
 <!-- /test_ratio_direct -->
 
 ## Reading
 
-Every one of the 900 samples of each reading lies inside the specification's +-5%. The worst in-channel sample is 1.91% (slow, sample 105, into INN), and sigma is 0.58 to 0.67% at the three corners, inside the 1% sigma budgeted for the ratio. The mean is -0.05 to -0.18%, against +1.76% at fast in the earlier record of bada45e, whose bench applied its reference pulse on top of the test current and so read the channel's compression (doc/failures/inject-stacked-currents.rst).
+Every one of the 900 samples of each reading lies inside the specification's +-5%. The worst in-channel sample is 2.03% (slow, sample 133, into INN), and sigma is 0.57 to 0.66% at the three corners, inside the 1% sigma budgeted for the ratio. The mean is -0.03 to -0.15%. The record before the stretch-row change (make mc on 4c842c8, the 8 uA channel with the 3/2 um pair) gave a worst sample of 1.91%, sigma 0.58 to 0.67% and means of -0.05 to -0.18%; the earlier record of bada45e, whose bench applied its reference pulse on top of the test current and so read the channel's compression, gave +1.76% at fast (doc/failures/inject-stacked-currents.rst).
 
-In the same sample, the in-channel reading and the current at the injector cascode differ by -0.07% on average at fast (sigma 0.012%, worst -0.11%), -0.05% at tt and -0.005% at slow, on both inputs (computed from the record's values table). INP and INN agree within 0.01% sample by sample, because the same injector feeds both.
+In the same sample, the in-channel reading and the current at the injector cascode differ by -0.06% on average at fast (sigma 0.026%, worst -0.14%), -0.05% at tt and -0.01% at slow, on both inputs. INP and INN agree within 0.17% sample by sample (worst at fast), because the same injector feeds both. These differences were computed from the record's values table (build/mc/run/spec/values.csv of the run above).
 
 The direct bench reads the current where it enters the input, in the injector fixture. Its netlist differs from the channel's, so its sample n is another draw of mismatch, and it is compared with the others by its statistics only: mean -0.09 to -0.14% and sigma 0.56 to 0.64%.
