@@ -46,30 +46,30 @@ All figures are taken with the bench of the specification: a 10 pF photodiode wi
 Every branch is a chain of one 55.6 kOhm rhigh unit, so the networks are 18, 18 || 6, 18 || 1 and 18 || 6 || 1 units (1 MOhm, 250 kOhm, 52.6 kOhm and 45.5 kOhm nominal). "Step less ratio" is how far each code's step from code 0 lies from the step of its network ratio (-12.04, -25.58 and -26.85 dB). At codes 2 and 3 the network feeds signal current forward into the outputs, and Zt is close to Rf - 1/gm, so the step there is set by gm about as much as by the ratio. Phase margin is that of the transimpedance loop, broken between the amplifier and the network.
 
 <!-- codes -->
-Written by scripts/datasheet.tcl from make datasheet on commit 4c842c8, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
+Written by scripts/datasheet.tcl from make datasheet on commit 3d7c174, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
 
 | Code | Corner | Zt (dBOhm) | Step (dB) | Step less ratio (dB) | Bandwidth (kHz) | Phase margin (deg) |
 | --- | --- | --- | --- | --- | --- | --- |
-| 0 | tt | 119.35 | 0.00 | +0.00 | 90.3 | 114.1 |
-| 0 | slow | 122.14 | 0.00 | +0.00 | 65.42 | 111.5 |
-| 0 | fast | 115.77 | 0.00 | +0.00 | 127.7 | 112.8 |
-| 0 | fast_wcs | 120.40 | 0.00 | +0.00 | 73.68 | 115.4 |
-| 0 | slow_bcs | 117.56 | 0.00 | +0.00 | 117.4 | 112.4 |
-| 1 | tt | 106.92 | -12.43 | -0.39 | 334.7 | 93.4 |
-| 1 | slow | 109.85 | -12.29 | -0.25 | 256.8 | 97.2 |
-| 1 | fast | 103.06 | -12.70 | -0.66 | 425.6 | 90.8 |
-| 1 | fast_wcs | 107.99 | -12.41 | -0.37 | 278.5 | 96.3 |
-| 1 | slow_bcs | 105.07 | -12.50 | -0.46 | 414.5 | 90.2 |
-| 2 | tt | 91.13 | -28.22 | -2.65 | 833.5 | 84.4 |
-| 2 | slow | 94.96 | -27.18 | -1.60 | 781.1 | 83.3 |
-| 2 | fast | 85.19 | -30.58 | -5.00 | 855.2 | 87.4 |
-| 2 | fast_wcs | 92.38 | -28.02 | -2.45 | 747.6 | 85.1 |
-| 2 | slow_bcs | 88.87 | -28.69 | -3.12 | 914.2 | 84.6 |
-| 3 | tt | 89.29 | -30.06 | -3.21 | 860.7 | 85.0 |
-| 3 | slow | 93.36 | -28.78 | -1.93 | 826 | 83.5 |
-| 3 | fast | 82.67 | -33.10 | -6.25 | 873.3 | 88.2 |
-| 3 | fast_wcs | 90.59 | -29.81 | -2.96 | 777.3 | 85.5 |
-| 3 | slow_bcs | 86.86 | -30.70 | -3.86 | 935.6 | 85.4 |
+| 0 | tt | 119.27 | 0.00 | +0.00 | 110.3 | 117.3 |
+| 0 | slow | 122.09 | 0.00 | +0.00 | 85.51 | 122.2 |
+| 0 | fast | 115.61 | 0.00 | +0.00 | 141.3 | 109.6 |
+| 0 | fast_wcs | 120.31 | 0.00 | +0.00 | 91.6 | 120.7 |
+| 0 | slow_bcs | 117.46 | 0.00 | +0.00 | 137.7 | 112.6 |
+| 1 | tt | 106.89 | -12.37 | -0.33 | 403.7 | 92.3 |
+| 1 | slow | 109.83 | -12.25 | -0.21 | 332.7 | 95.4 |
+| 1 | fast | 103.02 | -12.60 | -0.56 | 472.8 | 92.0 |
+| 1 | fast_wcs | 107.95 | -12.36 | -0.32 | 340.3 | 94.6 |
+| 1 | slow_bcs | 105.05 | -12.41 | -0.37 | 485.6 | 90.4 |
+| 2 | tt | 91.49 | -27.77 | -2.20 | 979.4 | 84.0 |
+| 2 | slow | 95.17 | -26.92 | -1.35 | 952.4 | 81.6 |
+| 2 | fast | 86.04 | -29.57 | -3.99 | 969.7 | 88.3 |
+| 2 | fast_wcs | 92.63 | -27.68 | -2.10 | 869.8 | 84.5 |
+| 2 | slow_bcs | 89.43 | -28.03 | -2.46 | 1081 | 84.7 |
+| 3 | tt | 89.76 | -29.50 | -2.65 | 1005 | 84.7 |
+| 3 | slow | 93.62 | -28.47 | -1.63 | 999.3 | 82.0 |
+| 3 | fast | 83.84 | -31.77 | -4.92 | 980.4 | 89.0 |
+| 3 | fast_wcs | 90.93 | -29.38 | -2.54 | 897.1 | 85.1 |
+| 3 | slow_bcs | 87.59 | -29.87 | -3.02 | 1102 | 85.5 |
 <!-- /codes -->
 
 ![Zt against frequency](satrel_zt.png)
@@ -83,27 +83,27 @@ The tables give Zt at 1 kHz for every code at tt, over the temperature range at 
 Code 0 falls 18.6% from -10 to 70 C, close to the 18.4% that rhigh's -2300 ppm/K gives over 80 K. Code 3 falls 33.2%, because its Zt is close to Rf - 1/gm and the pair's gm falls as it warms. The steps between codes therefore widen with temperature. The supply moves Zt by 0.3% or less over 1.08 to 1.32 V.
 
 <!-- temperature -->
-Written by scripts/datasheet.tcl from make datasheet on commit 4c842c8, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
+Written by scripts/datasheet.tcl from make datasheet on commit 3d7c174, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
 
 | Code | -10 C (dBOhm) | 27 C (dBOhm) | 70 C (dBOhm) | Change, -10 to 70 C (%) |
 | --- | --- | --- | --- | --- |
-| 0 | 120.16 | 119.35 | 118.38 | -18.6 |
-| 1 | 107.80 | 106.92 | 105.84 | -20.2 |
-| 2 | 92.49 | 91.13 | 89.33 | -30.5 |
-| 3 | 90.78 | 89.29 | 87.28 | -33.2 |
+| 0 | 120.10 | 119.27 | 118.26 | -19.0 |
+| 1 | 107.78 | 106.89 | 105.80 | -20.4 |
+| 2 | 92.77 | 91.49 | 89.83 | -28.7 |
+| 3 | 91.14 | 89.76 | 87.93 | -30.9 |
 <!-- /temperature -->
 
 ![Zt against temperature](satrel_zt_temperature.png)
 
 <!-- supply -->
-Written by scripts/datasheet.tcl from make datasheet on commit 4c842c8, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
+Written by scripts/datasheet.tcl from make datasheet on commit 3d7c174, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
 
 | Code | 1.08 V (dBOhm) | 1.2 V (dBOhm) | 1.32 V (dBOhm) | Change, 1.08 to 1.32 V (%) |
 | --- | --- | --- | --- | --- |
-| 0 | 119.35 | 119.35 | 119.36 | +0.1 |
-| 1 | 106.92 | 106.92 | 106.92 | +0.1 |
-| 2 | 91.15 | 91.13 | 91.12 | -0.3 |
-| 3 | 89.31 | 89.29 | 89.29 | -0.2 |
+| 0 | 119.26 | 119.27 | 119.27 | +0.1 |
+| 1 | 106.89 | 106.89 | 106.90 | +0.1 |
+| 2 | 91.51 | 91.49 | 91.49 | -0.2 |
+| 3 | 89.77 | 89.76 | 89.77 | -0.1 |
 <!-- /supply -->
 
 ![Zt against supply](satrel_zt_supply.png)
@@ -115,15 +115,15 @@ Both plots were made by `make plots` on commit b646e78 from the ac bench at tt, 
 Noise is integrated from 10 Hz to 40 kHz at code 0 with no ambient and the photodiode noiseless. The two feedback resistors give 37.0 pA of the 46.5 pA at tt, and the input pair and the trim sources the rest, mostly 1/f (`make budget` on commit a2b9c52). The error budget (doc/error_budget.md) gives the expression and compares it with .noise term by term. Power includes the reference branch.
 
 <!-- corners -->
-Written by scripts/datasheet.tcl from make datasheet on commit 4c842c8, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
+Written by scripts/datasheet.tcl from make datasheet on commit 3d7c174, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
 
 | Corner | Noise, 10 Hz to 40 kHz (pA) | Density at 100 Hz, 1 kHz, 10 kHz (fA/rtHz) | Power (uW) | Output common mode (mV) | Input common mode (mV) |
 | --- | --- | --- | --- | --- | --- |
-| tt | 46.48 | 768, 301, 209 | 16.07 | 561.6 | 562.1 |
-| slow | 37.42 | 550, 225, 167 | 14.45 | 702.7 | 703.4 |
-| fast | 61.49 | 1140, 431, 277 | 18.01 | 439.1 | 439.6 |
-| fast_wcs | 46.97 | 736, 294, 210 | 15.53 | 523.1 | 523.8 |
-| slow_bcs | 48.78 | 879, 334, 219 | 13.17 | 574.7 | 575.1 |
+| tt | 42.36 | 566, 252, 198 | 21.74 | 580.7 | 581.2 |
+| slow | 34.13 | 413, 192, 159 | 19.4 | 689 | 689.7 |
+| fast | 55.5 | 822, 349, 260 | 24.66 | 508.5 | 508.9 |
+| fast_wcs | 42.88 | 546, 248, 200 | 20.48 | 536.9 | 537.6 |
+| slow_bcs | 44.23 | 647, 275, 207 | 18.29 | 591.9 | 592.3 |
 <!-- /corners -->
 
 ![Input noise density](satrel_noise.png)
@@ -135,14 +135,14 @@ The noise density plot was made by the same `make plots` run from the noise benc
 The same noise bench was run at every code (`--at code=0,1,2,3`). The table gives the noise integrated from 10 Hz to 40 kHz and the density at 10 kHz. The noise rises as the code lowers Zt, from 46.5 pA at code 0 to 122 pA at code 1 and 748 pA at code 3 at tt. Fast is the worst corner at every code and slow the best. The 80 pA limit of the specification applies to code 0.
 
 <!-- noise -->
-Written by scripts/datasheet.tcl from make datasheet on commit 4c842c8, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
+Written by scripts/datasheet.tcl from make datasheet on commit 3d7c174, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
 
 | Code | tt (pA) | slow (pA) | fast (pA) | fast_wcs (pA) | slow_bcs (pA) | tt (fA/rtHz) | slow (fA/rtHz) | fast (fA/rtHz) | fast_wcs (fA/rtHz) | slow_bcs (fA/rtHz) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 0 | 46.5 | 37.4 | 61.5 | 47.0 | 48.8 | 209 | 167 | 277 | 210 | 219 |
-| 1 | 122 | 90.3 | 179 | 119 | 135 | 513 | 386 | 741 | 506 | 561 |
-| 2 | 611 | 391 | 1190 | 576 | 734 | 2320 | 1500 | 4480 | 2200 | 2760 |
-| 3 | 748 | 464 | 1580 | 701 | 918 | 2820 | 1770 | 5920 | 2660 | 3430 |
+| 0 | 42.4 | 34.1 | 55.5 | 42.9 | 44.2 | 198 | 159 | 260 | 200 | 207 |
+| 1 | 103 | 78.0 | 146 | 102 | 112 | 458 | 351 | 640 | 456 | 492 |
+| 2 | 448 | 299 | 796 | 432 | 521 | 1780 | 1200 | 3140 | 1730 | 2050 |
+| 3 | 538 | 351 | 1010 | 517 | 636 | 2130 | 1400 | 3970 | 2060 | 2480 |
 <!-- /noise -->
 
 ## Supply rejection
@@ -158,14 +158,14 @@ The bench photodiode has its cathode on VDD, so its 10 pF turns the ripple into 
 The table gives the median and the worst of 30 fixed-seed mismatch samples at tt for codes 0 and 3.
 
 <!-- psrr -->
-Written by scripts/datasheet.tcl from make datasheet on commit 4c842c8, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
+Written by scripts/datasheet.tcl from make datasheet on commit 3d7c174, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
 
 | Code | Frequency | Samples | Cathode on VDD, median (dB) | Cathode on VDD, worst (dB) | Cathode quiet, median (dB) | Cathode quiet, worst (dB) |
 | --- | --- | --- | --- | --- | --- | --- |
-| 0 | 1 kHz | 30 | -24.6 | -24.5 | -82.5 | -71.4 |
-| 0 | 100 kHz | 30 | 11.9 | 12.0 | -65.7 | -58.3 |
-| 3 | 1 kHz | 30 | -54.6 | -54.2 | -83.5 | -71.3 |
-| 3 | 100 kHz | 30 | -14.7 | -14.2 | -73.3 | -66.6 |
+| 0 | 1 kHz | 30 | -24.6 | -24.6 | -75.1 | -60.6 |
+| 0 | 100 kHz | 30 | 12.7 | 12.8 | -60.5 | -45.5 |
+| 3 | 1 kHz | 30 | -54.1 | -53.2 | -75.4 | -60.7 |
+| 3 | 100 kHz | 30 | -14.2 | -13.8 | -65.5 | -58.1 |
 <!-- /psrr -->
 
 ## Overload
@@ -177,15 +177,15 @@ During the pulse the output clips and INP leaves its virtual ground. In the benc
 A real photodiode is forward-biased once INP rises above its cathode at VDD, which the bench photodiode (a capacitor and current sources) never is. The overload_junction bench repeats the run with a diode from INP to VDD in parallel with the bench photodiode. Its saturation current is the bench's 1 nA dark current at every temperature, and it replaces the dark current source. A photodiode with 1 nA of dark current can have no larger saturation current, so this run gives the lowest clamp that such a photodiode sets. With the junction INP stops 0.21 to 0.23 V above VDD at every corner, the junction takes 1.2 to 9.4 uA of the pulse (least at fast, where the switches conduct from 0.22 V), and recovery is up to 2 us shorter. A photodiode with a smaller saturation current clamps higher, up to the level that the switches set.
 
 <!-- overload -->
-Written by scripts/datasheet.tcl from make datasheet on commit 4c842c8, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
+Written by scripts/datasheet.tcl from make datasheet on commit 3d7c174, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
 
 | Corner | Recovery (us) | Output peak (mV) | INP rise above rest (mV) | INP above VDD (mV) | Network current through the off switches (%) | With junction, INP above VDD (mV) | With junction, junction current (uA) | With junction, recovery (us) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 19.9 | 623 | 944 | 307 | 92 | 231 | 7.55 | 19.2 |
-| slow | 21.5 | 611 | 802 | 426 | 95 | 208 | 9.39 | 19.5 |
-| fast | 16.2 | 738 | 1100 | 217 | 86 | 208 | 1.15 | 16.2 |
-| fast_wcs | 23.9 | 510 | 806 | 250 | 95 | 227 | 2.17 | 23.7 |
-| slow_bcs | 14.0 | 616 | 870 | 365 | 90 | 206 | 8.86 | 12.8 |
+| tt | 17.8 | 685 | 922 | 303 | 91 | 231 | 7.56 | 17.0 |
+| slow | 19.1 | 631 | 765 | 374 | 94 | 208 | 9.37 | 16.9 |
+| fast | 14.3 | 771 | 1030 | 218 | 86 | 209 | 1.17 | 14.3 |
+| fast_wcs | 21.1 | 570 | 786 | 244 | 94 | 227 | 2.15 | 20.9 |
+| slow_bcs | 12.6 | 646 | 848 | 360 | 90 | 206 | 8.87 | 11.4 |
 <!-- /overload -->
 
 ## Offset
@@ -193,14 +193,14 @@ Written by scripts/datasheet.tcl from make datasheet on commit 4c842c8, 2026-12-
 The untrimmed differential output offset at rest is given from 100 fixed-seed mismatch samples at tt. The offset bench cancels the photodiode's 1 nA dark current before it reads the output, and its share of the output is given beside. With a capacitive source the DC noise gain is one, so the pair's input offset reaches the output unscaled and the offset does not depend on the code.
 
 <!-- offset -->
-Written by scripts/datasheet.tcl from make datasheet on commit 4c842c8, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
+Written by scripts/datasheet.tcl from make datasheet on commit 3d7c174, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
 
 | Code | Samples | Mean (mV) | Sigma (mV) | Dark-current share (mV) |
 | --- | --- | --- | --- | --- |
-| 0 | 100 | -0.135 | 1.880 | 0.940 |
-| 1 | 100 | -0.135 | 1.880 | 0.225 |
-| 2 | 100 | -0.135 | 1.880 | 0.037 |
-| 3 | 100 | -0.135 | 1.880 | 0.030 |
+| 0 | 100 | -0.191 | 1.235 | 0.932 |
+| 1 | 100 | -0.191 | 1.235 | 0.224 |
+| 2 | 100 | -0.191 | 1.235 | 0.038 |
+| 3 | 100 | -0.191 | 1.235 | 0.031 |
 <!-- /offset -->
 
 ## Ambient light
@@ -208,14 +208,14 @@ Written by scripts/datasheet.tcl from make datasheet on commit 4c842c8, 2026-12-
 An ambient current lowers the INP device's Vds by the network drop. The table gives the largest ambient current at which every one of the 31 amplifier transistors stays saturated, from a 4 ms ramp (the ambient_limit bench). At every corner and code the INP device limits. At code 3 the channel accepts the 2 uA of the specification with 36% to spare at fast_wcs, where the input Vgs is least and the network largest.
 
 <!-- ambient -->
-Written by scripts/datasheet.tcl from make datasheet on commit 4c842c8, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
+Written by scripts/datasheet.tcl from make datasheet on commit 3d7c174, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
 
 | Code | tt (uA) | slow (uA) | fast (uA) | fast_wcs (uA) | slow_bcs (uA) |
 | --- | --- | --- | --- | --- | --- |
-| 0 | 0.206 | 0.216 | 0.168 | 0.111 | 0.34 |
-| 1 | 0.836 | 0.872 | 0.693 | 0.452 | 1.39 |
-| 2 | 4.27 | 4.33 | 3.79 | 2.32 | 7.18 |
-| 3 | 5.03 | 5.07 | 4.54 | 2.73 | 8.63 |
+| 0 | 0.214 | 0.214 | 0.2 | 0.123 | 0.344 |
+| 1 | 0.868 | 0.865 | 0.818 | 0.498 | 1.39 |
+| 2 | 4.37 | 4.27 | 4.34 | 2.51 | 7.07 |
+| 3 | 5.13 | 4.99 | 5.16 | 2.95 | 8.32 |
 <!-- /ambient -->
 
 ![Ambient step at code 3](satrel_ambient.png)
@@ -241,15 +241,15 @@ The swing v of each code solves zt I = v (1 + k1 x + ... + k6 x^6), where x is v
 The PPG bench fits again at its corner, then runs an 8 s record on the model: 1 uA of LED photocurrent with a 1% pulse at 1.1 beats per second, 2% rms of baseline wander from a seeded PWL with a value every 2 s, and a 1 uA ambient-light step at 4 s. It takes the highest-gain code whose ambient limit holds the record's largest current, 2.07 uA with the wander at three sigma. The pulse amplitude is fitted over three beats before the step and three beats after it, on the record less the same record without its pulse, so that wander and the step cancel. The amplitude error is the change of the model's small-signal Zt between the two operating points, and is zero for a linear model. The record runs at code 2 at every corner and meets the 1% stretch row, with 0.09% at slow to 0.62% at fast (`signoff sim signoff/satrel.toml model ppg --corner CORNER` at each corner on commit c8065b1).
 
 <!-- model -->
-Written by scripts/datasheet.tcl from make datasheet on commit 4c842c8, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
+Written by scripts/datasheet.tcl from make datasheet on commit 3d7c174, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
 
 | Corner | Code 0, model/channel (kHz) | Code 1, model/channel (kHz) | Code 2, model/channel (kHz) | Code 3, model/channel (kHz) | Worst error (%) | Model noise (pA) | PPG code | PPG amplitude error (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 90.5 / 90.49 | 334.7 / 335.4 | 816.5 / 835 | 850.3 / 862.2 | 2.21 | 45.1 | 2 | 0.46 |
-| slow | 65.56 / 65.55 | 257.3 / 257.3 | 771.8 / 782.4 | 811 / 827.3 | 1.98 | 36.2 | 2 | 0.09 |
-| fast | 128 / 128 | 424.9 / 426.4 | 845 / 856.9 | 876.1 / 875.1 | 1.38 | 59.5 | 2 | 0.62 |
-| fast_wcs | 73.86 / 73.83 | 278.3 / 279 | 732 / 749 | 766.7 / 778.6 | 2.27 | 45.4 | 2 | 0.61 |
-| slow_bcs | 117.7 / 117.7 | 412.7 / 415.2 | 897.6 / 915.8 | 927.6 / 937.4 | 1.99 | 47.4 | 2 | 0.60 |
+| tt | 110.6 / 110.5 | 403.2 / 404.4 | 970.2 / 981.1 | 993.9 / 1007 | 1.32 | 41.5 | 2 | 0.37 |
+| slow | 85.7 / 85.69 | 333 / 333.3 | 939 / 953.9 | 987.9 / 1001 | 1.55 | 33.5 | 2 | 0.02 |
+| fast | 141.7 / 141.7 | 472.8 / 473.8 | 961.9 / 971.6 | 980.5 / 982.4 | 1.00 | 54.1 | 2 | 0.60 |
+| fast_wcs | 91.8 / 91.79 | 340.4 / 340.9 | 862.2 / 871.3 | 887.1 / 898.7 | 1.29 | 41.9 | 2 | 0.51 |
+| slow_bcs | 138 / 137.9 | 485.1 / 486.5 | 1072 / 1082 | 1091 / 1104 | 1.19 | 43.4 | 2 | 0.47 |
 <!-- /model -->
 
 ## Tester's procedure
@@ -265,38 +265,38 @@ The procedure for each part:
 The step windows below run from the least step over the nine corners to the greatest, each end widened by the worst test-current ratio error of the 300-sample mismatch record (doc/mismatch.md). `make tester` writes them.
 
 <!-- tester -->
-Written by scripts/tester.tcl from make tester on commit 46d3f9b, 2026-12-23, the three drawn blocks extracted and the rest schematic, with the mismatch record of make mc (signoff sim inject direct --samples 300) on commit 4c842c8, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
+Written by scripts/tester.tcl from make tester on commit bf0eef4, 2026-12-23, the three drawn blocks extracted and the rest schematic, with the mismatch record of make mc (signoff sim inject direct --samples 300) on commit 2aaaf4e, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
 
 | Code | Input | Least step (mV) | Greatest step (mV) | Window (mV) |
 |---|---|---|---|---|
-| 0 | INP | 68.99 (tester_ss_bcs) | 117.4 (tester_ff_wcs) | 67.68 to 119.6 |
-| 0 | INN | -117.4 (tester_ff_wcs) | -69 (tester_ss_bcs) | -119.6 to -67.68 |
-| 1 | INP | 16.15 (tester_ss_bcs) | 28.41 (tester_ff_wcs) | 15.84 to 28.95 |
-| 1 | INN | -28.41 (tester_ff_wcs) | -16.15 (tester_ss_bcs) | -28.95 to -15.84 |
-| 2 | INP | 2.239 (tester_ss_bcs) | 4.955 (tester_ff_wcs) | 2.196 to 5.05 |
-| 2 | INN | -4.956 (tester_ff_wcs) | -2.239 (tester_ss_bcs) | -5.051 to -2.196 |
-| 3 | INP | 1.72 (tester_ss_bcs) | 4.094 (tester_ff_wcs) | 1.687 to 4.172 |
-| 3 | INN | -4.095 (tester_ff_wcs) | -1.721 (tester_ss_bcs) | -4.173 to -1.688 |
+| 0 | INP | 68.02 (tester_ss_bcs) | 116.5 (tester_ff_wcs) | 66.64 to 118.9 |
+| 0 | INN | -116.5 (tester_ff_wcs) | -68.02 (tester_ss_bcs) | -118.9 to -66.64 |
+| 1 | INP | 16.11 (tester_ss_bcs) | 28.33 (tester_ff_wcs) | 15.79 to 28.91 |
+| 1 | INN | -28.33 (tester_ff_wcs) | -16.11 (tester_ss_bcs) | -28.91 to -15.79 |
+| 2 | INP | 2.459 (tester_ss_bcs) | 5.081 (tester_ff_wcs) | 2.41 to 5.184 |
+| 2 | INN | -5.081 (tester_ff_wcs) | -2.46 (tester_ss_bcs) | -5.184 to -2.41 |
+| 3 | INP | 1.95 (tester_ss_bcs) | 4.227 (tester_ff_wcs) | 1.91 to 4.312 |
+| 3 | INN | -4.227 (tester_ff_wcs) | -1.95 (tester_ss_bcs) | -4.313 to -1.91 |
 
-The step windows are widened by 1.912 %, the worst test-current ratio error of the mismatch record. Of the 30 mismatch samples at tester_tt, 30 pass the whole procedure.
+The step windows are widened by 2.028 %, the worst test-current ratio error of the mismatch record. Of the 30 mismatch samples at tester_tt, 30 pass the whole procedure.
 
 <!-- /tester -->
 
 The step windows of codes 2 and 3 overlap, so the ratios separate them. A ratio of two steps on the same part does not depend on the test current or on the absolute value of rhigh, so its windows are much narrower than the steps'. Each ratio window spans the nine corners and is widened by the largest deviation of that ratio, over 30 mismatch samples at tester_tt, from its value without mismatch.
 
 <!-- tester_ratios -->
-Written by scripts/tester.tcl from make tester on commit 46d3f9b, 2026-12-23, the three drawn blocks extracted and the rest schematic, with the mismatch record of make mc (signoff sim inject direct --samples 300) on commit 4c842c8, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
+Written by scripts/tester.tcl from make tester on commit bf0eef4, 2026-12-23, the three drawn blocks extracted and the rest schematic, with the mismatch record of make mc (signoff sim inject direct --samples 300) on commit 2aaaf4e, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
 
 | Ratio | Input | Least (corner) | Greatest (corner) | Mismatch spread (%) | Window |
 |---|---|---|---|---|---|
-| code 1 / code 0 | INP | 0.2340 (tester_ss_bcs) | 0.2421 (tester_ff_wcs) | 1.72 | 0.2300 to 0.2462 |
-| code 1 / code 0 | INN | 0.2340 (tester_ss_bcs) | 0.2421 (tester_ff_wcs) | 1.32 | 0.2309 to 0.2453 |
-| code 2 / code 0 | INP | 0.0324 (tester_ss_bcs) | 0.0422 (tester_ff_wcs) | 4.86 | 0.0309 to 0.0443 |
-| code 2 / code 0 | INN | 0.0325 (tester_ss_bcs) | 0.0422 (tester_ff_wcs) | 7.18 | 0.0301 to 0.0453 |
-| code 3 / code 0 | INP | 0.0249 (tester_ss_bcs) | 0.0349 (tester_ff_wcs) | 5.51 | 0.0236 to 0.0368 |
-| code 3 / code 0 | INN | 0.0249 (tester_ss_bcs) | 0.0349 (tester_ff_wcs) | 7.41 | 0.0231 to 0.0375 |
-| code 3 / code 2 | INP | 0.7685 (tester_ss_bcs) | 0.8262 (tester_ff_wcs) | 0.76 | 0.7626 to 0.8325 |
-| code 3 / code 2 | INN | 0.7685 (tester_ss_bcs) | 0.8262 (tester_ff_wcs) | 1.11 | 0.7600 to 0.8354 |
+| code 1 / code 0 | INP | 0.2369 (tester_ss_bcs) | 0.2431 (tester_ff_wcs) | 1.45 | 0.2335 to 0.2467 |
+| code 1 / code 0 | INN | 0.2369 (tester_ss_bcs) | 0.2431 (tester_ff_wcs) | 1.39 | 0.2336 to 0.2465 |
+| code 2 / code 0 | INP | 0.0362 (tester_ss_bcs) | 0.0436 (tester_ff_wcs) | 5.89 | 0.0340 to 0.0462 |
+| code 2 / code 0 | INN | 0.0362 (tester_ss_bcs) | 0.0436 (tester_ff_wcs) | 6.07 | 0.0340 to 0.0462 |
+| code 3 / code 0 | INP | 0.0287 (tester_ss_bcs) | 0.0363 (tester_ff_wcs) | 5.43 | 0.0271 to 0.0382 |
+| code 3 / code 0 | INN | 0.0287 (tester_ss_bcs) | 0.0363 (tester_ff_wcs) | 6.02 | 0.0269 to 0.0385 |
+| code 3 / code 2 | INP | 0.7928 (tester_ss_bcs) | 0.8319 (tester_ff_wcs) | 0.82 | 0.7863 to 0.8387 |
+| code 3 / code 2 | INN | 0.7928 (tester_ss_bcs) | 0.8319 (tester_ff_wcs) | 0.64 | 0.7877 to 0.8373 |
 
 <!-- /tester_ratios -->
 
