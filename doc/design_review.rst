@@ -279,25 +279,161 @@ cases come from runs on that tree and from the plan's later review. Figures name
      - On a fresh clone of c20a232 with an empty HOME: make testmode CODE=2 TSEL=1 printed
        -3.5986 mV, and make sim CORNER=slow ran every bench and ended with exit 0.
 
+Stretch rows and the tail current
+---------------------------------
+
+The plan's revision for the stretch rows and its review (findings 20 to 23) were taken into the
+channel together. The candidates were compared with ``signoff sim --schematic`` at every corner,
+and the chosen channel was then run whole with the drawn blocks extracted. "Before" figures come
+from the clean-clone CI run of 36dd0f7 (the channel of a12311d) unless a line names another run;
+"after" figures from ``signoff run signoff/satrel.toml`` on 2aaaf4e, whose circuit and layout are
+those of the release commit, and match its CI run row by row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 8 22 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Bandwidth set by Cf misses the stretch at slow and fast_wcs
+     - The code-0 loop is overdamped (111 to 115 degrees), so Cf sets the pole: 65.4 kHz at slow
+       and 73.7 kHz at fast_wcs against 80 kHz, with 1.2 pF.
+     - moderate
+     - Cf is 0.75 pF (22.3 um square cmim on each side) and Rf stays 1 MOhm. On the schematic
+       0.8, 0.75 and 0.7 pF gave 87.4, 91.0 and 95.4 kHz at slow, as the plan's two-node model
+       predicted (87 and 95 kHz). satrel_fbnet is redrawn: 60.3 x 62.3 um, no DRC violation,
+       LVS match.
+     - Row bw_stretch at every code and corner: worst 85.5 kHz (slow, code 0), 91.6 kHz at
+       fast_wcs, 110.3 kHz at tt. It has left signoff/pending.
+   * - The common-mode loop with a smaller Cf was not settled by hand
+     - Each output sees its input's 10.5 pF through the network, so Cf moves the loop's pole
+       and zero.
+     - moderate
+     - Read, not estimated: with Cf alone changed pm_cm fell from 67.0 to 65.3 degrees (fast,
+       code 0, schematic). Trim units of 6 um length cost about 10 degrees more, so they are
+       4.5 um long.
+     - Row pm_cm: least 63.6 degrees (slow_bcs, code 0), against 67.1 before. pm_tia least
+       81.6 degrees (slow, code 2), against 83.3.
+   * - Core 1/f noise at fast
+     - 61.5 pA at fast, of which the pair's 1/f is 31.1 pA (12 um2 per side) and the trim
+       sources' 1/f 17.3 pA (make budget on a2b9c52).
+     - moderate
+     - The pair's fingers are 3.6/3.3 um, twice the area. At the plan's same W/L (4.2/2.8 um)
+       the longer device's lower threshold took the code-0 test margin to -4.3 mV
+       (doc/failures/pair-area-threshold.rst), so W/L is 1.09. The trim sources are five
+       2.25/4.5 um units, 2.25 times the area.
+     - Row noise: 55.5 pA at fast, 42.4 at tt, 34.1 at slow, 42.9 at fast_wcs and 44.2 at
+       slow_bcs (before 61.5, 46.5, 37.4, 47.0 and 48.8). The pair's 1/f is 22.8 pA at fast and
+       the trims' 9.8 pA (make budget on 5f28565).
+   * - The noise stretch at fast is bounded by Rf
+     - The two 0.68 MOhm feedback resistors give 48.2 pA at fast, which leaves 13.3 pA under
+       50 pA for the core.
+     - minor
+     - Left open as out of reach by analysis. The core's noise across the input capacitance
+       alone is 13.5 pA at fast, and halving the core's noise would take about seven times the
+       tail current (error budget, against the plan's budget).
+     - signoff/pending lists noise_stretch at fast with 55.5 pA and this arithmetic. The other
+       four corners are under 50 pA.
+   * - Twice the gm does not fit in 30 uW, and the Vgs rise eats the headroom at slow (finding
+       21)
+     - The replica lifts the common mode with the pair's Vgs, which takes the margin of the
+       error amplifier's TRIM-side input and of the injector cascode at slow.
+     - serious
+     - The tail is 12 uA (twelve 4/2 um units): the pair's gm rises 1.17 times at tt (39.3
+       against 33.7 uS a finger). The loads are six network units (333 kOhm), so each carries
+       1.86 uA at tt and the trim 4.12 uA: the loads take about half of the 2 uA added to each
+       side. The error amplifier's tail is 3 uA, so a trim reaches 7.5 uA
+       (doc/failures/error-amplifier-range.rst), and its input devices are 2/2 um, whose
+       larger Vgs keeps the TRIM-side device in saturation. The replica is 1.2/3.3 um, at the
+       fingers' density and L, on 180 kOhm. The tail units are 2 um long because 1 um units let
+       the code-2 Zt move 1.06% with the ambient step of the PPG record
+       (doc/failures/tail-length-ppg.rst). A 16 uA tail with 375 kOhm loads was tried and left
+       the tail in triode at fast_wcs and the common-mode loop with no unity crossing.
+     - The decision record below; rows power, saturation, test_headroom, trim_after_step,
+       test_ratio at slow, ppg_record.
+   * - Two budget lines were checked at the wrong corner (finding 23)
+     - The code-3 drop was set against Vgs at slow, and the switch against the nominal unit.
+     - minor
+     - The rows already run at every corner. The code-3 drop is read at fast_wcs, where the INP
+       devices keep 41.2 mV with 2 uA (30.7 mV before), and the switch at slow_bcs against the
+       unit at -10 C.
+     - Rows saturation_step (least 31.3 mV, now in the bias units at fast) and switch_ratio
+       (2.42% at slow_bcs, against 2.42% before).
+
+Decision record: the tail current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure
+     - Before (8 uA tail)
+     - After (12 uA tail)
+   * - Power at tt (row power)
+     - 16.07 uW
+     - 21.74 uW, 28% under the 30 uW limit
+   * - Code-0 margin of the INP devices with TEST high, fast_wcs (row test_headroom)
+     - 5.85 mV
+     - 18.57 mV
+   * - Same, at tt, slow, fast and slow_bcs
+     - 91.4, 138.9, 37.9 and 175.1 mV
+     - 100.5, 138.9, 58.5 and 179.8 mV
+   * - Injector cascode (XM13) Vds - Vdsat at slow, TEST low
+     - 28.6 mV
+     - 32.3 mV
+   * - Error amplifier TRIM-side input (XER) Vds - Vdsat at slow
+     - 32.3 mV
+     - 32.7 mV
+   * - Weaker trim source Vds - Vdsat through the 2 uA step, slow
+     - 146.8 mV
+     - 137.2 mV
+   * - Weaker trim source current with 2 uA of ambient, fast (row trim_after_step)
+     - 1.81 uA
+     - 1.97 uA
+   * - Tail Vds - Vdsat at fast
+     - 51.2 mV
+     - 69.8 mV
+   * - Code 2 and code 3 step less their ratio, tt
+     - -2.65 and -3.21 dB
+     - -2.20 and -2.65 dB
+   * - Same, slow / fast / fast_wcs / slow_bcs, code 3
+     - -1.93 / -6.25 / -2.96 / -3.86 dB
+     - -1.63 / -4.92 / -2.54 / -3.02 dB
+   * - Zt change from -10 to 70 C at tt, code 0 and code 3 (make datasheet on 4c842c8, then on 3d7c174)
+     - -18.6% and -33.2%
+     - -19.0% and -30.9%
+   * - Zt at code 0, least over the corners (row zt_max)
+     - 115.77 dBOhm (fast)
+     - 115.61 dBOhm (fast)
+
+The margins come from the headroom bench's per-device figures in the logs of those runs. The
+open-loop gain falls from 14.4 to 10.6 at fast (error budget), because the 333 kOhm loads are
+smaller than the 750 kOhm ones, so code 0 loses 0.16 dB at fast while codes 2 and 3 gain from the
+larger gm. The mismatch record (doc/mismatch.md, make mc on 2aaaf4e) keeps every one of 900
+samples per reading inside +-5%, worst 2.03% (slow, INN).
+
 Planted faults
 --------------
 
 Three faults are planted in copies of the project by the faults check, each a patch in
-tests/faults. Their figures come from the faults check of the clean-clone CI run of faf259f
+tests/faults. Their figures come from the faults check of the clean-clone CI run of RUNID
 unless a line names another run.
 
 - pair_gate_on_inn: a slip in the pair's layout script puts one INP finger's gate on INN, and
   LVS of satrel_pair refuses it.
 - cmfb_inputs_swapped: the error amplifier's two inputs exchanged in satrel_cmfb make the
-  common-mode loop positive, and the saturation row fails at every corner (-198 mV at
+  common-mode loop positive, and the saturation row fails at every corner (-210 mV at
   fast_wcs).
 - tail_one_unit: the tail transistor copied from the diode's line at one unit instead of
-  eight. The saturation row fails (-283 mV at tt, in the common-mode error amplifier). The tail
-  then carries 1.26 uA and the outputs rest at 0.745 V instead of 0.56 V, and with 2 uA of
-  ambient the trim sources cut off and the outputs rise to 1.20 and 1.28 V (an ngspice
-  operating point at tt, code 3, run outside CI on that fault run's netlist). The fault moves
-  the model: the amplifier's transconductance falls from 67 to 17 uS and its gain from 16 to 7
-  at tt, and the model's Zt at code 0, closed from the block runs, from 928 to 824 kOhm
-  (``signoff sim signoff/satrel.toml model --corner tt`` on a copy of faf259f with the patch
-  applied, against the same bench in that CI run). On the fault the bench stops at code 2,
-  where the closed loop has no two stable poles, so it gives no model_bw figure.
+  twelve. The saturation row fails at every corner (-322 mV at tt, in the common-mode error
+  amplifier). The tail then carries 1.32 uA, the trim sources carry 2 nA and the outputs rest
+  at 0.98 V instead of 0.58 V (an ngspice operating point at tt, code 0, on the schematic with
+  the patch applied, outside CI). The model bench stops on this fault, because an amplifier
+  transistor is out of saturation with no ambient (-129.7 mV; ``signoff sim
+  signoff/satrel.toml model --corner tt`` on a copy of 76e0ba1 with the patch applied). With the
+  8 uA channel (faf259f) the bench still closed a model, whose Zt at code 0 fell from 928 to
+  824 kOhm.

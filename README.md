@@ -1,6 +1,6 @@
 # Satrel
 
-Satrel is a microwatt photodiode receiver channel for wrist-worn PPG chips on IHP SG13G2. It is a fully differential shunt-feedback transimpedance amplifier with 120 dBOhm at its highest gain. The gain is set by switched rhigh feedback branches, and a production test mode injects a known current into either input. It runs from 1.08 to 1.32 V over -10 to 70 C and draws about 16 uW at 1.2 V.
+Satrel is a microwatt photodiode receiver channel for wrist-worn PPG chips on IHP SG13G2. It is a fully differential shunt-feedback transimpedance amplifier with 120 dBOhm at its highest gain. The gain is set by switched rhigh feedback branches, and a production test mode injects a known current into either input. It runs from 1.08 to 1.32 V over -10 to 70 C and draws about 22 uW at 1.2 V.
 
 The channel has no clocked logic. The gain and test pins drive transistor-level gates inside the drawn blocks, so there is no RTL bench, no OpenROAD flow and no logic fault.
 
@@ -14,7 +14,7 @@ The channel is built on sg13_lv devices, the kit's rhigh and cap_cmim. The core 
    IBIAS --> satrel_bias            |     |
    TEST, TSEL --> (satrel_injsw) -- 0.1 uA to INP or INN, or to REF while TEST is low
                   | NBIAS     +---- satrel_fbnet ----+
-                  v           | 1 M + 1.2 pF, 333 k  |
+                  v           | 1 M + 0.75 pF, 333 k |
    INP  ----+-----------------+ and 56 k switched    +---- OUTN
             |  satrel_amp                            |
             |  satrel_pair, rhigh loads,             |
@@ -80,8 +80,8 @@ Each block is drawn by its Magic Tcl script under layout/ and signed off in its 
 
 | Block | Layout | Size | DRC | LVS | Wiring capacitance |
 |---|---|---|---|---|---|
-| satrel_pair | ABBA row of 3/2 um fingers with a dummy at each end, in a substrate ring | 21.0 x 14.5 um (304 um2) | no violation | match, dummies dropped | 20.7 fF |
-| satrel_fbnet | 50 rhigh units with P and N interleaved and two dummies at each end, both cmim below, switches in 4 um fingers | 66.2 x 68.2 um (4513 um2) | no violation | match, dummies dropped | 274 fF |
+| satrel_pair | ABBA row of 3.6/3.3 um fingers with a dummy at each end, in a substrate ring | 28.8 x 14.5 um (416 um2) | no violation | match, dummies dropped | 20.7 fF |
+| satrel_fbnet | 50 rhigh units with P and N interleaved and two dummies at each end, both 0.75 pF cmim below, switches in 4 um fingers | 60.3 x 62.3 um (3755 um2) | no violation | match, dummies dropped | 274 fF |
 | satrel_injsw | the three steering switches in one n-well on IINJ, the TSEL inverter and two NAND gates below them | 5.8 x 6.2 um (36 um2) | no violation | match | 6.8 fF |
 
 Three faults are planted in copies of the project and must be caught. Each is a patch in tests/faults, and the design review keeps their figures (design review, planted faults).
@@ -90,7 +90,7 @@ Three faults are planted in copies of the project and must be caught. Each is a 
 |---|---|---|
 | One INP finger's gate on INN in the pair's layout script | pair_gate_on_inn | LVS of satrel_pair |
 | The error amplifier's two inputs exchanged in satrel_cmfb | cmfb_inputs_swapped | row saturation |
-| The tail transistor copied from the diode's line at one unit instead of eight (moves the model) | tail_one_unit | row saturation |
+| The tail transistor copied from the diode's line at one unit instead of twelve (stops the model bench) | tail_one_unit | row saturation |
 
 ## Ports
 

@@ -1,6 +1,6 @@
 # Satrel datasheet
 
-Satrel is a fully differential shunt-feedback transimpedance channel for wrist-worn PPG receivers on IHP SG13G2. It draws about 16 uW at 1.2 V, gives 119 dBOhm at its highest gain at typical, and has four gain codes and a production test mode that can test either input. It runs from 1.08 to 1.32 V over -10 to 70 C.
+Satrel is a fully differential shunt-feedback transimpedance channel for wrist-worn PPG receivers on IHP SG13G2. It draws about 22 uW at 1.2 V, gives 119 dBOhm at its highest gain at typical, and has four gain codes and a production test mode that can test either input. It runs from 1.08 to 1.32 V over -10 to 70 C.
 
 An NMOS pair with rhigh loads amplifies the difference of the two inputs, and its load nodes are the outputs. Each side is closed by 1 MOhm of rhigh with a cap_cmim in parallel. Two more rhigh branches, each behind a transmission gate at the virtual-ground end, lower the gain. A common-mode loop holds the outputs at a replica of the input device's Vgs plus the tail's headroom, and a bias mirror fed by the reference current carries a test current of one tenth of it, which TEST and TSEL steer into either input. The channel has no clocked logic.
 
@@ -14,7 +14,7 @@ This note is written for the chip team. Each table says which run made it. "Extr
    IBIAS --> satrel_bias            |     |
    TEST, TSEL --> (satrel_injsw) -- 0.1 uA to INP or INN, or to REF while TEST is low
                   | NBIAS     +---- satrel_fbnet ----+
-                  v           | 1 M + 1.2 pF, 333 k  |
+                  v           | 1 M + 0.75 pF, 333 k |
    INP  ----+-----------------+ and 56 k switched    +---- OUTN
             |  satrel_amp                            |
             |  satrel_pair, rhigh loads,             |
@@ -74,13 +74,13 @@ Written by scripts/datasheet.tcl from make datasheet on commit 3d7c174, 2026-12-
 
 ![Zt against frequency](satrel_zt.png)
 
-The plot was made by `make plots` (scripts/plots.tcl) on commit b646e78 from the ac bench at tt, with the three drawn blocks extracted and the rest schematic.
+The plot was made by `make plots` (scripts/plots.tcl) on commit 76e0ba1 from the ac bench at tt, with the three drawn blocks extracted and the rest schematic.
 
 ### Temperature and supply
 
 The tables give Zt at 1 kHz for every code at tt, over the temperature range at 1.2 V and over the supply range at 27 C (the ac bench with `--at temp` and `--at vdd`). The change is taken from the first point of the sweep to the last, in percent of Zt in Ohm.
 
-Code 0 falls 18.6% from -10 to 70 C, close to the 18.4% that rhigh's -2300 ppm/K gives over 80 K. Code 3 falls 33.2%, because its Zt is close to Rf - 1/gm and the pair's gm falls as it warms. The steps between codes therefore widen with temperature. The supply moves Zt by 0.3% or less over 1.08 to 1.32 V.
+Code 0 falls 19.0% from -10 to 70 C, close to the 18.4% that rhigh's -2300 ppm/K gives over 80 K. Code 3 falls 30.9%, because its Zt is close to Rf - 1/gm and the pair's gm falls as it warms. The steps between codes therefore widen with temperature. Before the stretch-row change (8 uA tail, 3/2 um pair; make datasheet on 4c842c8) code 0 fell 18.6% and code 3 33.2%. The supply moves Zt by 0.2% or less over 1.08 to 1.32 V.
 
 <!-- temperature -->
 Written by scripts/datasheet.tcl from make datasheet on commit 3d7c174, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
@@ -108,11 +108,11 @@ Written by scripts/datasheet.tcl from make datasheet on commit 3d7c174, 2026-12-
 
 ![Zt against supply](satrel_zt_supply.png)
 
-Both plots were made by `make plots` on commit b646e78 from the ac bench at tt, with the three drawn blocks extracted and the rest schematic. They show the change from Zt at 27 C and at 1.2 V.
+Both plots were made by `make plots` on commit 76e0ba1 from the ac bench at tt, with the three drawn blocks extracted and the rest schematic. They show the change from Zt at 27 C and at 1.2 V.
 
 ## Noise, power and operating point
 
-Noise is integrated from 10 Hz to 40 kHz at code 0 with no ambient and the photodiode noiseless. The two feedback resistors give 37.0 pA of the 46.5 pA at tt, and the input pair and the trim sources the rest, mostly 1/f (`make budget` on commit a2b9c52). The error budget (doc/error_budget.md) gives the expression and compares it with .noise term by term. Power includes the reference branch.
+Noise is integrated from 10 Hz to 40 kHz at code 0 with no ambient and the photodiode noiseless. The two feedback resistors give 36.9 pA of the 42.4 pA at tt, and the input pair and the trim sources the rest, about a fifth of the power in 1/f (`make budget` on commit 5f28565). The error budget (doc/error_budget.md) gives the expression and compares it with .noise term by term. Power includes the reference branch.
 
 <!-- corners -->
 Written by scripts/datasheet.tcl from make datasheet on commit 3d7c174, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
@@ -132,7 +132,7 @@ The noise density plot was made by the same `make plots` run from the noise benc
 
 ### Noise at every code
 
-The same noise bench was run at every code (`--at code=0,1,2,3`). The table gives the noise integrated from 10 Hz to 40 kHz and the density at 10 kHz. The noise rises as the code lowers Zt, from 46.5 pA at code 0 to 122 pA at code 1 and 748 pA at code 3 at tt. Fast is the worst corner at every code and slow the best. The 80 pA limit of the specification applies to code 0.
+The same noise bench was run at every code (`--at code=0,1,2,3`). The table gives the noise integrated from 10 Hz to 40 kHz and the density at 10 kHz. The noise rises as the code lowers Zt, from 42.4 pA at code 0 to 103 pA at code 1 and 538 pA at code 3 at tt. Fast is the worst corner at every code and slow the best. The 80 pA limit of the specification applies to code 0.
 
 <!-- noise -->
 Written by scripts/datasheet.tcl from make datasheet on commit 3d7c174, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
@@ -153,7 +153,7 @@ The psrr bench gives the fixture's supply source an AC magnitude of 1 V and read
 
 so a more negative figure is a better rejection, and the worst sample is the highest. The gain, TEST and TSEL pins and the reference sink are driven from quiet sources.
 
-The bench photodiode has its cathode on VDD, so its 10 pF turns the ripple into a current of 2 pi f x 10 pF per volt into INP, which the channel amplifies as it does the photocurrent. At code 0 and 1 kHz this is 2 pi x 1 kHz x 10 pF x 928 kOhm, or -24.7 dB, which is the figure. A second reading in the same run moves the 10 pF from VDD to VSS, as if the cathode sat on a quiet node, and leaves the ripple that passes the channel itself. The channel is symmetric, so that share comes mostly from mismatch, and its worst sample lies at least 16.7 dB below the median of the first reading (code 3, 1 kHz). The photodiode's path therefore makes at least 85% of the output ripple in every row, and all but 0.5% at code 0. A photodiode whose cathode is on a filtered node brings the figure down towards the second reading.
+The bench photodiode has its cathode on VDD, so its 10 pF turns the ripple into a current of 2 pi f x 10 pF per volt into INP, which the channel amplifies as it does the photocurrent. At code 0 and 1 kHz this is 2 pi x 1 kHz x 10 pF x 919 kOhm, or -24.8 dB, within 0.2 dB of the figure. A second reading in the same run moves the 10 pF from VDD to VSS, as if the cathode sat on a quiet node, and leaves the ripple that passes the channel itself. The channel is symmetric, so that share comes mostly from mismatch, and its worst sample lies at least 6.6 dB below the median of the first reading (code 3, 1 kHz). The photodiode's path therefore makes at least 53% of the output ripple in every row, and all but 1.6% at code 0. A photodiode whose cathode is on a filtered node brings the figure down towards the second reading.
 
 The table gives the median and the worst of 30 fixed-seed mismatch samples at tt for codes 0 and 3.
 
@@ -170,11 +170,11 @@ Written by scripts/datasheet.tcl from make datasheet on commit 3d7c174, 2026-12-
 
 ## Overload
 
-The overload bench applies a 10 uA photocurrent pulse of 50 us with 1 us edges at code 0, 29 to 90 times the code's ambient limit, at every corner. Recovery is the time from the end of the pulse until the output stays within 1% of the swing that the pulse reached.
+The overload bench applies a 10 uA photocurrent pulse of 50 us with 1 us edges at code 0, 29 to 81 times the code's ambient limit, at every corner. Recovery is the time from the end of the pulse until the output stays within 1% of the swing that the pulse reached.
 
-During the pulse the output clips and INP leaves its virtual ground. In the bench it rises until the PMOS devices of the two gain switches that code 0 holds off begin to conduct. Their gates are at VDD, so with INP 0.22 to 0.43 V above VDD they pass the pulse into the 333 kOhm and 56 kOhm branches towards OUTN. At the end of the pulse they carry 86 to 95% of the current that leaves INP through the network. The bench takes this share from the voltages across the branches, which are chains of one resistor unit, so it needs no resistance value.
+During the pulse the output clips and INP leaves its virtual ground. In the bench it rises until the PMOS devices of the two gain switches that code 0 holds off begin to conduct. Their gates are at VDD, so with INP 0.22 to 0.37 V above VDD they pass the pulse into the 333 kOhm and 56 kOhm branches towards OUTN. At the end of the pulse they carry 86 to 94% of the current that leaves INP through the network. The bench takes this share from the voltages across the branches, which are chains of one resistor unit, so it needs no resistance value.
 
-A real photodiode is forward-biased once INP rises above its cathode at VDD, which the bench photodiode (a capacitor and current sources) never is. The overload_junction bench repeats the run with a diode from INP to VDD in parallel with the bench photodiode. Its saturation current is the bench's 1 nA dark current at every temperature, and it replaces the dark current source. A photodiode with 1 nA of dark current can have no larger saturation current, so this run gives the lowest clamp that such a photodiode sets. With the junction INP stops 0.21 to 0.23 V above VDD at every corner, the junction takes 1.2 to 9.4 uA of the pulse (least at fast, where the switches conduct from 0.22 V), and recovery is up to 2 us shorter. A photodiode with a smaller saturation current clamps higher, up to the level that the switches set.
+A real photodiode is forward-biased once INP rises above its cathode at VDD, which the bench photodiode (a capacitor and current sources) never is. The overload_junction bench repeats the run with a diode from INP to VDD in parallel with the bench photodiode. Its saturation current is the bench's 1 nA dark current at every temperature, and it replaces the dark current source. A photodiode with 1 nA of dark current can have no larger saturation current, so this run gives the lowest clamp that such a photodiode sets. With the junction INP stops 0.21 to 0.23 V above VDD at every corner, the junction takes 1.2 to 9.4 uA of the pulse (least at fast, where the switches conduct from 0.22 V), and recovery is up to 2.2 us shorter. A photodiode with a smaller saturation current clamps higher, up to the level that the switches set.
 
 <!-- overload -->
 Written by scripts/datasheet.tcl from make datasheet on commit 3d7c174, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
@@ -205,7 +205,7 @@ Written by scripts/datasheet.tcl from make datasheet on commit 3d7c174, 2026-12-
 
 ## Ambient light
 
-An ambient current lowers the INP device's Vds by the network drop. The table gives the largest ambient current at which every one of the 31 amplifier transistors stays saturated, from a 4 ms ramp (the ambient_limit bench). At every corner and code the INP device limits. At code 3 the channel accepts the 2 uA of the specification with 36% to spare at fast_wcs, where the input Vgs is least and the network largest.
+An ambient current lowers the INP device's Vds by the network drop. The table gives the largest ambient current at which every one of the 31 amplifier transistors stays saturated, from a 4 ms ramp (the ambient_limit bench). At every corner and code the INP device limits. At code 3 the channel accepts the 2 uA of the specification with 47% to spare at fast_wcs, where the input Vgs is least and the network largest.
 
 <!-- ambient -->
 Written by scripts/datasheet.tcl from make datasheet on commit 3d7c174, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
@@ -220,7 +220,7 @@ Written by scripts/datasheet.tcl from make datasheet on commit 3d7c174, 2026-12-
 
 ![Ambient step at code 3](satrel_ambient.png)
 
-The plot shows the 2 uA ambient step at code 3 (ambient bench at tt, slow and fast, `make plots` on commit b646e78). The output settles to 1% within 1.7 us at every corner.
+The plot shows the 2 uA ambient step at code 3 (ambient bench at tt, slow and fast, `make plots` on commit 76e0ba1). The output settles to 1% within 1.5 us at every corner (row ambient_settle).
 
 ## Verilog-A model
 
@@ -238,7 +238,7 @@ The fit then closes the loop with the 10 pF photodiode and 1 pF loads and fits t
 
 The swing v of each code solves zt I = v (1 + k1 x + ... + k6 x^6), where x is v over the output at the ambient limit. The coefficients are fitted to the transistors' DC output and to their small-signal Zt at every point of the sweep. A current into INN gives the mirror image. Past the ambient limit the model goes on at its end slope and no longer follows the transistors, which leave saturation there. The bench holds the model's DC output and its Zt at 1 kHz at half of each code's limit against the transistor channel with the same ambient current.
 
-The PPG bench fits again at its corner, then runs an 8 s record on the model: 1 uA of LED photocurrent with a 1% pulse at 1.1 beats per second, 2% rms of baseline wander from a seeded PWL with a value every 2 s, and a 1 uA ambient-light step at 4 s. It takes the highest-gain code whose ambient limit holds the record's largest current, 2.07 uA with the wander at three sigma. The pulse amplitude is fitted over three beats before the step and three beats after it, on the record less the same record without its pulse, so that wander and the step cancel. The amplitude error is the change of the model's small-signal Zt between the two operating points, and is zero for a linear model. The record runs at code 2 at every corner and meets the 1% stretch row, with 0.09% at slow to 0.62% at fast (`signoff sim signoff/satrel.toml model ppg --corner CORNER` at each corner on commit c8065b1).
+The PPG bench fits again at its corner, then runs an 8 s record on the model: 1 uA of LED photocurrent with a 1% pulse at 1.1 beats per second, 2% rms of baseline wander from a seeded PWL with a value every 2 s, and a 1 uA ambient-light step at 4 s. It takes the highest-gain code whose ambient limit holds the record's largest current, 2.07 uA with the wander at three sigma. The pulse amplitude is fitted over three beats before the step and three beats after it, on the record less the same record without its pulse, so that wander and the step cancel. The amplitude error is the change of the model's small-signal Zt between the two operating points, and is zero for a linear model. The record runs at code 2 at every corner and meets the 1% stretch row, with 0.02% at slow to 0.60% at fast (the table below). With the 12 uA tail built from 1 um long units it read 1.07% at fast (doc/failures/tail-length-ppg.rst).
 
 <!-- model -->
 Written by scripts/datasheet.tcl from make datasheet on commit 3d7c174, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
@@ -300,14 +300,14 @@ Written by scripts/tester.tcl from make tester on commit bf0eef4, 2026-12-23, th
 
 <!-- /tester_ratios -->
 
-The windows span the passive corners, and the bcs passives alone take the code-0 step from 93.2 to 69.1 mV at tt transistors. A part with Rf 20% low at typical (74.6 mV) therefore passes, because at 27 C it cannot be told from a part with bcs passives, and such parts meet every row at the fast and slow_bcs corners. doc/defects.md judges the procedure by the defects that it must reject (make defects).
+The windows span the passive corners, and the bcs passives alone take the code-0 step from 92.3 to 68.1 mV at tt transistors. A part with Rf 20% low at typical (about 74 mV, scaled from the typical step and not simulated on this channel) therefore passes, because at 27 C it cannot be told from a part with bcs passives, and such parts meet every row at the fast and slow_bcs corners. doc/defects.md judges the procedure by the defects that it must reject (make defects).
 
 ## Layout
 
 | Block | Size | Picture |
 |---|---|---|
-| satrel_pair | 21.0 x 14.5 um | ![satrel_pair](satrel_pair.png) |
-| satrel_fbnet | 66.2 x 68.2 um | ![satrel_fbnet](satrel_fbnet.png) |
+| satrel_pair | 28.8 x 14.5 um | ![satrel_pair](satrel_pair.png) |
+| satrel_fbnet | 60.3 x 62.3 um | ![satrel_fbnet](satrel_fbnet.png) |
 | satrel_injsw | 5.8 x 6.2 um | ![satrel_injsw](satrel_injsw.png) |
 
-The pictures were drawn by layout/picture.py (`make plots` on commit b646e78) from the GDS that `make layout` writes, with the kit's layer colours. Each block passes DRC and LVS in its own configuration (README, drawn blocks).
+The pictures were drawn by layout/picture.py (`make plots` on commit 76e0ba1) from the GDS that `make layout` writes, with the kit's layer colours. Each block passes DRC and LVS in its own configuration (README, drawn blocks).
