@@ -286,8 +286,8 @@ The plan's revision for the stretch rows and its review (findings 20 to 23) were
 channel together. The candidates were compared with ``signoff sim --schematic`` at every corner,
 and the chosen channel was then run whole with the drawn blocks extracted. "Before" figures come
 from the clean-clone CI run of 36dd0f7 (the channel of a12311d) unless a line names another run;
-"after" figures from ``signoff run signoff/satrel.toml`` on 2aaaf4e, whose circuit and layout are
-those of the release commit, and match its CI run row by row.
+"after" figures from the clean-clone CI run of 6800edb (CI wall time 335 s), whose circuit and
+layout are those of the final commit.
 
 .. list-table::
    :header-rows: 1
@@ -420,7 +420,7 @@ Planted faults
 --------------
 
 Three faults are planted in copies of the project by the faults check, each a patch in
-tests/faults. Their figures come from the faults check of the clean-clone CI run of RUNID
+tests/faults. Their figures come from the faults check of the clean-clone CI run of 6800edb
 unless a line names another run.
 
 - pair_gate_on_inn: a slip in the pair's layout script puts one INP finger's gate on INN, and

@@ -258,7 +258,7 @@ A tester runs at one temperature and one supply, so its windows come from the pr
 
 The procedure for each part:
 
-1. Apply VDD and the 1 uA reference, and wait 100 us (start-up took at most 30.1 us, at slow, in the CI run of 47be84b).
+1. Apply VDD and the 1 uA reference, and wait 100 us (start-up took at most 28.1 us, at slow, in the CI run of 6800edb).
 2. For each code, set GAIN0 and GAIN1, hold TEST and TSEL low, read the differential output, raise TEST and read it again after 50 us. Lower TEST, raise TSEL and repeat, so that each code gives a step into INP and a step into INN.
 3. The part passes where each of the eight steps lies in its window, and each ratio of two steps on the same input lies in its window (codes 1, 2 and 3 against code 0, and code 3 against code 2).
 
