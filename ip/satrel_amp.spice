@@ -21,7 +21,7 @@ XRLN6 rln5 OUTN VSS rhigh w=0.5e-6 l=17.06e-6 m=1 b=0
 
 * TRIM SOURCES
 * Five 2.25/4.5 um units against the two of the common-mode diode, so each trim is 2.5 times the diode current
-XTP OUTP TRIM VDD VDD sg13_lv_pmos w=11.25u l=4.5u ng=5 m=1 ad=2.295p as=3.06p pd=12.54u ps=16.72u ; 51 um2 takes their 1/f power to 0.44 of the 3 um long units; L of 6 um cost 10 degrees of pm_cm
+XTP OUTP TRIM VDD VDD sg13_lv_pmos w=11.25u l=4.5u ng=5 m=1 ad=2.295p as=3.06p pd=12.54u ps=16.72u ; 51 um2 takes their 1/f power at one current to 0.44 of the 1.5/3 um units; L of 6 um cost about 10 degrees of pm_cm
 XTN OUTN TRIM VDD VDD sg13_lv_pmos w=11.25u l=4.5u ng=5 m=1 ad=2.295p as=3.06p pd=12.54u ps=16.72u ; as XTP
 
 * TAIL MIRROR

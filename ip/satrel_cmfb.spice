@@ -10,7 +10,7 @@ XCAN OUTN SENSE cap_cmim w=7u l=7u m=1
 * IREP and the injector's dump current both land here, so REF moves by about a tenth of the
 * headroom drop when TEST toggles.
 XREP REF REF HEAD VSS sg13_lv_nmos w=1.2u l=3.3u ng=1 m=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u ; a third of an input finger at a third of its current, same L, so it tracks the pair's Vgs
-XRH HEAD VSS VSS rhigh w=0.5e-6 l=60.8e-6 m=1 b=0 ; 180 kOhm: the tail keeps 68 mV at fast, and the trim gate and injector keep 32 mV at slow
+XRH HEAD VSS VSS rhigh w=0.5e-6 l=60.8e-6 m=1 b=0 ; 180 kOhm: the tail keeps 70 mV at fast, and the trim gate and injector keep 32 mV at slow
 
 * ERROR AMPLIFIER
 * Diode loads keep the trim gate a low-impedance node, so the loop is wide and needs no
