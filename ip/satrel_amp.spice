@@ -1,6 +1,6 @@
-.subckt satrel_amp VDD VSS INP INN OUTP OUTN NBIAS TRIM
+.subckt satrel_amp VDD VSS OUTP OUTN TAIL NBIAS TRIM
 
-XPAIR OUTN OUTP INP INN TAIL VSS satrel_pair
+* The input pair is its own leaf, satrel_pair, placed beside this block at the top level.
 
 * LOADS
 * At tt each load takes 1.86 of its side's 6 uA and the trim 4.12 uA, so the loads carry about

@@ -1,4 +1,4 @@
-.subckt satrel_bias VDD VSS IBIAS TEST TSEL INP INN REF ITAIL IREP
+.subckt satrel_bias VDD VSS IBIAS IINJ ITAIL IREP
 
 * REFERENCE DIODE
 * Ten unit devices are placed as separate instances so that each one draws its own mismatch.
@@ -16,9 +16,9 @@ XM11 PB IBIAS DREF VDD sg13_lv_pmos w=40u l=0.5u ng=10 m=1 ad=7.6p as=8.8p pd=43
 XR1 PB IBIAS VSS rhigh w=0.5e-6 l=20u m=1 b=0 ; about 65 kOhm, adds 65 mV so the unit Vds sits near 0.21 V
 
 * TEST INJECTOR
+* IINJ leaves the block for the steering switches, satrel_injsw, placed beside it at the top level.
 XM12 DINJ PB VDD VDD sg13_lv_pmos w=1.5u l=15u ng=1 m=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; same unit as XM1, centred in the row
 XM13 IINJ IBIAS DINJ VDD sg13_lv_pmos w=4u l=0.5u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; one tenth of XM11 for the same Vgs
-XS1 VDD VSS TEST TSEL IINJ INP INN REF satrel_injsw
 
 * TAIL COPY
 XM14 DTAIL PB VDD VDD sg13_lv_pmos w=15u l=15u ng=10 m=1 ad=2.85p as=3.3p pd=18.8u ps=22.4u ; ten units in one device, mismatch is less critical here
