@@ -5,10 +5,12 @@ Satrel cmloop: common-mode loop gain, broken at the trim gates
 * BROKEN CHANNEL
 * The error amplifier drives trim_driver, the trim sources sit on trim_load, and a series
 * source and a shunt source break the loop for AC only.
-XAMP vdd 0 inp inn outp outn nbias trim_load satrel_amp
+XPAIR outn outp inp inn tail 0 satrel_pair
+XAMP vdd 0 outp outn tail nbias trim_load satrel_amp
 XCMFB vdd 0 outp outn trim_driver nbias ref satrel_cmfb
 XFB inp inn outp outn gain0 gain1 vdd 0 satrel_fbnet
-XBIAS vdd 0 ibias test tsel inp inn ref nbias ref satrel_bias
+XBIAS vdd 0 ibias iinj nbias ref satrel_bias
+XINJ vdd 0 test tsel iinj inp inn ref satrel_injsw
 VBREAK trim_load trim_driver dc 0 ac 1
 IBREAK 0 trim_load dc 0 ac 0
 

@@ -1,6 +1,4 @@
 .include ../ip/satrel.spice
-.include ../ip/satrel_amp.spice
-.include ../ip/satrel_bias.spice
 .include photodiode.spice
 
 * DEFAULTS

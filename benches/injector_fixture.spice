@@ -1,6 +1,3 @@
-.include ../ip/satrel_amp.spice
-.include ../ip/satrel_bias.spice
-
 * DEFAULTS
 .param test=0 tsel=0
 
@@ -21,8 +18,10 @@ RREFERENCE sink 0 100meg
 * The amplifier tail and the replica load the copies as in the channel. Inputs and outputs are
 * held at the replica voltage, so INP and INN sit at the common mode and VINP and VINN read
 * what enters them.
-XBIAS vdd 0 ibias test tsel inp inn ref nbias ref satrel_bias
-XAMP vdd 0 held held outp outn nbias trim satrel_amp
+XBIAS vdd 0 ibias iinj nbias ref satrel_bias
+XINJ vdd 0 test tsel iinj inp inn ref satrel_injsw
+XPAIR outn outp held held tail 0 satrel_pair
+XAMP vdd 0 outp outn tail nbias trim satrel_amp
 XCMFB vdd 0 outp outn trim nbias ref satrel_cmfb
 EHOLD held 0 ref 0 1
 VINP held inp dc 0

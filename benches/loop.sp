@@ -5,10 +5,12 @@ Satrel loop: differential loop gain, broken between the amplifier and the networ
 * BROKEN CHANNEL
 * The amplifier drives ampp and ampn, the network hangs on outp and outn, and a series source
 * and a shunt source on each side break the loop for AC only.
-XAMP vdd 0 inp inn ampp ampn nbias trim satrel_amp
+XPAIR ampn ampp inp inn tail 0 satrel_pair
+XAMP vdd 0 ampp ampn tail nbias trim satrel_amp
 XCMFB vdd 0 ampp ampn trim nbias ref satrel_cmfb
 XFB inp inn outp outn gain0 gain1 vdd 0 satrel_fbnet
-XBIAS vdd 0 ibias test tsel inp inn ref nbias ref satrel_bias
+XBIAS vdd 0 ibias iinj nbias ref satrel_bias
+XINJ vdd 0 test tsel iinj inp inn ref satrel_injsw
 VBREAKP outp ampp dc 0 ac 0.5
 VBREAKN outn ampn dc 0 ac 0.5 180
 IBREAKP 0 outp dc 0 ac 0

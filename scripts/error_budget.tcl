@@ -1,7 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
 
 namespace eval budget {
-    variable levels {ip/satrel.spice ip/satrel_amp.spice ip/satrel_bias.spice}
+    variable levels {ip/satrel.spice}
     variable fixture benches/fixture.spice
     variable photodiode benches/photodiode.spice
     variable band {10 40e3}
@@ -281,7 +281,7 @@ proc budget::op_probes {fingers amplifier} {
     foreach side {inp inn} {
         foreach finger [dict get $fingers $side] {
             foreach quantity {gm gds cgg sid sfl fknee} {
-                lappend probes [list pair_${finger}_$quantity "@n.xdut.xamp.xpair.$finger.nsg13_lv_nmos\[$quantity\]"]
+                lappend probes [list pair_${finger}_$quantity "@n.xdut.xpair.$finger.nsg13_lv_nmos\[$quantity\]"]
             }
         }
     }
@@ -734,7 +734,7 @@ proc budget::main {} {
     set cells [parse_netlist $text]
     set fingers [pair_fingers $cells]
     set amplifier [amplifier_devices $cells]
-    set groups [dict create pair xdut.xamp.xpair]
+    set groups [dict create pair xdut.xpair]
     foreach kind {load trim} {
         set names {}
         foreach output {outp outn} {

@@ -2,8 +2,9 @@ source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
 
 namespace eval headroom {
     variable amplifier_cells {satrel_amp satrel_pair satrel_cmfb satrel_bias}
-    variable levels {ip/satrel.spice ip/satrel_amp.spice ip/satrel_bias.spice}
-    variable leaves {ip/satrel_pair.spice ip/satrel_cmfb.spice ip/satrel_fbnet.spice ip/satrel_injsw.spice}
+    variable levels {ip/satrel.spice}
+    variable leaves {ip/satrel_pair.spice ip/satrel_amp.spice ip/satrel_cmfb.spice ip/satrel_fbnet.spice
+        ip/satrel_bias.spice ip/satrel_injsw.spice}
     variable transistor_models {sg13_lv_nmos sg13_lv_pmos}
 }
 
@@ -106,8 +107,38 @@ proc headroom::gate {cells path} {
     lindex $nodes 1
 }
 
+# The trim sources, as probe paths by the output that each drives: the PMOS devices of satrel_amp
+# with their gate on TRIM and a drain or source on OUTP or OUTN. An extracted cell renumbers them
+# and may swap drain and source, so they are found by their nets.
+proc headroom::trims {cells} {
+    if {![dict exists $cells satrel_amp]} {
+        error "no definition of subcircuit satrel_amp"
+    }
+    set found {}
+    foreach instance [dict get $cells satrel_amp] {
+        lassign $instance name child nodes
+        if {$child ne "sg13_lv_pmos" || [lindex $nodes 1] ne "trim"} {
+            continue
+        }
+        foreach output {outp outn} {
+            if {$output in [list [lindex $nodes 0] [lindex $nodes 2]]} {
+                if {[dict exists $found $output]} {
+                    error "two trim sources drive [string toupper $output]"
+                }
+                dict set found $output "xdut.xamp.$name.nsg13_lv_pmos"
+            }
+        }
+    }
+    foreach output {outp outn} {
+        if {![dict exists $found $output]} {
+            error "satrel_amp has no trim source on [string toupper $output]"
+        }
+    }
+    return $found
+}
+
 # The deck: code 3, ambient up at 20 us and down at 120 us, each edge 1 us long
-proc headroom::deck {header netlist root devices} {
+proc headroom::deck {header netlist root devices trims} {
     set lines [list "Satrel headroom: saturation margin through the ambient step" \
         ".include \"$header\"" ".include \"$netlist\""]
     lappend lines ".include \"[file join $root benches fixture.spice]\"" ".param code=3" "" \
@@ -119,7 +150,7 @@ proc headroom::deck {header netlist root devices} {
         lassign $device path model
         lappend saved "@n.$path.$model\[vds\]" "@n.$path.$model\[vdss\]"
     }
-    lappend saved "@n.xdut.xamp.xtp.nsg13_lv_pmos\[ids\]" "@n.xdut.xamp.xtn.nsg13_lv_pmos\[ids\]"
+    lappend saved "@n.[dict get $trims outp]\[ids\]" "@n.[dict get $trims outn]\[ids\]"
     lappend lines "save [join $saved]" "tran 100n 220u"
     set index 0
     foreach device $devices {
@@ -131,7 +162,7 @@ proc headroom::deck {header netlist root devices} {
         incr index
     }
     foreach side {p n} {
-        lappend lines "let trim$side = abs(@n.xdut.xamp.xt$side.nsg13_lv_pmos\[ids\])" \
+        lappend lines "let trim$side = abs(@n.[dict get $trims out$side]\[ids\])" \
             "meas tran trim${side}lit find trim$side at=119u"
     }
     lappend lines ".endc" ".end"
@@ -276,7 +307,7 @@ proc headroom::main {} {
     set root [pwd]
     lassign [devices $root $env(SIGNOFF_NETLIST)] cells devices
     set path [file join $env(SIGNOFF_DIR) headroom.sp]
-    ngspice::write_file $path [deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root $devices]
+    ngspice::write_file $path [deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root $devices [trims $cells]]
     set log [ngspice::run $path [file join $env(SIGNOFF_DIR) headroom.log]]
     set lines [report [read_log $log $devices] [llength $devices]]
 

@@ -538,10 +538,10 @@ proc model::gain_pins {code} {
 proc model::amplifier_deck {context} {
     set lines [preamble "Satrel model: broken loop of the amplifier" $context]
     lappend lines {*}[gain_pins 0] "" \
-        "XAMP vdd 0 ampinp ampinn ampp ampn nbias trim satrel_amp" \
+        "XPAIR ampn ampp ampinp ampinn tail 0 satrel_pair" "XAMP vdd 0 ampp ampn tail nbias trim satrel_amp" \
         "XCMFB vdd 0 ampp ampn trim nbias ref satrel_cmfb" \
         "XFB netinp netinn outp outn gain0 gain1 vdd 0 satrel_fbnet" \
-        "XBIAS vdd 0 ibias test tsel inp inn ref nbias ref satrel_bias" \
+        "XBIAS vdd 0 ibias iinj nbias ref satrel_bias" "XINJ vdd 0 test tsel iinj inp inn ref satrel_injsw" \
         "VSENSEP inp ampinp dc 0" "VSENSEN inn ampinn dc 0" \
         "VNETP inp netinp dc 0" "VNETN inn netinn dc 0" \
         "VBREAKP outp ampp dc 0 ac 0.5" "VBREAKN outn ampn dc 0 ac 0.5 180" \
@@ -563,9 +563,9 @@ proc model::amplifier_deck {context} {
 proc model::noise_deck {context vicm} {
     set lines [preamble "Satrel model: input-referred voltage noise of the amplifier" $context]
     lappend lines {*}[gain_pins 0] "" \
-        "XAMP vdd 0 inp inn outp outn nbias trim satrel_amp" \
+        "XPAIR outn outp inp inn tail 0 satrel_pair" "XAMP vdd 0 outp outn tail nbias trim satrel_amp" \
         "XCMFB vdd 0 outp outn trim nbias ref satrel_cmfb" \
-        "XBIAS vdd 0 ibias test tsel inp inn ref nbias ref satrel_bias" \
+        "XBIAS vdd 0 ibias iinj nbias ref satrel_bias" "XINJ vdd 0 test tsel iinj inp inn ref satrel_injsw" \
         "VCM cm 0 $vicm" "VINP inp cm dc 0 ac 1" "VINN inn cm dc 0" "" \
         ".control" "set num_threads=1" \
         "noise v(outp,outn) VINP dec 20 10 100k" "setplot noise1" \
@@ -599,10 +599,10 @@ proc model::network_deck {context vicm code} {
 proc model::swing_deck {context code devices top {steps 400}} {
     set lines [preamble "Satrel model: DC sweep of photocurrent into INP at code $code" $context]
     lappend lines {*}[gain_pins $code] "" \
-        "XAMP vdd 0 inp inn outp outn nbias trim satrel_amp" \
+        "XPAIR outn outp inp inn tail 0 satrel_pair" "XAMP vdd 0 outp outn tail nbias trim satrel_amp" \
         "XCMFB vdd 0 outp outn trim nbias ref satrel_cmfb" \
         "XFB inp inn outp outn gain0 gain1 vdd 0 satrel_fbnet" \
-        "XBIAS vdd 0 ibias test tsel inp inn ref nbias ref satrel_bias" \
+        "XBIAS vdd 0 ibias iinj nbias ref satrel_bias" "XINJ vdd 0 test tsel iinj inp inn ref satrel_injsw" \
         "IAMBIENT vdd inp dc 0" "" \
         ".control" "set num_threads=1" "save v(outp) v(outn)" [ambient_limit::save_line $devices] \
         [format "dc IAMBIENT 0 %.6g %.6g" $top [expr {$top/$steps}]] \

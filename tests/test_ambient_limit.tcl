@@ -80,7 +80,7 @@ test devices-schematic {the leaves' schematics with the levels above give all 31
     lassign [headroom::devices $root $netlist] cells devices
     file delete $netlist
     list [llength $devices] [dict exists $cells satrel] [lindex $devices 0]
-} -result {31 1 {xdut.xamp.xpair.xa1 nsg13_lv_nmos}}
+} -result {31 1 {xdut.xpair.xa1 nsg13_lv_nmos}}
 
 test devices-no-netlist {a missing netlist is an error} -body {
     headroom::devices [file normalize [file join [file dirname [info script]] ..]] [file join [temporaryDirectory] none.spice]

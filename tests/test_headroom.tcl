@@ -81,7 +81,7 @@ test wrong-node-count {a transistor line with three nodes is an error} -body {
 
 # DECK
 test margin-sign {the margin is Vds less Vdsat, not the other way round} -body {
-    set deck [headroom::deck header.spice cells.spice /root $devices]
+    set deck [headroom::deck header.spice cells.spice /root $devices {outp xdut.xamp.xtp.nsg13_lv_pmos outn xdut.xamp.xtn.nsg13_lv_pmos}]
     expr {[string first "let margin1 = @n.xdut.xamp.xpair.x1.nsg13_lv_nmos\[vds\] - @n.xdut.xamp.xpair.x1.nsg13_lv_nmos\[vdss\]" $deck] >= 0}
 } -result 1
 
@@ -205,5 +205,19 @@ test no-signoff {the command exits non-zero outside signoff} -body {
     array set ::env $saved
     set code
 } -result 1
+
+test trims-by-nets {trim sources by their nets, drain and source swapped as extraction may leave them} -body {
+    headroom::trims [headroom::parse_netlist ".subckt satrel_amp VDD VSS OUTP OUTN TAIL NBIAS TRIM
+X4 VDD TRIM OUTP VDD sg13_lv_pmos w=11.25u l=4.5u
+X7 OUTN TRIM VDD VDD sg13_lv_pmos w=11.25u l=4.5u
+X9 NBIAS NBIAS VSS VSS sg13_lv_nmos w=4u l=2u
+.ends"]
+} -result {outp xdut.xamp.x4.nsg13_lv_pmos outn xdut.xamp.x7.nsg13_lv_pmos}
+
+test trims-missing {an output with no trim source is an error} -body {
+    headroom::trims [headroom::parse_netlist ".subckt satrel_amp VDD VSS OUTP OUTN TAIL NBIAS TRIM
+X4 VDD TRIM OUTP VDD sg13_lv_pmos w=11.25u l=4.5u
+.ends"]
+} -returnCodes error -result "satrel_amp has no trim source on OUTN"
 
 cleanupTests
