@@ -31,10 +31,4 @@ XTN OUTN TRIM VDD VDD sg13_lv_pmos w=11.25u l=4.5u ng=5 m=1 ad=2.295p as=3.06p p
 XTD NBIAS NBIAS VSS VSS sg13_lv_nmos w=4u l=2u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 1 uA unit, weak inversion for a low Vdsat
 XTL TAIL NBIAS VSS VSS sg13_lv_nmos w=48u l=2u ng=12 m=1 ad=9.12p as=10.32p pd=52.56u ps=61.16u ; twelve units, 12 uA: 1.17 times the pair's gm at 8 uA (tt), 21.7 uW at tt
 
-* WIRE LOADS
-XCWP OUTP VSS cparasitic c=20f ; outputs run to the network, common-mode sense and pins
-XCWN OUTN VSS cparasitic c=20f
-XCWT TRIM VSS cparasitic c=10f
-XCWB NBIAS VSS cparasitic c=10f
-
 .ends satrel_amp
