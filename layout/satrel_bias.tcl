@@ -1,0 +1,261 @@
+# A saved satrel_bias.mag would be loaded and drawn over, so refuse to start from one.
+if {[file exists satrel_bias.mag]} {
+    puts stderr "satrel_bias.mag exists in [pwd]: remove it, the cell is drawn afresh"
+    quit -noprompt
+}
+drc off
+load satrel_bias
+
+# HELPERS
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc vline {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+}
+
+proc hline {layer x1 x2 y width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
+}
+
+proc via {level x y} {
+    rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# via stack with a 0.4 um pad on every metal
+proc stack {x y low high} {
+    for {set level $low} {$level <= $high} {incr level} {
+        rect m$level [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    }
+    for {set level $low} {$level < $high} {incr level} {
+        via $level $x $y
+    }
+}
+
+# The box is the cut area, diffusion grows around it.
+proc tap {contact diffusion x1 y1 x2 y2} {
+    rect $contact $x1 $y1 $x2 $y2
+    rect $diffusion [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
+    rect m1 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+}
+
+proc pin {name layer x y {index 0}} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+    if {$index > 0} {
+        port make $index
+    }
+}
+
+# The generators always draw at the origin. Each device is moved 200 um east of its place
+# at once, so that the origin stays clear, and the whole set comes back at the end.
+set park 200
+proc place {kind parameters x y reach} {
+    box values 0 0 0 0
+    sg13g2::${kind}_draw [dict merge [sg13g2::${kind}_defaults] $parameters]
+    box values [um -$reach] [um -$reach] [um $reach] [um $reach]
+    select area
+    if {$y < 0} {move s [um [expr {-$y}]]} elseif {$y > 0} {move n [um $y]}
+    move e [um [expr {$::park + $x}]]
+    select clear
+}
+
+# FLOORPLAN
+set pitch 1.8              ;# unit pitch, close enough for the unit poly to merge into one gate
+set dummy_gap 2.3          ;# dummy to end unit, room for the PB poly strap and a cut in the gate
+set copy_x 17.0            ;# centre of the tail and replica copies
+set tail_y 6.75
+set replica_y 22.05
+set cascode_y -5.1
+set gate_track -1.35       ;# PB on metal2 under both columns
+set rail_y -2.42           ;# n-well tie between the mirrors and the cascodes
+set source_track -3.7
+set drain_track -5.0
+set bias_track -7.9        ;# IBIAS on metal2 under the cascode gates
+set resistor_x 27.6
+set resistor_y 8.93        ;# lower head on the PB track
+set head 10.28
+
+set cascode_m11 2.5
+set cascode_m13 8.5
+set cascode_m17 14.6
+set cascode_m15 24.7
+
+# DEVICES
+# Column of 1.5/15 um units from the bottom: dummy, XM1 to XM5, XM12, XM6 to XM10, dummy.
+set bare {guard 0 doports 0 viasrc 0 viadrn 0 viagate 0}
+set unit [dict merge $bare {w 1.5 l 15 nf 1 topc 0 botc 0}]
+set unit_y {}
+for {set index 1} {$index < 12} {incr index} {
+    lappend unit_y [expr {$dummy_gap + ($index - 1) * $pitch}]
+}
+set first [lindex $unit_y 0]
+set last [lindex $unit_y end]
+set injector [lindex $unit_y 5]
+set top [expr {$last + $dummy_gap}]
+foreach y [concat 0 $unit_y $top] {
+    place sg13_lv_pmos $unit 0 $y 9
+}
+set copy [dict merge $bare {w 15 l 15 nf 1 topc 0 botc 0}]
+place sg13_lv_pmos $copy $copy_x $tail_y 9
+place sg13_lv_pmos $copy $copy_x $replica_y 9
+set cascode [dict merge $bare {w 4 l 0.5 nf 10 topc 0 botc 1 conn_gates 1}]
+foreach x [list $cascode_m11 $cascode_m17 $cascode_m15] {
+    place sg13_lv_pmos $cascode $x $cascode_y 5
+}
+place sg13_lv_pmos [dict merge $bare {w 4 l 0.5 nf 1 topc 0 botc 1}] $cascode_m13 $cascode_y 3
+place rhigh {w 0.5 l 20 guard 0 vias 0 bar 0 doports 0} $resistor_x $resistor_y 11
+box values 150um -20um 250um 40um
+select area
+move w [um $park]
+select clear
+
+# N-WELL
+# The resistor stays out of the well, which steps down to the cascode row beside it.
+rect nwell -9.2 -7.5 25.6 30.9
+rect nwell -9.2 -7.5 30.0 -2.3
+
+# VDD
+set top_rail [expr {$top + 2.0}]
+foreach {y x1 x2} [list $rail_y -8.0 25.0 $top_rail -8.0 8.0 30.38 8.9 25.0] {
+    tap nsc nsd [expr {$x1 + 0.07}] [expr {$y - 0.08}] [expr {$x2 - 0.07}] [expr {$y + 0.08}]
+}
+vline m1 -7.69 $rail_y $top_rail 0.26
+vline m1 7.69 $rail_y 0 0.26
+vline m1 7.69 $top $top_rail 0.26
+
+# The dummies have gates of their own, tied to VDD through a poly tab at the far end, so
+# that every terminal is on VDD.
+foreach {y side rail} [list 0 -1 $rail_y $top 1 $top_rail] {
+    set contact [expr {$y + $side * 1.35}]
+    rect poly -0.25 [expr {$y + $side * 0.75}] 0.25 [expr {$contact + $side * 0.25}]
+    rect pc -0.08 [expr {$contact - 0.08}] 0.08 [expr {$contact + 0.08}]
+    rect m1 -0.2 [expr {$contact - $side * 0.2}] 0.2 $rail
+}
+vline m1 [expr {$copy_x - 7.69}] $rail_y 30.38 0.26
+
+# GATE PB
+# The unit sheet is reached by a poly strap under the first unit, out past its source, and
+# the copies' sheet by a tab under the tail copy.
+set strap [expr {$first - 0.75 - 0.07 - 0.175}]
+rect poly -8.9 [expr {$strap - 0.175}] -7.0 [expr {$strap + 0.175}]
+rect pc -8.58 [expr {$strap - 0.08}] -8.42 [expr {$strap + 0.08}]
+stack -8.5 $strap 1 2
+vline m2 -8.5 $strap $gate_track 0.4
+rect poly [expr {$copy_x - 0.25}] [expr {$gate_track - 0.25}] [expr {$copy_x + 0.25}] -0.75
+rect pc [expr {$copy_x - 0.08}] [expr {$gate_track - 0.08}] [expr {$copy_x + 0.08}] [expr {$gate_track + 0.08}]
+stack $copy_x $gate_track 1 2
+hline m2 -8.7 [expr {$resistor_x + 0.3}] $gate_track 0.4
+
+# DREF
+vline m2 7.69 [expr {$first - 0.2}] [expr {$last + 0.2}] 0.3
+foreach y $unit_y {
+    if {$y != $injector} {
+        via 1 7.69 $y
+    }
+}
+stack 7.69 $first 2 3
+vline m3 7.69 $first $source_track 0.3
+
+# DINJ
+hline m1 7.56 8.7 $injector 0.3
+stack 8.5 $injector 1 3
+vline m3 8.5 $injector $source_track 0.3
+
+# DTAIL AND DREP
+set drain_x [expr {$copy_x + 7.69}]
+stack $drain_x 0 1 3
+vline m3 $drain_x 0 $source_track 0.3
+hline m1 [expr {$drain_x - 0.13}] 25.7 15.15 0.3
+stack 25.5 15.15 1 3
+vline m3 25.5 15.15 $rail_y 0.3
+stack 25.5 $rail_y 2 3
+hline m2 [expr {$cascode_m17 + 4.4}] 25.5 $rail_y 0.4
+stack [expr {$cascode_m17 + 4.4}] $rail_y 2 3
+vline m3 [expr {$cascode_m17 + 4.4}] $rail_y $source_track 0.3
+
+# CASCODE ROW
+# Sources take the upper metal2 track and drains the lower one. Every cascode's gate bar
+# drops onto the IBIAS track at its centre.
+proc cascode_tracks {x fingers} {
+    global source_track drain_track bias_track cascode_y
+    set half [expr {0.44 * $fingers}]
+    for {set strip 0} {$strip <= $fingers} {incr strip} {
+        set sx [expr {$x - $half + 0.88 * $strip}]
+        via 1 $sx [expr {$strip % 2 == 0 ? $source_track : $drain_track}]
+    }
+    rect m1 [expr {$x - 0.2}] [expr {$bias_track - 0.2}] [expr {$x + 0.2}] [expr {$cascode_y - 2.05}]
+    via 1 $x $bias_track
+}
+foreach x [list $cascode_m11 $cascode_m17 $cascode_m15] {
+    cascode_tracks $x 10
+    hline m2 [expr {$x - 4.55}] [expr {$x + 4.55}] $source_track 0.4
+    hline m2 [expr {$x - 3.67}] [expr {$x + 3.67}] $drain_track 0.4
+}
+
+# XM13 has its source on the right strip and its drain on the left one.
+via 1 [expr {$cascode_m13 + 0.44}] $source_track
+via 1 [expr {$cascode_m13 - 0.44}] $drain_track
+rect m1 [expr {$cascode_m13 - 0.2}] [expr {$bias_track - 0.2}] [expr {$cascode_m13 + 0.2}] [expr {$cascode_y - 2.05}]
+via 1 $cascode_m13 $bias_track
+hline m2 8.3 9.1 $source_track 0.4
+hline m2 7.9 8.7 $drain_track 0.4
+
+# source track joins
+hline m2 $cascode_m11 7.89 $source_track 0.4
+stack 7.69 $source_track 2 3
+stack 8.5 $source_track 2 3
+stack $drain_x $source_track 2 3
+stack [expr {$cascode_m17 + 4.4}] $source_track 2 3
+
+# XM11 drain to PB
+hline m2 -2.2 $cascode_m11 $drain_track 0.4
+stack -2.0 $drain_track 2 3
+stack -2.0 $gate_track 2 3
+vline m3 -2.0 $gate_track $drain_track 0.3
+
+hline m2 -2.2 [expr {$resistor_x + 0.3}] $bias_track 0.4
+
+# RESISTOR
+# Metal1 patches bring the heads to the minimum metal1 area.
+set lower [expr {$resistor_y - $head}]
+set upper [expr {$resistor_y + $head}]
+foreach y [list $lower $upper] {
+    rect m1 [expr {$resistor_x - 0.3}] [expr {$y - 0.3}] [expr {$resistor_x + 0.3}] [expr {$y + 0.3}]
+}
+stack $resistor_x $lower 1 2
+stack $resistor_x $upper 1 3
+vline m3 $resistor_x $upper $bias_track 0.3
+stack $resistor_x $bias_track 2 3
+
+# VSS
+# The substrate tie keeps well away from the resistor, so that the pSD added to the
+# resistor body does not reach it.
+tap psc psd 29.33 0.5 29.49 17.5
+rect m1 29.1 17.5 29.7 18.1
+
+# PORTS
+pin VDD m1 -7.69 3.2 1
+pin VSS m1 29.41 17.9 2
+pin IBIAS m2 0 $bias_track 3
+pin IINJ m2 8.3 $drain_track 4
+pin ITAIL m2 [expr {$cascode_m15 + 0.44}] $drain_track 5
+pin IREP m2 [expr {$cascode_m17 + 0.44}] $drain_track 6
+pin PB m2 4.0 $gate_track
+pin DREF m2 7.69 5.0
+pin DINJ m3 8.5 4.0
+pin DTAIL m3 $drain_x -1.0
+pin DREP m3 25.5 5.0
+
+select top cell
+puts "satrel_bias: [box width] x [box height]"
+gds write build/gds/satrel_bias.gds
+quit -noprompt
