@@ -8,7 +8,8 @@ TESTER := signoff/datasheet/satrel_tester.toml
 TESTER_CORNERS := tester_tt,tester_tt_wcs,tester_tt_bcs,tester_ss,tester_ss_wcs,tester_ss_bcs,tester_ff,tester_ff_wcs,tester_ff_bcs
 ALL_CORNERS := tt,slow,fast,fast_wcs,slow_bcs
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-DRAWN := satrel_pair satrel_fbnet satrel_injsw
+DRAWN := satrel_pair satrel_amp satrel_fbnet satrel_bias satrel_injsw
+RHIGH_CELLS := satrel_amp satrel_fbnet satrel_bias
 BENCHES := function ac range noise ambient headroom loop cmloop startup inject direct leak power model ppg
 PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -56,16 +57,16 @@ testmode: setup layout
 # Each script draws its block afresh from the kit's generators and writes build/gds/CELL.gds.
 layout: $(DRAWN:%=build/gds/%.gds)
 
-# Magic writes rhigh without the nSD and EXTBlock layers that the kit's decks expect, so the
-# network's GDS gets them added afterwards.
+# Magic writes rhigh without the nSD and EXTBlock layers that the kit's decks expect, so every
+# cell with rhigh gets them added afterwards.
 build/gds/%.gds: layout/%.tcl
 	@mkdir -p build/gds
 	@rm -f $@
 	$(MAGIC) $< </dev/null >build/gds/$*.magic.log 2>&1 || { tail -20 build/gds/$*.magic.log; exit 1; }
 	@test -s $@ || { echo "layout: $< wrote no $@"; tail -20 build/gds/$*.magic.log; exit 1; }
-	@if [ $* = satrel_fbnet ]; then $(PYTHON_EXE) layout/rhigh_layers.py $@; fi
+	@if echo " $(RHIGH_CELLS) " | grep -q " $* "; then $(PYTHON_EXE) layout/rhigh_layers.py $@; fi
 
-build/gds/satrel_fbnet.gds: layout/rhigh_layers.py
+$(RHIGH_CELLS:%=build/gds/%.gds): layout/rhigh_layers.py
 
 lvs: setup layout
 	@for cell in $(DRAWN); do signoff run signoff/$$cell.toml --only drc,lvs || exit 1; done

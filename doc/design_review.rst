@@ -416,6 +416,58 @@ smaller than the 750 kOhm ones, so code 0 loses 0.16 dB at fast while codes 2 an
 larger gm. The mismatch record (doc/mismatch.md, make mc on 2aaaf4e) keeps every one of 900
 samples per reading inside +-5%, worst 2.03% (slow, INN).
 
+Six leaves at the top level
+---------------------------
+
+The plan's revision 3 draws the whole channel. Its review (findings 24 to 27) turned on one
+choice, and we took its fix: the channel's configuration keeps listing the leaves, and no drawn
+cell holds another. The macro itself is not built yet (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 8 22 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The loop benches could not break a flat macro (finding 24)
+     - With only a flat top listed, loop.sp and cmloop.sp would find no satrel_amp, satrel_cmfb,
+       satrel_fbnet or satrel_bias to wire.
+     - serious
+     - satrel_amp gives up satrel_pair and satrel_bias gives up satrel_injsw. The top level
+       places the six leaves, and the channel's configuration lists all six. The loop benches
+       wire the pair, the amplifier, the common-mode loop, the network, the bias and the
+       injector switches themselves.
+     - Rows pm_tia and pm_cm at every code and corner.
+   * - The model's block runs would miss the blocks (finding 25)
+     - The model bench wires blocks in ten decks per corner.
+     - serious
+     - As above: its decks wire the six leaves, and its command bench lists all six cells.
+     - Rows model_bw, model_ambient_dc and model_ambient_zt.
+   * - The headroom search would find nothing in a flat netlist (finding 26)
+     - It keeps transistors by their parent block and probed the trim sources by name.
+     - serious
+     - The trim sources are found by their nets (gate on TRIM, drain or source on an output),
+       and the device count compares fingers, because an extracted cell gives a device per
+       finger where the schematic gives one device with ng fingers (81 fingers in 31 devices).
+     - Rows saturation, saturation_step, trim_after_step and test_headroom; the script tests
+       trims-by-nets, trims-missing and fingers-per-device.
+   * - The leak row would lose its terminal (finding 27)
+     - In a flat macro the injector switch's INP terminal merges into INP.
+     - serious
+     - The leak bench wires satrel_injsw beside satrel_bias and reads the current into its own
+       INP and INN.
+     - Rows leakage and leakage_inn.
+   * - A drawn block's SPICE patch reaches nothing simulated
+     - Once a block is drawn, a fault patched into its schematic alone is not extracted.
+     - moderate
+     - The tail fault is now a slip in satrel_amp's layout script and schematic together (two of
+       twelve tail fingers reach TAIL), rebuilt by make layout in the fault's copy. satrel_cmfb
+       is not drawn yet, so its fault still patches its schematic.
+     - The faults check: tail_two_units and cmfb_inputs_swapped, both caught by row saturation.
+
 Planted faults
 --------------
 

@@ -9,8 +9,13 @@ XBIAS VDD VSS IBIAS IINJ NBIAS REF satrel_bias
 XINJ VDD VSS TEST TSEL IINJ INP INN REF satrel_injsw
 
 * WIRE LOADS
+* Estimates of the straps between the leaves. A leaf's own wiring comes from its extraction.
 XCWI INP VSS cparasitic c=10f ; input pins to the pair and network
 XCWJ INN VSS cparasitic c=10f
-XCWT NBIAS VSS cparasitic c=10f ; tail bias to the amplifier and error amplifier
+XCWP OUTP VSS cparasitic c=20f ; outputs to the network, common-mode sense and pins
+XCWN OUTN VSS cparasitic c=20f
+XCWT TRIM VSS cparasitic c=10f
+XCWB NBIAS VSS cparasitic c=20f ; tail bias to the amplifier and error amplifier
+XCWS IBIAS VSS cparasitic c=5f
 
 .ends satrel

@@ -8,7 +8,7 @@ namespace eval headroom {
     variable transistor_models {sg13_lv_nmos sg13_lv_pmos}
 }
 
-# Subcircuit name -> list of {instance master nodes}, with continuation lines joined
+# Subcircuit name -> list of {instance master nodes fingers}, with continuation lines joined
 proc headroom::parse_netlist {text} {
     set cells {}
     set lines {}
@@ -38,13 +38,17 @@ proc headroom::parse_netlist {text} {
             set current ""
         } elseif {$current ne "" && [string index $first 0] eq "x"} {
             set positional {}
+            set fingers 1
+            set parameters 0
             foreach word [lrange $words 1 end] {
                 if {[string first = $word] >= 0} {
-                    break
+                    set parameters 1
+                    regexp {^ng=([0-9]+)$} $word -> fingers
+                } elseif {!$parameters} {
+                    lappend positional $word
                 }
-                lappend positional $word
             }
-            dict lappend cells $current [list $first [lindex $positional end] [lrange $positional 0 end-1]]
+            dict lappend cells $current [list $first [lindex $positional end] [lrange $positional 0 end-1] $fingers]
         }
     }
     if {$current ne ""} {
@@ -108,8 +112,9 @@ proc headroom::gate {cells path} {
 }
 
 # The trim sources, as probe paths by the output that each drives: the PMOS devices of satrel_amp
-# with their gate on TRIM and a drain or source on OUTP or OUTN. An extracted cell renumbers them
-# and may swap drain and source, so they are found by their nets.
+# with their gate on TRIM and a drain or source on OUTP or OUTN. An extracted cell renumbers them,
+# gives a device per finger and may swap drain and source, so each output gets every finger found
+# by its nets.
 proc headroom::trims {cells} {
     if {![dict exists $cells satrel_amp]} {
         error "no definition of subcircuit satrel_amp"
@@ -122,10 +127,7 @@ proc headroom::trims {cells} {
         }
         foreach output {outp outn} {
             if {$output in [list [lindex $nodes 0] [lindex $nodes 2]]} {
-                if {[dict exists $found $output]} {
-                    error "two trim sources drive [string toupper $output]"
-                }
-                dict set found $output "xdut.xamp.$name.nsg13_lv_pmos"
+                dict lappend found $output "xdut.xamp.$name.nsg13_lv_pmos"
             }
         }
     }
@@ -135,6 +137,11 @@ proc headroom::trims {cells} {
         }
     }
     return $found
+}
+
+# The current of one output's trim source, summed over its fingers, as an ngspice expression
+proc headroom::trim_current {trims output} {
+    join [lmap path [dict get $trims $output] {string cat "abs(@n.$path\[ids\])"}] " + "
 }
 
 # The deck: code 3, ambient up at 20 us and down at 120 us, each edge 1 us long
@@ -150,7 +157,9 @@ proc headroom::deck {header netlist root devices trims} {
         lassign $device path model
         lappend saved "@n.$path.$model\[vds\]" "@n.$path.$model\[vdss\]"
     }
-    lappend saved "@n.[dict get $trims outp]\[ids\]" "@n.[dict get $trims outn]\[ids\]"
+    foreach path [concat [dict get $trims outp] [dict get $trims outn]] {
+        lappend saved "@n.$path\[ids\]"
+    }
     lappend lines "save [join $saved]" "tran 100n 220u"
     set index 0
     foreach device $devices {
@@ -162,7 +171,7 @@ proc headroom::deck {header netlist root devices trims} {
         incr index
     }
     foreach side {p n} {
-        lappend lines "let trim$side = abs(@n.[dict get $trims out$side]\[ids\])" \
+        lappend lines "let trim$side = [trim_current $trims out$side]" \
             "meas tran trim${side}lit find trim$side at=119u"
     }
     lappend lines ".endc" ".end"
@@ -275,15 +284,39 @@ proc headroom::schematic_count {root} {
     foreach file [concat $leaves $levels] {
         append text \n [ngspice::read_file [file join $root $file]]
     }
-    llength [transistors [parse_netlist $text] satrel xdut]
+    set cells [parse_netlist $text]
+    finger_count $cells [transistors $cells satrel xdut]
 }
 
-proc headroom::check_count {devices expected} {
+# Fingers of the devices, each read from its instance. An extracted cell gives one device a
+# finger where the schematic gives one device with ng fingers, so fingers are what compare.
+proc headroom::finger_count {cells devices} {
+    set total 0
+    foreach device $devices {
+        set master satrel
+        set instance {}
+        foreach name [lrange [split [lindex $device 0] .] 1 end] {
+            if {![dict exists $cells $master]} {
+                error "no definition of subcircuit $master on the way to [lindex $device 0]"
+            }
+            set instance [lsearch -inline -index 0 -exact [dict get $cells $master] $name]
+            if {$instance eq ""} {
+                error "no instance $name in $master on the way to [lindex $device 0]"
+            }
+            set master [lindex $instance 1]
+        }
+        incr total [lindex $instance 3]
+    }
+    return $total
+}
+
+proc headroom::check_count {cells devices expected} {
     if {![llength $devices]} {
         error "no amplifier transistor was found in the netlist"
     }
-    if {[llength $devices] != $expected} {
-        error "found [llength $devices] active amplifier transistors, but the schematic has $expected"
+    set found [finger_count $cells $devices]
+    if {$found != $expected} {
+        error "found $found active amplifier fingers, but the schematic has $expected"
     }
 }
 
@@ -297,7 +330,7 @@ proc headroom::devices {root netlist} {
     }
     set cells [parse_netlist $text]
     set devices [transistors $cells satrel xdut]
-    check_count $devices [schematic_count $root]
+    check_count $cells $devices [schematic_count $root]
     list $cells $devices
 }
 

@@ -57,23 +57,35 @@ test shorted-dummies {dummies shorted on a net of their own or on TAIL are left 
 } -result {xdut.xamp.xpair.x1 xdut.xamp.xpair.x2 xdut.xamp.xpair.x3 xdut.xamp.xpair.x4}
 
 test open-dummy {a dummy with drain and source apart is counted, so the count check stops it} -body {
-    set found [headroom::transistors [with_pair headroom_pair_open_dummy.spice] satrel xdut]
-    headroom::check_count $found [expr {[llength $found] - 1}]
-} -returnCodes error -match glob -result "found * active amplifier transistors, but the schematic has *"
+    set cells [with_pair headroom_pair_open_dummy.spice]
+    set found [headroom::transistors $cells satrel xdut]
+    headroom::check_count $cells $found [expr {[headroom::finger_count $cells $found] - 1}]
+} -returnCodes error -match glob -result "found * active amplifier fingers, but the schematic has *"
 
 test count-matches {as many active devices as the schematic passes} -body {
-    set found [headroom::transistors [with_pair headroom_pair_rail_dummies.spice] satrel xdut]
-    headroom::check_count $found [llength $found]
+    set cells [with_pair headroom_pair_rail_dummies.spice]
+    set found [headroom::transistors $cells satrel xdut]
+    headroom::check_count $cells $found [headroom::finger_count $cells $found]
 } -result {}
 
 test count-short {a device lost in extraction is an error} -body {
-    set found [headroom::transistors [with_pair headroom_pair_rail_dummies.spice] satrel xdut]
-    headroom::check_count [lrange $found 1 end] [llength $found]
-} -returnCodes error -match glob -result "found * active amplifier transistors, but the schematic has *"
+    set cells [with_pair headroom_pair_rail_dummies.spice]
+    set found [headroom::transistors $cells satrel xdut]
+    headroom::check_count $cells [lrange $found 1 end] [headroom::finger_count $cells $found]
+} -returnCodes error -match glob -result "found * active amplifier fingers, but the schematic has *"
 
-test schematic-count {the project's schematic gives 31 amplifier transistors} -body {
+test schematic-count {the project's schematic gives 81 amplifier fingers in its 31 transistors} -body {
     headroom::schematic_count [file normalize [file join [file dirname [info script]] ..]]
-} -result 31
+} -result 81
+
+test fingers-per-device {an extracted cell's fingers count as the schematic's ng} -body {
+    set cells [headroom::parse_netlist ".subckt satrel A\nXAMP A satrel_amp\n.ends
+.subckt satrel_amp A
+X0 TAIL NBIAS VSS VSS sg13_lv_nmos w=48u l=2u ng=12 m=1
+X1 TRIM TRIM VDD VDD sg13_lv_pmos w=4.5u l=4.5u
+.ends"]
+    headroom::finger_count $cells {{xdut.xamp.x0 nsg13_lv_nmos} {xdut.xamp.x1 nsg13_lv_pmos}}
+} -result 13
 
 test wrong-node-count {a transistor line with three nodes is an error} -body {
     headroom::transistors [headroom::parse_netlist ".subckt satrel A\nXAMP A satrel_amp\n.ends\n.subckt satrel_amp A\nX0 A B C sg13_lv_nmos w=1u\n.ends"] satrel xdut
@@ -81,7 +93,7 @@ test wrong-node-count {a transistor line with three nodes is an error} -body {
 
 # DECK
 test margin-sign {the margin is Vds less Vdsat, not the other way round} -body {
-    set deck [headroom::deck header.spice cells.spice /root $devices {outp xdut.xamp.xtp.nsg13_lv_pmos outn xdut.xamp.xtn.nsg13_lv_pmos}]
+    set deck [headroom::deck header.spice cells.spice /root $devices {outp {xdut.xamp.xtp.nsg13_lv_pmos} outn {xdut.xamp.xtn.nsg13_lv_pmos}}]
     expr {[string first "let margin1 = @n.xdut.xamp.xpair.x1.nsg13_lv_nmos\[vds\] - @n.xdut.xamp.xpair.x1.nsg13_lv_nmos\[vdss\]" $deck] >= 0}
 } -result 1
 
@@ -213,6 +225,15 @@ X7 OUTN TRIM VDD VDD sg13_lv_pmos w=11.25u l=4.5u
 X9 NBIAS NBIAS VSS VSS sg13_lv_nmos w=4u l=2u
 .ends"]
 } -result {outp xdut.xamp.x4.nsg13_lv_pmos outn xdut.xamp.x7.nsg13_lv_pmos}
+
+test trims-fingers {an extracted trim source gives one device a finger, and its current is their sum} -body {
+    set trims [headroom::trims [headroom::parse_netlist ".subckt satrel_amp VDD VSS OUTP OUTN TAIL NBIAS TRIM
+X4 VDD TRIM OUTP VDD sg13_lv_pmos w=2.25u l=4.5u
+X5 OUTP TRIM VDD VDD sg13_lv_pmos w=2.25u l=4.5u
+X7 OUTN TRIM VDD VDD sg13_lv_pmos w=2.25u l=4.5u
+.ends"]]
+    headroom::trim_current $trims outp
+} -result {abs(@n.xdut.xamp.x4.nsg13_lv_pmos[ids]) + abs(@n.xdut.xamp.x5.nsg13_lv_pmos[ids])}
 
 test trims-missing {an output with no trim source is an error} -body {
     headroom::trims [headroom::parse_netlist ".subckt satrel_amp VDD VSS OUTP OUTN TAIL NBIAS TRIM

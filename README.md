@@ -4,7 +4,7 @@ Satrel is a microwatt photodiode receiver channel for wrist-worn PPG chips on IH
 
 The channel has no clocked logic. The gain and test pins drive transistor-level gates inside the drawn blocks, so there is no RTL bench, no OpenROAD flow and no logic fault.
 
-The channel is built on sg13_lv devices, the kit's rhigh and cap_cmim. The core is drawn in Magic from the kit's device generators: the input pair (satrel_pair), the feedback network with its switches (satrel_fbnet) and the injector switches (satrel_injsw). Every row simulates these three blocks as extracted from their layout. The amplifier's loads and trim sources, the common-mode loop and the bias mirror stay schematic, with estimated wire loads.
+The channel is built on sg13_lv devices, the kit's rhigh and cap_cmim. The top level places six leaves, none holding another: the input pair (satrel_pair), the loads, trim sources and tail mirror (satrel_amp), the common-mode loop (satrel_cmfb), the feedback network with its switches (satrel_fbnet), the reference and injector source (satrel_bias) and the injector switches (satrel_injsw). All six are drawn in Magic from the kit's device generators and signed off in their own configurations. The channel's rows simulate satrel_pair, satrel_fbnet and satrel_injsw as extracted from their layout, and the other three from their schematics, with estimated wire loads at the top level. signoff/pending gives the reasons, and the whole-channel macro is not built yet.
 
 ## Block diagram
 
@@ -76,13 +76,16 @@ The test-current rows ran 30 mismatch samples at tt, slow and fast, and doc/mism
 
 ## Drawn blocks
 
-Each block is drawn by its Magic Tcl script under layout/ and signed off in its own configuration. The figures come from the same CI run of 6800edb.
+Each block is drawn by its Magic Tcl script under layout/ and signed off in its own configuration. The figures of satrel_pair, satrel_fbnet and satrel_injsw come from the same CI run of 6800edb, and those of the other three from `signoff run` on their configurations on 55b032a (the merge of the three leaves), with the same scripts that CI runs.
 
 | Block | Layout | Size | DRC | LVS | Wiring capacitance |
 |---|---|---|---|---|---|
 | satrel_pair | ABBA row of 3.6/3.3 um fingers with a dummy at each end, in a substrate ring | 28.8 x 14.5 um (416 um2) | no violation | match, dummies dropped | 27.7 fF |
 | satrel_fbnet | 50 rhigh units with P and N interleaved and two dummies at each end, both 0.75 pF cmim below, switches in 4 um fingers | 60.3 x 62.3 um (3755 um2) | no violation | match, dummies dropped | 266 fF |
 | satrel_injsw | the three steering switches in one n-well on IINJ, the TSEL inverter and two NAND gates below them | 5.8 x 6.2 um (36 um2) | no violation | match | 6.8 fF |
+| satrel_amp | loads as two interleaved chains of six network units in a 14-unit array with end dummies, trim sources in two n-well rows with their fingers interleaved, the tail diode in the middle of its twelve copies with an end dummy each side | 41.8 x 31.4 um (1314 um2) | no violation | match, dummies dropped | 90.8 fF |
+| satrel_cmfb | the two averaging chains (eleven 61.5 um units each) interleaved with dummies, the error amplifier's inputs in a dummy-ended ABBA row, both bypass cmim side by side, the 180 kOhm head beside the chains | 49.6 x 69.5 um (3448 um2) | no violation | match, dummies dropped | 265 fF |
+| satrel_bias | the ten reference units and the injector unit in one column with the injector in the middle and a dummy at each end, the tail and replica copies beside them, the four cascodes in one row below | 39.2 x 39.0 um (1529 um2) | no violation | match, dummies dropped | 122 fF |
 
 Three faults are planted in copies of the project and must be caught. Each is a patch in tests/faults, and the design review keeps their figures (design review, planted faults).
 
@@ -90,7 +93,7 @@ Three faults are planted in copies of the project and must be caught. Each is a 
 |---|---|---|
 | One INP finger's gate on INN in the pair's layout script | pair_gate_on_inn | LVS of satrel_pair |
 | The error amplifier's two inputs exchanged in satrel_cmfb | cmfb_inputs_swapped | row saturation |
-| The tail transistor copied from the diode's line at one unit instead of twelve (stops the model bench) | tail_one_unit | row saturation |
+| All but two of the twelve tail fingers' drains on VSS, in satrel_amp's layout script and schematic alike (rebuilt by make layout in the fault's copy) | tail_two_units | row saturation |
 
 ## Ports
 
@@ -125,7 +128,7 @@ make test               # what CI runs: layout, the script tests, then signoff r
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws the three core blocks into build/gds/ (never committed) |
+| `make layout` | draws the six leaves into build/gds/ (never committed) |
 | `make lvs` | DRC and the LVS match of each drawn block, through signoff |
 | `make pex` | the extracted netlists, build/extracted/CELL.spice, through signoff |
 | `make mc` | the test-current ratio into INP and INN, read through the channel and where it enters the input, over 300 fixed-seed mismatch samples at tt, slow and fast, summarised in doc/mismatch.md |
