@@ -445,13 +445,13 @@ cell holds another. The macro itself is not built yet (signoff/pending).
      - The model bench wires blocks in ten decks per corner.
      - serious
      - As above: its decks wire the six leaves, and its command bench lists all six cells.
-     - Rows model_bw, model_ambient_dc and model_ambient_zt.
+     - Rows model_bw, model_ambient_dc and model_ambient_zt, with satrel_amp extracted.
    * - The headroom search would find nothing in a flat netlist (finding 26)
      - It keeps transistors by their parent block and probed the trim sources by name.
      - serious
      - The trim sources are found by their nets (gate on TRIM, drain or source on an output),
        and the device count compares fingers, because an extracted cell gives a device per
-       finger where the schematic gives one device with ng fingers (81 fingers in 31 devices).
+       finger where the schematic gives one device with ng fingers (99 fingers in 31 devices).
      - Rows saturation, saturation_step, trim_after_step and test_headroom; the script tests
        trims-by-nets, trims-missing and fingers-per-device.
    * - The leak row would lose its terminal (finding 27)
@@ -465,7 +465,8 @@ cell holds another. The macro itself is not built yet (signoff/pending).
      - moderate
      - The tail fault is now a slip in satrel_amp's layout script and schematic together (two of
        twelve tail fingers reach TAIL), rebuilt by make layout in the fault's copy. satrel_cmfb
-       is not drawn yet, so its fault still patches its schematic.
+       is not drawn yet (doc/failures/cmfb-chain-model.rst), so its fault still patches its
+       schematic.
      - The faults check: tail_two_units and cmfb_inputs_swapped, both caught by row saturation.
 
 Planted faults

@@ -21,11 +21,11 @@ XM12 DINJ PB VDD VDD sg13_lv_pmos w=1.5u l=15u ng=1 m=1 ad=0.51p as=0.51p pd=3.6
 XM13 IINJ IBIAS DINJ VDD sg13_lv_pmos w=4u l=0.5u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; one tenth of XM11 for the same Vgs
 
 * TAIL COPY
-XM14 DTAIL PB VDD VDD sg13_lv_pmos w=15u l=15u ng=1 m=1 ad=5.1p as=5.1p pd=30.68u ps=30.68u ; one 15 um finger, mismatch is less critical here
+XM14 DTAIL PB VDD VDD sg13_lv_pmos w=15u l=15u ng=10 m=1 ad=2.85p as=3.3p pd=18.8u ps=22.4u ; ten units in one device, mismatch is less critical here
 XM15 ITAIL IBIAS DTAIL VDD sg13_lv_pmos w=40u l=0.5u ng=10 m=1 ad=7.6p as=8.8p pd=43.8u ps=52.4u ; same as XM11
 
 * REPLICA COPY
-XM16 DREP PB VDD VDD sg13_lv_pmos w=15u l=15u ng=1 m=1 ad=5.1p as=5.1p pd=30.68u ps=30.68u ; same as XM14
+XM16 DREP PB VDD VDD sg13_lv_pmos w=15u l=15u ng=10 m=1 ad=2.85p as=3.3p pd=18.8u ps=22.4u ; same as XM14
 XM17 IREP IBIAS DREP VDD sg13_lv_pmos w=40u l=0.5u ng=10 m=1 ad=7.6p as=8.8p pd=43.8u ps=52.4u ; same as XM11
 
 .ends

@@ -4,7 +4,7 @@ Satrel is a microwatt photodiode receiver channel for wrist-worn PPG chips on IH
 
 The channel has no clocked logic. The gain and test pins drive transistor-level gates inside the drawn blocks, so there is no RTL bench, no OpenROAD flow and no logic fault.
 
-The channel is built on sg13_lv devices, the kit's rhigh and cap_cmim. The top level places six leaves, none holding another: the input pair (satrel_pair), the loads, trim sources and tail mirror (satrel_amp), the common-mode loop (satrel_cmfb), the feedback network with its switches (satrel_fbnet), the reference and injector source (satrel_bias) and the injector switches (satrel_injsw). All six are drawn in Magic from the kit's device generators and signed off in their own configurations. The channel's rows simulate satrel_pair, satrel_fbnet and satrel_injsw as extracted from their layout, and the other three from their schematics, with estimated wire loads at the top level. signoff/pending gives the reasons, and the whole-channel macro is not built yet.
+The channel is built on sg13_lv devices, the kit's rhigh and cap_cmim. The top level places six leaves, none holding another: the input pair (satrel_pair), the loads, trim sources and tail mirror (satrel_amp), the common-mode loop (satrel_cmfb), the feedback network with its switches (satrel_fbnet), the reference and injector source (satrel_bias) and the injector switches (satrel_injsw). Five of them are drawn in Magic from the kit's device generators and signed off in their own configurations. The channel's rows simulate satrel_pair, satrel_amp, satrel_fbnet and satrel_injsw as extracted from their layout, and satrel_cmfb (not drawn yet) and satrel_bias (drawn, but read by name in the inject bench) from their schematics, with estimated wire loads at the top level. signoff/pending gives the reasons, and the whole-channel macro is not built yet.
 
 ## Block diagram
 
@@ -30,7 +30,7 @@ The INP device drives OUTN, and each side's network returns from the output to i
 
 ## Results
 
-Every row of the specification at its corners (tt, slow, fast and the two crossings fast_wcs and slow_bcs), then the rows of our own configuration and the one row of each drawn block. "Where" is the corner (and gain code) of the worst figure. "Extracted core" means that satrel_pair, satrel_fbnet and satrel_injsw were simulated from their extracted layout and the rest of the channel from its SPICE netlist with estimated wire loads. Signoff's status says "on the schematic" for those rows, because satrel_cmfb is not drawn.
+Every row of the specification at its corners (tt, slow, fast and the two crossings fast_wcs and slow_bcs), then the rows of our own configuration and the one row of each drawn block. "Where" is the corner (and gain code) of the worst figure. "Extracted core" means that satrel_pair, satrel_amp, satrel_fbnet and satrel_injsw were simulated from their extracted layout and satrel_cmfb and satrel_bias from their SPICE netlists, with estimated wire loads at the top level. Signoff's status says "on the schematic" for those rows, because two leaves run as schematics.
 
 <!-- results -->
 Written by scripts/results.tcl from `signoff run` (signoff 1.6c) on each configuration, run by .ci/run on a clean clone of commit 6800edb on 2026-12-23 (CI wall time 335 s).
@@ -76,7 +76,7 @@ The test-current rows ran 30 mismatch samples at tt, slow and fast, and doc/mism
 
 ## Drawn blocks
 
-Each block is drawn by its Magic Tcl script under layout/ and signed off in its own configuration. The figures of satrel_pair, satrel_fbnet and satrel_injsw come from the same CI run of 6800edb, and those of the other three from `signoff run` on their configurations on 55b032a (the merge of the three leaves), with the same scripts that CI runs.
+Each block is drawn by its Magic Tcl script under layout/ and signed off in its own configuration. The figures of satrel_pair, satrel_fbnet and satrel_injsw come from the same CI run of 6800edb, and those of satrel_amp and satrel_bias from `signoff run` on their configurations on 55b032a, with the same scripts that CI runs.
 
 | Block | Layout | Size | DRC | LVS | Wiring capacitance |
 |---|---|---|---|---|---|
@@ -84,7 +84,6 @@ Each block is drawn by its Magic Tcl script under layout/ and signed off in its 
 | satrel_fbnet | 50 rhigh units with P and N interleaved and two dummies at each end, both 0.75 pF cmim below, switches in 4 um fingers | 60.3 x 62.3 um (3755 um2) | no violation | match, dummies dropped | 266 fF |
 | satrel_injsw | the three steering switches in one n-well on IINJ, the TSEL inverter and two NAND gates below them | 5.8 x 6.2 um (36 um2) | no violation | match | 6.8 fF |
 | satrel_amp | loads as two interleaved chains of six network units in a 14-unit array with end dummies, trim sources in two n-well rows with their fingers interleaved, the tail diode in the middle of its twelve copies with an end dummy each side | 41.8 x 31.4 um (1314 um2) | no violation | match, dummies dropped | 90.8 fF |
-| satrel_cmfb | the two averaging chains (eleven 61.5 um units each) interleaved with dummies, the error amplifier's inputs in a dummy-ended ABBA row, both bypass cmim side by side, the 180 kOhm head beside the chains | 49.6 x 69.5 um (3448 um2) | no violation | match, dummies dropped | 265 fF |
 | satrel_bias | the ten reference units and the injector unit in one column with the injector in the middle and a dummy at each end, the tail and replica copies beside them, the four cascodes in one row below | 39.2 x 39.0 um (1529 um2) | no violation | match, dummies dropped | 122 fF |
 
 Three faults are planted in copies of the project and must be caught. Each is a patch in tests/faults, and the design review keeps their figures (design review, planted faults).
