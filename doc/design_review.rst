@@ -473,20 +473,20 @@ Planted faults
 --------------
 
 Three faults are planted in copies of the project by the faults check, each a patch in
-tests/faults. Their figures come from the faults check of the clean-clone CI run of 6800edb
+tests/faults. Their figures come from the faults check of the clean-clone CI run of c348f30
 unless a line names another run.
 
 - pair_gate_on_inn: a slip in the pair's layout script puts one INP finger's gate on INN, and
   LVS of satrel_pair refuses it.
 - cmfb_inputs_swapped: the error amplifier's two inputs exchanged in satrel_cmfb make the
   common-mode loop positive, and the saturation row fails at every corner (-210 mV at
-  fast_wcs).
-- tail_one_unit: the tail transistor copied from the diode's line at one unit instead of
-  twelve. The saturation row fails at every corner (-322 mV at tt, in the common-mode error
-  amplifier). The tail then carries 1.32 uA, the trim sources carry 2 nA and the outputs rest
-  at 0.98 V instead of 0.58 V (an ngspice operating point at tt, code 0, on the schematic with
-  the patch applied, outside CI). The model bench stops on this fault, because an amplifier
-  transistor is out of saturation with no ambient (-129.7 mV; ``signoff sim
-  signoff/satrel.toml model --corner tt`` on a copy of 76e0ba1 with the patch applied). With the
-  8 uA channel (faf259f) the bench still closed a model, whose Zt at code 0 fell from 928 to
-  824 kOhm.
+  fast_wcs). satrel_cmfb is not drawn, so the patch to its schematic reaches the simulation.
+- tail_two_units: all but two of the twelve tail fingers have their drains on VSS, in satrel_amp's
+  layout script and its schematic alike, and the fault's copy rebuilds the layout with make
+  layout. The saturation row fails at every corner (-197.5 mV at tt and -218.7 mV at fast_wcs,
+  in the common-mode error amplifier; CI run of c348f30). It replaces tail_one_unit, a patch to
+  satrel_amp's schematic alone, which reaches nothing simulated once the block is drawn. With
+  the 8 uA channel (faf259f) that fault still let the model bench close a model, whose Zt at
+  code 0 fell from 928 to 824 kOhm; on the 12 uA channel the model bench stopped on it
+  (-129.7 mV, a transistor out of saturation with no ambient), so no planted fault moves a model
+  figure today.

@@ -33,41 +33,43 @@ The INP device drives OUTN, and each side's network returns from the output to i
 Every row of the specification at its corners (tt, slow, fast and the two crossings fast_wcs and slow_bcs), then the rows of our own configuration and the one row of each drawn block. "Where" is the corner (and gain code) of the worst figure. "Extracted core" means that satrel_pair, satrel_amp, satrel_fbnet and satrel_injsw were simulated from their extracted layout and satrel_cmfb and satrel_bias from their SPICE netlists, with estimated wire loads at the top level. Signoff's status says "on the schematic" for those rows, because two leaves run as schematics.
 
 <!-- results -->
-Written by scripts/results.tcl from `signoff run` (signoff 1.6c) on each configuration, run by .ci/run on a clean clone of commit 6800edb on 2026-12-23 (CI wall time 335 s).
+Written by scripts/results.tcl from `signoff run` (signoff 1.6c) on each configuration, run by .ci/run on a clean clone of commit c348f30 on 2026-12-23 (CI wall time 440 s).
 
 | Row | Worst figure | Limit | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | Transimpedance from a 100 nA photocurrent pulse, code 0, typical corner | 119.26 dBOhm | at least 114, at most 126 dBOhm | tt | extracted core | met on the schematic |
 | Transimpedance from a 100 nA photocurrent pulse, code 0 | 115.61 dBOhm | at least 114, at most 126 dBOhm | fast | extracted core | met on the schematic |
 | Transimpedance at 1 kHz, maximum gain code | 115.61 dBOhm | at least 114, at most 126 dBOhm | fast code=0 | extracted core | met on the schematic |
-| -3 dB bandwidth with the 10 pF photodiode, every gain code | 85.51 kHz | at least 40 kHz | slow code=0 | extracted core | met on the schematic |
-| -3 dB bandwidth, stretch | 85.51 kHz | at least 80 kHz | slow code=0 | extracted core | met on the schematic (stretch) |
+| -3 dB bandwidth with the 10 pF photodiode, every gain code | 85.547 kHz | at least 40 kHz | slow code=0 | extracted core | met on the schematic |
+| -3 dB bandwidth, stretch | 85.547 kHz | at least 80 kHz | slow code=0 | extracted core | met on the schematic (stretch) |
 | Minimum gain code below maximum | 28.474 dB | at least 20 dB | slow | extracted core | met on the schematic |
 | Input-referred current noise, 10 Hz to 40 kHz, code 0, no ambient, noiseless photodiode | 55.502 pA | at most 80 pA | fast | extracted core | met on the schematic |
 | Input-referred current noise, stretch | 55.502 pA | at most 50 pA | fast | extracted core | missed on the schematic (stretch) |
-| Settling to 1% after a 2 uA ambient step, minimum gain code | 1.4987 us | at most 50 us | fast | extracted core | met on the schematic |
+| Settling to 1% after a 2 uA ambient step, minimum gain code | 1.4972 us | at most 50 us | fast | extracted core | met on the schematic |
 | Least Vds - Vdsat of any amplifier transistor, minimum gain code, with no ambient and with 2 uA | 31.28 mV | at least 0 mV | fast | extracted core | met on the schematic |
 | Largest closed gain-switch resistance as a share of the smallest branch, minimum gain code, with no ambient and with 2 uA | 2.4225 % | at most 5 % | slow_bcs | extracted core | met on the schematic |
-| Phase margin of the transimpedance loop, every gain code | 81.557 deg | at least 45 deg | slow code=2 | extracted core | met on the schematic |
-| Phase margin of the common-mode loop, every gain code | 63.611 deg | at least 45 deg | slow_bcs code=0 | extracted core | met on the schematic |
-| Outputs settled after the supply ramp | 28.081 us | at most 100 us | slow | extracted core | met on the schematic |
-| Test current against one tenth of the reference, under mismatch | -1.0174 % | at least -5, at most 5 % | tt sample 14 | extracted core | met on the schematic |
+| Phase margin of the transimpedance loop, every gain code | 81.651 deg | at least 45 deg | slow code=2 | extracted core | met on the schematic |
+| Phase margin of the common-mode loop, every gain code | 63.606 deg | at least 45 deg | slow_bcs code=0 | extracted core | met on the schematic |
+| Outputs settled after the supply ramp | 28.078 us | at most 100 us | slow | extracted core | met on the schematic |
+| Test current against one tenth of the reference, under mismatch | 1.4899 % | at least -5, at most 5 % | slow sample 1 | extracted core | met on the schematic |
 | Injector leakage into the input at 70 C, TEST low, no ambient | 0.68561 pA | at most 100 pA | fast temp=70 | extracted core | met on the schematic |
 | Power at 1.2 V, reference branch included | 21.743 uW | at most 30 uW | tt | extracted core | met on the schematic |
-| Model -3 dB bandwidth against the transistors, every gain code | 1.554 % | at most 15 % | slow | model, fitted on the extracted core | met on the schematic |
+| Model -3 dB bandwidth against the transistors, every gain code | 1.583 % | at most 15 % | slow | model, fitted on the extracted core | met on the schematic |
 | Pulse amplitude after an ambient-light step against before, long synthetic PPG record on the model | 0.6008 % | at most 1 % | fast | model, fitted on the extracted core | met on the schematic (stretch) |
 | Least Vds - Vdsat of any amplifier transistor through a 2 uA ambient step and back, minimum gain code | 31.28 mV | at least 0 mV | fast | extracted core | met on the schematic |
 | Current of the weaker trim source with 2 uA of ambient, minimum gain code | 1.969 uA | at least 0 uA | fast | extracted core | met on the schematic |
 | Least Vds - Vdsat of the INP devices at code 0 with TEST high and the dark current | 18.57 mV | at least 0 mV | fast_wcs | extracted core | met on the schematic |
 | Injector leakage into INN at 70 C, TEST low, no ambient | 0.68567 pA | at most 100 pA | fast temp=70 | extracted core | met on the schematic |
-| Test current into INN against one tenth of the reference, under mismatch, read through the channel | -1.0017 % | at least -5, at most 5 % | fast tsel=1 sample 3 | extracted core | met on the schematic |
-| Test current into INP against one tenth of the reference, under mismatch, read at the injector cascode in the channel's own sample | -1.0019 % | at least -5, at most 5 % | slow sample 14 | extracted core | met on the schematic |
-| Test current into INN against one tenth of the reference, under mismatch, read at the injector cascode in the channel's own sample | -1.0017 % | at least -5, at most 5 % | slow tsel=1 sample 14 | extracted core | met on the schematic |
-| Test current against one tenth of the reference, under mismatch, read where it enters INP (tsel 0) or INN (tsel 1) | 1.5922 % | at least -5, at most 5 % | slow tsel=1 sample 15 | extracted core | met on the schematic |
-| Model DC output at half of each code's ambient limit against the transistors, every gain code | 0.008901 % | at most 15 % | slow_bcs | model, fitted on the extracted core | met on the schematic |
+| Test current into INN against one tenth of the reference, under mismatch, read through the channel | 1.5034 % | at least -5, at most 5 % | slow tsel=1 sample 1 | extracted core | met on the schematic |
+| Test current into INP against one tenth of the reference, under mismatch, read at the injector cascode in the channel's own sample | 1.5057 % | at least -5, at most 5 % | slow sample 1 | extracted core | met on the schematic |
+| Test current into INN against one tenth of the reference, under mismatch, read at the injector cascode in the channel's own sample | 1.5056 % | at least -5, at most 5 % | slow tsel=1 sample 1 | extracted core | met on the schematic |
+| Test current against one tenth of the reference, under mismatch, read where it enters INP (tsel 0) or INN (tsel 1) | 1.5921 % | at least -5, at most 5 % | slow tsel=0 sample 15 | extracted core | met on the schematic |
+| Model DC output at half of each code's ambient limit against the transistors, every gain code | 0.008904 % | at most 15 % | slow_bcs | model, fitted on the extracted core | met on the schematic |
 | Model Zt at 1 kHz at half of each code's ambient limit against the transistors, every gain code | 0.01272 % | at most 15 % | slow_bcs | model, fitted on the extracted core | met on the schematic |
 | Transconductance of the INP devices, OUTN drain current over their gate-source voltage at 1 kHz | 58.004 uS | at least 50 uS | fast | extracted satrel_pair | met |
+| Tail current against twelve times the 1 uA forced into the diode, TAIL and the outputs at the channel's operating point | -8.4243 % | at least -10, at most 10 % | slow_bcs | extracted satrel_amp | met |
 | Largest closed gain-switch resistance as a share of the 55.6 kOhm branch, code 3, input common mode of the corner | 1.3515 % | at most 5 % | slow_bcs | extracted satrel_fbnet | met |
+| Injector current into 0.59 V against one tenth of the 1 uA drawn out of IBIAS, in percent | -0.11432 % | at least -0.5, at most 0.5 % | fast_wcs | extracted satrel_bias | met |
 | Current into INP from the injector switches at 70 C, TEST low | 0.56105 pA | at most 100 pA | fast temp=70 | extracted satrel_injsw | met |
 | Current into INN from the injector switches at 70 C, TEST low | 0.5611 pA | at most 100 pA | fast temp=70 | extracted satrel_injsw | met |
 <!-- /results -->
@@ -76,7 +78,7 @@ The test-current rows ran 30 mismatch samples at tt, slow and fast, and doc/mism
 
 ## Drawn blocks
 
-Each block is drawn by its Magic Tcl script under layout/ and signed off in its own configuration. The figures of satrel_pair, satrel_fbnet and satrel_injsw come from the same CI run of 6800edb, and those of satrel_amp and satrel_bias from `signoff run` on their configurations on 55b032a, with the same scripts that CI runs.
+Each block is drawn by its Magic Tcl script under layout/ and signed off in its own configuration. The figures of satrel_pair, satrel_fbnet and satrel_injsw come from the same CI run of 6800edb, and those of satrel_amp and satrel_bias from the CI run of c348f30.
 
 | Block | Layout | Size | DRC | LVS | Wiring capacitance |
 |---|---|---|---|---|---|
