@@ -59,7 +59,7 @@ layout: $(DRAWN:%=build/gds/%.gds)
 
 # Magic writes rhigh without the nSD and EXTBlock layers that the kit's decks expect, so every
 # cell with rhigh gets them added afterwards.
-build/gds/%.gds: layout/%.tcl
+build/gds/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/gds
 	@rm -f $@
 	$(MAGIC) $< </dev/null >build/gds/$*.magic.log 2>&1 || { tail -20 build/gds/$*.magic.log; exit 1; }

@@ -1,46 +1,7 @@
-# A saved satrel_amp.mag would be loaded and drawn over, so refuse to start from one.
-if {[file exists satrel_amp.mag]} {
-    puts stderr "satrel_amp.mag exists in [pwd]: remove it, the cell is drawn afresh"
-    quit -noprompt
-}
-drc off
-load satrel_amp
+source [file join [file dirname [info script]] draw.tcl]
+fresh satrel_amp
 
 # HELPERS
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    set left [expr {min($x1, $x2)}]
-    set right [expr {max($x1, $x2)}]
-    set bottom [expr {min($y1, $y2)}]
-    set top [expr {max($y1, $y2)}]
-    box values [um $left] [um $bottom] [um $right] [um $top]
-    paint $layer
-}
-
-proc hline {layer x1 x2 y width} {
-    set half [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-proc vline {layer x y1 y2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
-# via stack with a pad on every metal
-proc stack {x y low high {pad 0.4}} {
-    set half [expr {$pad / 2.0}]
-    for {set level $low} {$level <= $high} {incr level} {
-        rect m$level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    }
-    for {set level $low} {$level < $high} {incr level} {
-        rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    }
-}
-
 # Via1 where a 0.26 um source or drain strip meets a metal2 track, inset for the end enclosures
 proc strip_via {x span} {
     rect via1 [expr {$x - 0.12}] [expr {[lindex $span 0] + 0.06}] [expr {$x + 0.12}] [expr {[lindex $span 1] - 0.06}]

@@ -1,45 +1,7 @@
-# A saved satrel_bias.mag would be loaded and drawn over, so refuse to start from one.
-if {[file exists satrel_bias.mag]} {
-    puts stderr "satrel_bias.mag exists in [pwd]: remove it, the cell is drawn afresh"
-    quit -noprompt
-}
-drc off
-load satrel_bias
+source [file join [file dirname [info script]] draw.tcl]
+fresh satrel_bias
 
 # HELPERS
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc vline {layer x y1 y2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
-}
-
-proc hline {layer x1 x2 y width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
-}
-
-proc via {level x y} {
-    rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-# via stack with a 0.4 um pad on every metal
-proc stack {x y low high} {
-    for {set level $low} {$level <= $high} {incr level} {
-        rect m$level [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    }
-    for {set level $low} {$level < $high} {incr level} {
-        via $level $x $y
-    }
-}
-
 # The box is the cut area, diffusion grows around it.
 proc tap {contact diffusion x1 y1 x2 y2} {
     rect $contact $x1 $y1 $x2 $y2

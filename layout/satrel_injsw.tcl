@@ -1,15 +1,5 @@
-# A saved satrel_injsw.mag would be loaded and drawn over, so refuse to start from one.
-if {[file exists satrel_injsw.mag]} {
-    puts stderr "satrel_injsw.mag exists in [pwd]: remove it, the cell is drawn afresh"
-    quit -noprompt
-}
-drc off
-load satrel_injsw
-
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
+source [file join [file dirname [info script]] draw.tcl]
+fresh satrel_injsw
 
 # The box is the cut area, diffusion and metal grow around it.
 proc tap {contact diffusion x1 y1 x2 y2} {
@@ -29,9 +19,6 @@ proc gate_contact {x y y1 y2} {
     rect m1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
 }
 
-proc via {x y} {
-    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
 
 proc pin {name layer x1 y1 x2 y2 index} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
@@ -92,24 +79,24 @@ foreach x {-0.44 1.32 3.08 3.59} {
 # TSEL
 foreach x {1.76 4.03} {
     gate_contact $x -0.52 -0.73 -0.37
-    via $x -0.52
+    via 1 $x -0.52
 }
 rect m2 1.61 -0.63 4.18 -0.41
 
 # TEST
 foreach x {0 2.64} {
     gate_contact $x 0.52 0.3 0.67
-    via $x 0.52
+    via 1 $x 0.52
 }
 rect m2 -0.15 0.41 2.79 0.63
 rect m2 -0.11 0.41 0.11 2.95
 
 # TSELB
 gate_contact 0.88 0.96 0.81 1.17
-via 0.88 0.96
+via 1 0.88 0.96
 rect m2 0.73 0.85 4.62 1.07
 rect m1 4.34 0 4.6 1.5
-via 4.47 0.96
+via 1 4.47 0.96
 
 # GINP AND GINN
 # Each output joins its PMOS and NMOS strips with a jog over the gate column between them.
@@ -133,7 +120,7 @@ rect m1 -0.57 1.5 -0.31 2.74
 rect m1 -0.57 2.54 1.52 2.74
 rect m1 1.26 2.54 1.52 2.95
 rect m2 1.25 2.65 1.53 3.17 ;# gate via pad to minimum area
-via 3.08 1.5
+via 1 3.08 1.5
 rect m2 2.97 1.35 3.19 3.1
 rect m2 2.13 2.88 3.19 3.1
 
@@ -148,7 +135,7 @@ foreach x {0.44 1.83} {
 
 # INP, INN AND REF
 foreach x {-0.44 0.95 2.71} {
-    via $x 3.495
+    via 1 $x 3.495
     rect m2 [expr {$x - 0.15}] 3.39 [expr {$x + 0.15}] 4.65
 }
 

@@ -1,3 +1,5 @@
+source [file join [file dirname [info script]] draw.tcl]
+
 # DEVICE ROW
 # Six single-finger 3.6/3.3 um devices in the order dummy A1 B1 B2 A2 dummy. The drawing is
 # mirror symmetric about x = 0. The pitch keeps 0.64 um between neighbouring metal1 strips.
@@ -38,13 +40,9 @@ set ring_bottom -7.4
 set ring_side [expr {2.5 * $pitch + $strip_out + 0.8}]
 
 # DRAWING HELPERS
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
 
 # Via1 where a metal1 stub meets a metal2 track, inset to keep the endcap enclosures
-proc via {x1 x2 span} {
+proc stub_via {x1 x2 span} {
     set y1 [lindex $span 0]
     set y2 [lindex $span 1]
     rect via1 [expr {$x1 + 0.01}] [expr {$y1 + 0.06}] [expr {$x2 - 0.01}] [expr {$y2 - 0.06}]
@@ -109,8 +107,8 @@ foreach {index side} {0 -1 5 1} {
     set inner [expr {$x - $side * ($strip_in + $strip_out) / 2.0}]
     rect m1 [expr {min($outer, $side * $ring_side)}] $strip_bottom [expr {max($outer, $side * $ring_side)}] $strip_top
     rect m1 [expr {$x - $gate_half}] $gate_bottom [expr {$x + $gate_half}] $ring_top
-    via [expr {$x - $gate_half}] [expr {$x + $gate_half}] $shield_low
-    via [expr {$x - $gate_half}] [expr {$x + $gate_half}] $shield_high
+    stub_via [expr {$x - $gate_half}] [expr {$x + $gate_half}] $shield_low
+    stub_via [expr {$x - $gate_half}] [expr {$x + $gate_half}] $shield_high
     rect m1 [expr {$inner - $strip_half}] $ring_bottom [expr {$inner + $strip_half}] 0
 }
 
@@ -121,7 +119,7 @@ foreach {index own} [list 1 $inp_track 2 $inn_track 3 $inn_track 4 $inp_track] {
     set x1 [expr {[center $index] - $gate_stub_half}]
     set x2 [expr {[center $index] + $gate_stub_half}]
     rect m1 $x1 $gate_bottom $x2 $gate_top
-    via $x1 $x2 $own
+    stub_via $x1 $x2 $own
 }
 
 # DRAIN AND SOURCE STUBS
@@ -134,10 +132,10 @@ foreach {index drain_side own} [list 1 1 $outn_track 2 -1 $outp_track 3 1 $outp_
     set drain [expr {$x + $drain_side * ($strip_in + $strip_out) / 2.0}]
     set source [expr {$x - $drain_side * ($strip_in + $strip_out) / 2.0}]
     rect m1 [expr {$drain - $strip_half}] $drain_bottom [expr {$drain + $strip_half}] 0
-    via [expr {$drain - $strip_half}] [expr {$drain + $strip_half}] $own
+    stub_via [expr {$drain - $strip_half}] [expr {$drain + $strip_half}] $own
     rect m1 [expr {$source - $strip_half}] $source_bottom [expr {$source + $strip_half}] 0
-    via [expr {$source - $strip_half}] [expr {$source + $strip_half}] $tail_near
-    via [expr {$source - $strip_half}] [expr {$source + $strip_half}] $tail_far
+    stub_via [expr {$source - $strip_half}] [expr {$source + $strip_half}] $tail_near
+    stub_via [expr {$source - $strip_half}] [expr {$source + $strip_half}] $tail_far
 }
 
 # METAL2 TRACKS
