@@ -16,6 +16,7 @@ XCWP OUTP VSS cparasitic c=20f ; outputs to the network, common-mode sense and p
 XCWN OUTN VSS cparasitic c=20f
 XCWT TRIM VSS cparasitic c=10f
 XCWB NBIAS VSS cparasitic c=20f ; tail bias to the amplifier and error amplifier
+XCWR REF VSS cparasitic c=10f ; common-mode reference to the bias block and injector
 XCWS IBIAS VSS cparasitic c=5f
 
 .ends satrel
