@@ -182,17 +182,20 @@ proc model::amplifier_points {rows} {
     return $points
 }
 
-# Gain and two poles (fn, q) of Gm/Yo, Yo as go + j 2 pi f co, and the input node's capacitance
-# (its mean from 1 to 100 kHz, where it is flat)
+# Gain and first pole of Gm/Yo, Yo as go + j 2 pi f co, the input node's capacitance (its mean
+# from 1 to 100 kHz, where it is flat) and the measured Gm and Yo at every frequency. The loop is
+# closed on the measured values, because the averaging chains' distributed capacitance raises go
+# in the megahertz range, where no two-pole form of Gm/Yo holds.
 proc model::amplifier {rows} {
     variable pi
     set points [amplifier_points $rows]
     set gains {}
+    set response [dict create]
     lassign {0 0 0 0 0 0} go_sum go_count co_sum co_count ct_sum ct_count
     foreach point $points {
         lassign $point f gm yo ct
-        set gain [cdiv $gm $yo]
-        lappend gains [list $f {*}$gain]
+        lappend gains [list $f {*}[cdiv $gm $yo]]
+        dict set response $f [list $gm $yo]
         if {$f <= 100.0} {
             set go_sum [expr {$go_sum + [lindex $yo 0]}]
             incr go_count
@@ -206,9 +209,7 @@ proc model::amplifier {rows} {
         error "the amplifier table must run from 100 Hz or lower to 100 kHz or higher"
     }
     set go [expr {$go_sum/$go_count}]
-    set fit [fit_two_pole $gains]
-    set poles [dict get $fit poles]
-    set fp [expr {[llength $poles] ? [lindex $poles 0] : [dict get $fit fn]}]
+    set fp [bandwidth $gains]
     foreach point $points {
         lassign $point f gm yo
         if {$f >= 0.1*$fp && $f <= 10.0*$fp} {
@@ -219,8 +220,8 @@ proc model::amplifier {rows} {
     if {!$co_count} {
         error "the amplifier table does not reach its first pole"
     }
-    dict create gain [dict get $fit gain] fn [dict get $fit fn] q [dict get $fit q] \
-        go $go co [expr {$co_sum/$co_count}] ct [expr {$ct_sum/$ct_count}]
+    dict create gain [magnitude [lrange [lindex $gains 0] 1 2]] pole $fp \
+        go $go co [expr {$co_sum/$co_count}] ct [expr {$ct_sum/$ct_count}] response $response
 }
 
 # NETWORK
@@ -258,13 +259,15 @@ proc model::close_loop {amplifier points} {
     variable pi
     variable load
     set rows {}
-    dict with amplifier {}
+    set response [dict get $amplifier response]
+    set ct [dict get $amplifier ct]
     foreach point $points {
         lassign $point f y11 y12 y21 y22
+        if {![dict exists $response $f]} {
+            error "the amplifier table has no point at $f Hz"
+        }
+        lassign [dict get $response $f] gm yo
         set w [expr {2.0*$pi*$f}]
-        set a [cdiv [list $gain 0.0] [list [expr {1.0 - ($f/$fn)**2}] [expr {$f/($fn*$q)}]]]
-        set yo [list $go [expr {$w*$co}]]
-        set gm [cmul $a $yo]
         set forward [cadd $gm $y21]
         set input [cadd [list 0.0 [expr {$w*$ct}]] $y11]
         set output [cadd [cadd $yo [list 0.0 [expr {$w*$load}]]] $y22]
@@ -813,7 +816,7 @@ proc model::report {parameters summary} {
     dict for {name value} $parameters {
         lappend lines [format "parameter %s %.6g" $name $value]
     }
-    dict for {name value} [dict get $summary amplifier] {
+    dict for {name value} [dict remove [dict get $summary amplifier] response] {
         lappend lines [format "amplifier %s %.6g" $name $value]
     }
     foreach code {0 1 2 3} {

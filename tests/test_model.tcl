@@ -97,20 +97,26 @@ test worst-code-garbled {a figure that is not a number fails} -body {
 # A flat amplifier (gm 60 uS, go 5 uS) and a bare 100 kOhm network: at DC,
 # Zt = R (gm - 1/R)/(go + gm) = 1e5 (60u - 10u)/(65u) = 76.92 kOhm.
 test close-loop-dc {the loop closes to R (gm - 1/R)/(go + gm) at DC} -body {
-    set amplifier [dict create gain 12.0 fn 1e12 q 1e-6 go 5e-6 co 0.0 ct 0.0]
+    set amplifier [dict create ct 0.0 response {1.0 {{60e-6 0.0} {5e-6 0.0}}}]
     set y 1e-5
     set points [list [list 1.0 [list $y 0.0] [list -$y 0.0] [list -$y 0.0] [list $y 0.0]]]
     set zt [lindex [model::close_loop $amplifier $points] 0 1]
     near $zt 76923.08 1e-5
 } -result 1
 
+test close-loop-missing-frequency {a network frequency that the amplifier table lacks fails} -body {
+    set amplifier [dict create ct 0.0 response {1.0 {{60e-6 0.0} {5e-6 0.0}}}]
+    set y 1e-5
+    model::close_loop $amplifier [list [list 2.0 [list $y 0.0] [list -$y 0.0] [list -$y 0.0] [list $y 0.0]]]
+} -returnCodes error -result {the amplifier table has no point at 2.0 Hz}
+
 # AMPLIFIER FROM TWO INJECTIONS
 # Rows written as the deck would for Gm = 60 uS and Yo = 4 uS + j 2 pi f 0.2 pF: the voltage run
 # puts x = 0.01, va = 0.1 and the current run x = 0.002, va = 0.05, with i = Gm x - Yo va.
-proc injection_row {f} {
+proc injection_row {f {rise 0.0}} {
     set pi [expr {acos(-1)}]
     set gm {60e-6 0.0}
-    set yo [list 4e-6 [expr {2*$pi*$f*0.2e-12}]]
+    set yo [list [expr {4e-6*(1.0 + $rise*$f/1e6)}] [expr {2*$pi*$f*0.2e-12}]]
     set row {}
     foreach {x va} {0.01 0.1 0.002 0.05} run {1 2} {
         set i [model::csub [model::cscale $gm $x] [model::cscale $yo $va]]
@@ -131,6 +137,24 @@ test amplifier-injections {two injections give back Gm, Yo and the input capacit
     list [near [lindex $gm 0] 60e-6 1e-9] [near [lindex $yo 0] 4e-6 1e-9] \
         [near [expr {[lindex $yo 1]/(2*acos(-1)*1e3)}] 0.2e-12 1e-9] [near $ct 10e-12 1e-9]
 } -result {1 1 1 1}
+
+# An output conductance that rises by 10% a megahertz, as the averaging chains give, bends the
+# real part of Gm/Yo the wrong way for two poles. The gain, the first pole and the measured
+# values still come back.
+test amplifier-rising-conductance {a rising output conductance still gives gain, pole and response} -body {
+    set rows {}
+    for {set k 0} {$k <= 160} {incr k} {
+        lappend rows [injection_row [expr {10.0**(1.0 + $k/20.0)}] 0.1]
+    }
+    set amplifier [model::amplifier $rows]
+    set gains {}
+    dict for {f values} [dict get $amplifier response] {
+        lappend gains [list $f {*}[model::cdiv {*}$values]]
+    }
+    list [near [dict get $amplifier gain] 15.0 1e-5] \
+        [expr {[dict get $amplifier pole] > 2.0e6 && [dict get $amplifier pole] < 3.2e6}] \
+        [catch {model::fit_two_pole $gains}]
+} -result {1 1 1}
 
 test amplifier-wrong-width {a row with vectors missing fails} -body {
     model::amplifier_points [list [lrange [injection_row 1e3] 0 29]]

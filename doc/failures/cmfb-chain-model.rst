@@ -13,10 +13,20 @@ transistor row was met (``signoff run signoff/satrel.toml`` on the merge of the 
 Putting back the single 676.5 um devices and nothing else brought the fit back (107.4 kHz against
 107.5 kHz at tt, code 0, ``signoff sim model --corner tt``); the error amplifier's finger split
 made no difference. The chain adds ten pairs of heads (about 55 kOhm) and spreads the resistor's
-own capacitance over ten inner nodes. Which of the two upsets the fitted pole pair was not found.
+own capacitance over ten inner nodes.
+
+The amplifier's own table showed the cause. The chains' distributed capacitance raises the
+amplifier's output conductance in the megahertz range (at tt, 5.86 uS at low frequency and
+6.33 uS at 10 MHz), so the real part of K over Gm/Yo passes 1 inside the fitted range, between
+the amplifier's first pole near 7 MHz and its second near 50 MHz, and the fitted b turns
+negative. No two-pole form of Gm/Yo describes that amplifier.
 
 Fix
 ---
 
-Not fixed yet. The schematic keeps the single devices, the layout script stays on its branch
-(leaf-satrel_cmfb) and satrel_cmfb is listed in signoff/pending as not drawn.
+The model script no longer fits two poles to the amplifier. It closes the loop on the measured
+Gm and Yo at every frequency of the network's table (both block decks sweep the same points,
+and a missing point stops the script), and it keeps the two-pole fit for the closed loop alone,
+where it holds. With the chains in the schematic and satrel_cmfb extracted, ``signoff sim
+signoff/satrel.toml model`` gives model_bw 1.34% at tt and 1.56% at slow (runs of this change on
+3120797). The layout and the chains are merged.
