@@ -33,9 +33,8 @@ proc place {kind parameters x y reach} {
 # FLOORPLAN
 set pitch 1.8              ;# unit pitch, close enough for the unit poly to merge into one gate
 set dummy_gap 2.3          ;# dummy to end unit, room for the PB poly strap and a cut in the gate
-set copy_x 17.0            ;# centre of the tail and replica copies
-set tail_y 6.75
-set replica_y 22.05
+set copy_x 17.0            ;# centre of the copy column
+set copy_order {T R R T T R R T T R R T T R R T T R R T}
 set cascode_y -5.1
 set gate_track -1.35       ;# PB on metal2 under both columns
 set rail_y -2.42           ;# n-well tie between the mirrors and the cascodes
@@ -52,69 +51,81 @@ set cascode_m17 14.6
 set cascode_m15 24.7
 
 # DEVICES
-# Column of 1.5/15 um units from the bottom: dummy, XM1 to XM5, XM12, XM6 to XM10, dummy.
+# Two columns of 1.5/15 um units, each with a dummy at both ends. The copy column holds XM14 (T)
+# and XM16 (R) in T R R T groups, and the reference column, from the bottom, XM1 to XM5, XM12 and
+# XM6 to XM10. The reference column is centred on the copy column, so that all three sets share
+# one centroid.
 set bare {guard 0 doports 0 viasrc 0 viadrn 0 viagate 0}
 set unit [dict merge $bare {w 1.5 l 15 nf 1 topc 0 botc 0}]
+set copy_y {}
+for {set index 0} {$index < [llength $copy_order]} {incr index} {
+    lappend copy_y [expr {$dummy_gap + $index * $pitch}]
+}
+set copy_top [expr {[lindex $copy_y end] + $dummy_gap}]
+set centre [expr {([lindex $copy_y 0] + [lindex $copy_y end]) / 2.0}]
 set unit_y {}
-for {set index 1} {$index < 12} {incr index} {
-    lappend unit_y [expr {$dummy_gap + ($index - 1) * $pitch}]
+for {set index -5} {$index <= 5} {incr index} {
+    lappend unit_y [expr {$centre + $index * $pitch}]
 }
 set first [lindex $unit_y 0]
 set last [lindex $unit_y end]
 set injector [lindex $unit_y 5]
+set bottom [expr {$first - $dummy_gap}]
 set top [expr {$last + $dummy_gap}]
-foreach y [concat 0 $unit_y $top] {
+foreach y [concat $bottom $unit_y $top] {
     place sg13_lv_pmos $unit 0 $y 9
 }
-set copy [dict merge $bare {w 15 l 15 nf 1 topc 0 botc 0}]
-place sg13_lv_pmos $copy $copy_x $tail_y 9
-place sg13_lv_pmos $copy $copy_x $replica_y 9
+foreach y [concat 0 $copy_y $copy_top] {
+    place sg13_lv_pmos $unit $copy_x $y 9
+}
 set cascode [dict merge $bare {w 4 l 0.5 nf 10 topc 0 botc 1 conn_gates 1}]
 foreach x [list $cascode_m11 $cascode_m17 $cascode_m15] {
     place sg13_lv_pmos $cascode $x $cascode_y 5
 }
 place sg13_lv_pmos [dict merge $bare {w 4 l 0.5 nf 1 topc 0 botc 1}] $cascode_m13 $cascode_y 3
 place rhigh {w 0.5 l 20 guard 0 vias 0 bar 0 doports 0} $resistor_x $resistor_y 11
-box values 150um -20um 250um 40um
+box values 150um -20um 250um 60um
 select area
 move w [um $park]
 select clear
 
 # N-WELL
 # The resistor stays out of the well, which steps down to the cascode row beside it.
-rect nwell -9.2 -7.5 25.6 30.9
+set top_rail [expr {$top + 2.0}]
+set copy_rail [expr {$copy_top + 2.0}]
+rect nwell -9.2 -7.5 25.6 [expr {$copy_rail + 0.52}]
 rect nwell -9.2 -7.5 30.0 -2.3
 
 # VDD
-set top_rail [expr {$top + 2.0}]
-foreach {y x1 x2} [list $rail_y -8.0 25.0 $top_rail -8.0 8.0 30.38 8.9 25.0] {
+foreach {y x1 x2} [list $rail_y -8.0 25.0 $top_rail -8.0 8.0 $copy_rail 8.9 25.0] {
     tap nsc nsd [expr {$x1 + 0.07}] [expr {$y - 0.08}] [expr {$x2 - 0.07}] [expr {$y + 0.08}]
 }
 vline m1 -7.69 $rail_y $top_rail 0.26
-vline m1 7.69 $rail_y 0 0.26
+vline m1 7.69 $rail_y $bottom 0.26
 vline m1 7.69 $top $top_rail 0.26
+vline m1 [expr {$copy_x - 7.69}] $rail_y $copy_rail 0.26
+vline m1 [expr {$copy_x + 7.69}] $rail_y 0 0.26
+vline m1 [expr {$copy_x + 7.69}] $copy_top $copy_rail 0.26
 
 # The dummies have gates of their own, tied to VDD through a poly tab at the far end, so
 # that every terminal is on VDD.
-foreach {y side rail} [list 0 -1 $rail_y $top 1 $top_rail] {
+foreach {x y side rail} [list 0 $bottom -1 $rail_y 0 $top 1 $top_rail \
+        $copy_x 0 -1 $rail_y $copy_x $copy_top 1 $copy_rail] {
     set contact [expr {$y + $side * 1.35}]
-    rect poly -0.25 [expr {$y + $side * 0.75}] 0.25 [expr {$contact + $side * 0.25}]
-    rect pc -0.08 [expr {$contact - 0.08}] 0.08 [expr {$contact + 0.08}]
-    rect m1 -0.2 [expr {$contact - $side * 0.2}] 0.2 $rail
+    rect poly [expr {$x - 0.25}] [expr {$y + $side * 0.75}] [expr {$x + 0.25}] [expr {$contact + $side * 0.25}]
+    rect pc [expr {$x - 0.08}] [expr {$contact - 0.08}] [expr {$x + 0.08}] [expr {$contact + 0.08}]
+    rect m1 [expr {$x - 0.2}] [expr {$contact - $side * 0.2}] [expr {$x + 0.2}] $rail
 }
-vline m1 [expr {$copy_x - 7.69}] $rail_y 30.38 0.26
 
 # GATE PB
-# The unit sheet is reached by a poly strap under the first unit, out past its source, and
-# the copies' sheet by a tab under the tail copy.
-set strap [expr {$first - 0.75 - 0.07 - 0.175}]
-rect poly -8.9 [expr {$strap - 0.175}] -7.0 [expr {$strap + 0.175}]
-rect pc -8.58 [expr {$strap - 0.08}] -8.42 [expr {$strap + 0.08}]
-stack -8.5 $strap 1 2
-vline m2 -8.5 $strap $gate_track 0.4
-rect poly [expr {$copy_x - 0.25}] [expr {$gate_track - 0.25}] [expr {$copy_x + 0.25}] -0.75
-rect pc [expr {$copy_x - 0.08}] [expr {$gate_track - 0.08}] [expr {$copy_x + 0.08}] [expr {$gate_track + 0.08}]
-stack $copy_x $gate_track 1 2
+# Each unit sheet is reached by a poly strap under its first unit, out past the source.
+foreach {x y} [list 0 $first $copy_x [lindex $copy_y 0]] {
+    set strap [expr {$y - 0.75 - 0.07 - 0.175}]
+    rect poly [expr {$x - 8.9}] [expr {$strap - 0.175}] [expr {$x - 7.0}] [expr {$strap + 0.175}]
+    rect pc [expr {$x - 8.58}] [expr {$strap - 0.08}] [expr {$x - 8.42}] [expr {$strap + 0.08}]
+    stack [expr {$x - 8.5}] $strap 1 2
+    vline m2 [expr {$x - 8.5}] $strap $gate_track 0.4
+}
 hline m2 -8.7 [expr {$resistor_x + 0.3}] $gate_track 0.4
 
 # DREF
@@ -133,12 +144,25 @@ stack 8.5 $injector 1 3
 vline m3 8.5 $injector $source_track 0.3
 
 # DTAIL AND DREP
+# DTAIL joins its units on a metal2 line over the drain strips. DREP steps out to a metal3 line
+# beside it.
 set drain_x [expr {$copy_x + 7.69}]
-stack $drain_x 0 1 3
-vline m3 $drain_x 0 $source_track 0.3
-hline m1 [expr {$drain_x - 0.13}] 25.7 15.15 0.3
-stack 25.5 15.15 1 3
-vline m3 25.5 15.15 $rail_y 0.3
+set tail_units {}
+set replica_units {}
+foreach kind $copy_order y $copy_y {
+    if {$kind eq "T"} {
+        lappend tail_units $y
+        via 1 $drain_x $y
+    } else {
+        lappend replica_units $y
+        hline m1 [expr {$drain_x - 0.13}] 25.7 $y 0.3
+        stack 25.5 $y 1 3
+    }
+}
+vline m2 $drain_x [expr {[lindex $tail_units 0] - 0.2}] [expr {[lindex $tail_units end] + 0.2}] 0.3
+stack $drain_x [lindex $tail_units 0] 2 3
+vline m3 $drain_x [lindex $tail_units 0] $source_track 0.3
+vline m3 25.5 [lindex $replica_units end] $rail_y 0.3
 stack 25.5 $rail_y 2 3
 hline m2 [expr {$cascode_m17 + 4.4}] 25.5 $rail_y 0.4
 stack [expr {$cascode_m17 + 4.4}] $rail_y 2 3
@@ -212,7 +236,7 @@ pin IINJ m2 8.3 $drain_track 4
 pin ITAIL m2 [expr {$cascode_m15 + 0.44}] $drain_track 5
 pin IREP m2 [expr {$cascode_m17 + 0.44}] $drain_track 6
 pin PB m2 4.0 $gate_track
-pin DREF m2 7.69 5.0
+pin DREF m2 7.69 [expr {$first + 0.9}]
 pin DINJ m3 8.5 4.0
 pin DTAIL m3 $drain_x -1.0
 pin DREP m3 25.5 5.0
