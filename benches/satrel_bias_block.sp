@@ -22,8 +22,8 @@ op
 let ratio_err_pct = 100*(i(VINJ)/(0.1*i(VIBIAS)) - 1)
 let tail_err_pct = 100*(i(VTAIL)/i(VIBIAS) - 1)
 let rep_err_pct = 100*(i(VREP)/i(VIBIAS) - 1)
-let tail_worse = abs(tail_err_pct) ge abs(rep_err_pct)
-let copy_err_pct = tail_worse*tail_err_pct + (1 - tail_worse)*rep_err_pct
+let tail_is_worse = abs(tail_err_pct) ge abs(rep_err_pct)
+let copy_err_pct = tail_is_worse*tail_err_pct + (1 - tail_is_worse)*rep_err_pct
 let cascode_vds_mv = 1000*(v(xdut.dinj) - v(iinj))
 print ratio_err_pct
 print tail_err_pct
