@@ -44,6 +44,7 @@ set bias_track -7.9        ;# IBIAS on metal2 under the cascode gates
 set resistor_x 27.6
 set resistor_y 8.93        ;# lower head on the PB track
 set head 10.28
+set vdd_y 25.0             ;# VDD strap to the left edge, clear of the PB strap
 
 set cascode_m11 2.5
 set cascode_m13 8.5
@@ -228,13 +229,29 @@ stack $resistor_x $bias_track 2 3
 tap psc psd 29.33 0.5 29.49 17.5
 rect m1 29.1 17.5 29.7 18.1
 
+# PORT STRAPS
+# Every port ends on metal2 or metal3 at the cell edge, where the macro straps to it. The three
+# outputs drop on metal3 across the IBIAS track to the bottom edge.
+set edge_y -8.7
+set outputs [list IINJ 8.3 ITAIL [expr {$cascode_m15 + 0.44}] IREP [expr {$cascode_m17 + 0.44}]]
+foreach {name x} $outputs {
+    stack $x $drain_track 2 3
+    vline m3 $x $drain_track $edge_y 0.4
+}
+stack -7.69 $vdd_y 1 2
+hline m2 -9.2 -7.49 $vdd_y 0.4
+via 1 29.41 17.8
+rect m2 29.11 17.5 30.0 18.1
+
 # PORTS
-pin VDD m1 -7.69 3.2 1
-pin VSS m1 29.41 17.9 2
+pin VDD m2 -9.0 $vdd_y 1
+pin VSS m2 29.8 17.8 2
 pin IBIAS m2 0 $bias_track 3
-pin IINJ m2 8.3 $drain_track 4
-pin ITAIL m2 [expr {$cascode_m15 + 0.44}] $drain_track 5
-pin IREP m2 [expr {$cascode_m17 + 0.44}] $drain_track 6
+set index 4
+foreach {name x} $outputs {
+    pin $name m3 $x [expr {$edge_y + 0.2}] $index
+    incr index
+}
 pin PB m2 4.0 $gate_track
 pin DREF m2 7.69 [expr {$first + 0.9}]
 pin DINJ m3 8.5 4.0
