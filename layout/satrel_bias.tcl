@@ -31,7 +31,7 @@ proc place {kind parameters x y reach} {
 }
 
 # FLOORPLAN
-set pitch 1.8              ;# unit pitch, close enough for the unit poly to merge into one gate
+set pitch 1.71             ;# 0.21 um between unit diffusions (Act.b), the unit poly merges into one gate
 set dummy_gap 2.3          ;# dummy to end unit, room for the PB poly strap and a cut in the gate
 set copy_x 17.0            ;# centre of the copy column
 set copy_order {T R R T T R R T T R R T T R R T T R R T}
