@@ -310,6 +310,7 @@ The windows span the passive corners, and the bcs passives alone take the code-0
 | satrel_fbnet | 60.3 x 62.3 um | ![satrel_fbnet](satrel_fbnet.png) |
 | satrel_injsw | 5.8 x 6.2 um | ![satrel_injsw](satrel_injsw.png) |
 | satrel_amp | 41.8 x 31.4 um | ![satrel_amp](satrel_amp.png) |
-| satrel_bias | 39.2 x 39.0 um | ![satrel_bias](satrel_bias.png) |
+| satrel_cmfb | 49.6 x 69.5 um | ![satrel_cmfb](satrel_cmfb.png) |
+| satrel_bias | 39.2 x 48.3 um | ![satrel_bias](satrel_bias.png) |
 
-The pictures were drawn by layout/picture.py (`make plots` on commit 76e0ba1; satrel_amp and satrel_bias by layout/picture.py on 80f07d4) from the GDS that `make layout` writes, with the kit's layer colours. Each block passes DRC and LVS in its own configuration (README, drawn blocks).
+The pictures were drawn by layout/picture.py (`make plots` on commit 76e0ba1; satrel_amp by layout/picture.py on 80f07d4, satrel_cmfb and satrel_bias on 2f61784) from the GDS that `make layout` writes, with the kit's layer colours. Each block passes DRC and LVS in its own configuration (README, drawn blocks).
