@@ -19,7 +19,8 @@ proc subckt_ports {cell} {
     return [string trim $ports]
 }
 
-# port name -> {x y layer x1 y1 x2 y2}, in the leaf's own um
+# port name -> {x y layer x1 y1 x2 y2}, in the leaf's own um. Magic stretches some labels over
+# their shape, so the label's centre is taken.
 proc survey {cell} {
     global bbox ports
     load $cell
@@ -28,9 +29,9 @@ proc survey {cell} {
     foreach name [subckt_ports $cell] {
         select clear
         findlabel $name
-        set spot [box values]
-        set x [lindex $spot 0]
-        set y [lindex $spot 1]
+        lassign [box values] x1 y1 x2 y2
+        set x [expr {($x1 + $x2) / 2.0}]
+        set y [expr {($y1 + $y2) / 2.0}]
         select area labels
         set layer ""
         foreach entry [lindex [what -list] 1] {
@@ -40,13 +41,22 @@ proc survey {cell} {
         box values [um $x] [um $y] [um $x] [um $y]
         select clear
         select region $layer
-        set ports($cell,$name) [concat $x $y $layer [select bbox]]
+        set region [select bbox]
         select clear
+        # a label on a contact has no plain metal region under it: keep the label's own box
+        lassign $region rx1 ry1 rx2 ry2
+        if {$x < $rx1 || $x > $rx2 || $y < $ry1 || $y > $ry2} {
+            set region [list $x1 $y1 $x2 $y2]
+        }
+        set ports($cell,$name) [concat $x $y $layer $region]
     }
 }
 
 foreach cell $leaves {
     survey $cell
+    foreach name [subckt_ports $cell] {
+        puts "  $cell $name $ports($cell,$name)"
+    }
 }
 
 proc width {cell} {
@@ -139,9 +149,17 @@ proc cut {level x y} {
     rect via$level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+# Places are kept on a 10 nm grid: Magic writes no cut where a painted via straddles its 5 nm
+# grid, and straps and pads that miss each other by 5 nm leave notches.
+proc grid {value} {
+    return [expr {round($value * 100) / 100.0}]
+}
+
 # Via stack from metal low to metal high. Pads can be given per level as {width height} where
 # the stack lands on a line narrower than the usual pad.
 proc drop {x y low high {sizes ""}} {
+    set x [grid $x]
+    set y [grid $y]
     for {set level $low} {$level <= $high} {incr level} {
         set w [pad_size $level]
         set h $w
@@ -165,12 +183,18 @@ proc wire_width {level} {
 
 proc hwire {level x1 x2 y {width ""}} {
     if {$width eq ""} {set width [wire_width $level]}
+    set x1 [grid $x1]
+    set x2 [grid $x2]
+    set y [grid $y]
     set half [expr {$width / 2.0}]
     hline [metal $level] [expr {min($x1, $x2) - $half}] [expr {max($x1, $x2) + $half}] $y $width
 }
 
 proc vwire {level x y1 y2 {width ""}} {
     if {$width eq ""} {set width [wire_width $level]}
+    set x [grid $x]
+    set y1 [grid $y1]
+    set y2 [grid $y2]
     set half [expr {$width / 2.0}]
     vline [metal $level] $x [expr {min($y1, $y2) - $half}] [expr {max($y1, $y2) + $half}] $width
 }
@@ -195,7 +219,7 @@ proc pin {name level x1 y1 x2 y2} {
 # IINJ on TopMetal1.
 set margin 1.0
 set channel 10.5
-set gap_switch 7.5                  ;# network to pair, holds the injector switches
+set gap_switch 8.5                  ;# network to pair, holds the injector switches
 set gap_amp 3.0                     ;# pair to amplifier
 set gap_bias 4.0                    ;# bias block to common-mode loop
 
@@ -230,7 +254,7 @@ set shield_east [expr {$inp_x + 2.0 + $shield_gap}]
 
 # switches west of the input straps, under the pin lines
 set switch_x [expr {$shield_west - 2.0 - [width satrel_injsw]}]
-set switch_y [expr {$fb_top + ($gap_switch - [height satrel_injsw]) / 2.0}]
+set switch_y [expr {$fb_top + 1.2}]
 place XINJ satrel_injsw "" $switch_x $switch_y
 
 # channel tracks
@@ -288,7 +312,7 @@ foreach {x tie} [list $shield_west [expr {$shield_west - 4.0}] $shield_east [exp
 # SWITCHES
 # REF and IINJ climb on metal3 between the pin lines and the switches, cross east on metal5,
 # and go up to TopMetal1 clear of the pair for the channel.
-set ref_y [expr {$inn_y - 3.1}]
+set ref_y [expr {$inn_y - 3.4}]
 set iinj_y [expr {$inn_y - 2.4}]
 set x [px XINJ REF]
 set stub_y [expr {[edge XINJ REF north] - 0.4}]
@@ -330,15 +354,15 @@ pin TSEL 3 0 [expr {$y - 0.2}] 0.4 [expr {$y + 0.2}]
 
 # switch supplies: VDD runs east on metal1 under the switches to the channel, VSS climbs to the
 # lower shield from the east leg of its bar
-set supply_y [expr {$fb_top + 0.7}]
+set supply_y [expr {$fb_top + 0.6}]
 set x [px XINJ VDD]
-vline m1 $x $supply_y [expr {[edge XINJ VDD south] + 0.1}] 0.3
+vline m1 $x $supply_y [py XINJ VDD] 0.3
 hline m1 $x $vdd_x $supply_y 0.3
 drop $vdd_x $supply_y 1 5
 
 lassign [shape XINJ VSS] x1 y1 x2 y2
 set leg_x [expr {$x2 - 0.31}]
-set leg_y [expr {$y1 + 0.5}]
+set leg_y [expr {$y1 - 0.45}]
 drop $leg_x $leg_y 1 3 {1 {0.26 0.4} 2 {0.29 0.5}}
 vwire 3 $leg_x $leg_y $shield_low
 drop $leg_x $shield_low 3 4
@@ -385,11 +409,9 @@ vwire 7 $tail_x $jog_y [py XBIAS ITAIL]
 drop $tail_x [py XBIAS ITAIL] 2 7
 
 # TRIM
-# The amplifier's trim gate line is 0.16 um wide, so the via lands between the last two finger
-# strips on a pad no taller than the gap between their ends.
-lassign [shape XAMP TRIM] x1 y1 x2 y2
-set x [expr {$x2 - 2.23}]
-set y [py XAMP TRIM]
+# The amplifier's trim gate line is 0.16 um wide and its label sits on a finger strip, so the
+# via lands 1.91 um west of the label, between two strip ends, on a pad no taller than the gap.
+lassign [beside XAMP TRIM -1.91 0] x y
 drop $x $y 1 7 {1 {0.3 0.22}}
 hwire 7 $x [px XCMFB TRIM] $y
 drop [px XCMFB TRIM] $y 3 7
@@ -406,8 +428,8 @@ drop $x [py XAMP TAIL] 2 4
 # lines from metal5, the amplifier's OUTN column from its east edge and OUTP from above.
 set amp_outn_y [expr {[py XAMP OUTN] - 1.2}]
 set amp_outp_y [expr {[py XAMP OUTP] - 2.0}]
-vwire 4 $outn_x 0 $amp_outn_y 0.5
-vwire 4 $outp_x 0 $amp_outp_y 0.5
+vline m4 $outn_x 0 [expr {$amp_outn_y + 0.25}] 0.5
+vline m4 $outp_x 0 [expr {$amp_outp_y + 0.25}] 0.5
 pin OUTN 4 [expr {$outn_x - 0.25}] 0 [expr {$outn_x + 0.25}] 0.5
 pin OUTP 4 [expr {$outp_x - 0.25}] 0 [expr {$outp_x + 0.25}] 0.5
 
@@ -443,8 +465,8 @@ drop $x $amp_outp_y 2 5
 # the loop and the bias block and back along the south edge to its trunk.
 set gap_y [expr {$pair_top + $gap_amp / 2.0}]
 set vdd_top [expr {[py XCMFB VDD] + 0.0}]
-vwire 5 $vdd_x 0 $vdd_top $trunk
-vwire 5 $vss_x 0 $gap_y $trunk
+vline m5 $vdd_x 0 [expr {$vdd_top + $trunk / 2.0}] $trunk
+vline m5 $vss_x 0 [expr {$gap_y + $trunk / 2.0}] $trunk
 pin VDD 5 [expr {$vdd_x - $trunk / 2.0}] 0 [expr {$vdd_x + $trunk / 2.0}] 1.0
 pin VSS 5 [expr {$vss_x - $trunk / 2.0}] 0 [expr {$vss_x + $trunk / 2.0}] 1.0
 
@@ -501,6 +523,8 @@ drop $vss_x $gap_y 1 5
 # ends of the strips.
 foreach net {GAIN0 GAIN1} {
     lassign [beside XFB $net -0.9 0] x y
+    set x [grid $x]
+    set y [grid $y]
     hline m1 [px XFB $net] $x $y 0.3
     drop $x $y 1 7 {1 {0.4 0.3}}
     vwire 7 $x 1.0 $y
