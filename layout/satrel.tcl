@@ -328,7 +328,7 @@ drop $leg_x $leg_y 1 3 {1 {0.26 0.4}}
 vwire 3 $leg_x $leg_y $iinj_y
 drop $leg_x $iinj_y 3 5
 
-set turn_ref [expr {[lindex $bbox(satrel_pair) 2] - [lindex $bbox(satrel_pair) 0] + [lindex $placed(XPAIR) 2] + 3.0}]
+set turn_ref [expr {[lindex $placed(XPAIR) 2] + [width satrel_pair] + 3.0}]
 set turn_iinj [expr {$turn_ref + 4.0}]
 hwire 5 [px XINJ REF] $turn_ref $ref_y
 drop $turn_ref $ref_y 5 6
@@ -372,14 +372,14 @@ drop $leg_x $shield_low 3 4
 # the common-mode loop. IINJ turns onto metal5 over the bias block so that it passes under REF.
 set ref_y [expr {[py XBIAS IREP] + 9.0}]
 set iinj_turn [expr {$ref_y + 8.0}]
-set riser [expr {[px XCMFB REF]}]
+set riser [px XCMFB REF]
 vwire 6 $ref_x $ref_run $ref_y
 hwire 6 $ref_x $riser $ref_y
 set x [px XBIAS IREP]
 vwire 6 $x $ref_y [py XBIAS IREP]
 drop $x [py XBIAS IREP] 2 6
 drop $riser $ref_y 6 7
-set ref_drop [expr {[py XCMFB REF]}]
+set ref_drop [py XCMFB REF]
 vwire 7 $riser $ref_y $ref_drop
 drop $riser $ref_drop 3 7
 
@@ -464,7 +464,7 @@ drop $x $amp_outp_y 2 5
 # VDD and VSS trunks on metal5 in the channel. VSS also runs down the east edge on metal3 from
 # the loop and the bias block and back along the south edge to its trunk.
 set gap_y [expr {$pair_top + $gap_amp / 2.0}]
-set vdd_top [expr {[py XCMFB VDD] + 0.0}]
+set vdd_top [py XCMFB VDD]
 vline m5 $vdd_x 0 [expr {$vdd_top + $trunk / 2.0}] $trunk
 vline m5 $vss_x 0 [expr {$gap_y + $trunk / 2.0}] $trunk
 pin VDD 5 [expr {$vdd_x - $trunk / 2.0}] 0 [expr {$vdd_x + $trunk / 2.0}] 1.0
