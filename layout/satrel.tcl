@@ -115,6 +115,16 @@ proc beside {instance name dx dy} {
     return [local_to_top $instance [expr {$x + $dx}] [expr {$y + $dy}]]
 }
 
+# metal level of the layer that a port's label sits on
+proc level {instance name} {
+    global placed ports
+    set layer [lindex $ports([lindex $placed($instance) 0],$name) 2]
+    if {![regexp {^(?:metal|m)(\d)$} $layer -> number]} {
+        error "$instance $name: label on $layer, not on a metal"
+    }
+    return $number
+}
+
 proc px {instance name} {return [lindex [at $instance $name] 0]}
 proc py {instance name} {return [lindex [at $instance $name] 1]}
 
@@ -377,7 +387,7 @@ vwire 6 $ref_x $ref_run $ref_y
 hwire 6 $ref_x $riser $ref_y
 set x [px XBIAS IREP]
 vwire 6 $x $ref_y [py XBIAS IREP]
-drop $x [py XBIAS IREP] 2 6
+drop $x [py XBIAS IREP] [level XBIAS IREP] 6
 drop $riser $ref_y 6 7
 set ref_drop [py XCMFB REF]
 vwire 7 $riser $ref_y $ref_drop
@@ -388,7 +398,7 @@ set x [px XBIAS IINJ]
 hwire 6 $iinj_x $x $iinj_turn
 drop $x $iinj_turn 5 6
 vwire 5 $x $iinj_turn [py XBIAS IINJ]
-drop $x [py XBIAS IINJ] 2 5
+drop $x [py XBIAS IINJ] [level XBIAS IINJ] 5
 
 # NBIAS
 # One TopMetal2 strap from the amplifier's tail gate line east over the channel, down to the
@@ -406,7 +416,7 @@ set jog_y [expr {$margin + [height satrel_bias] + $gap_bias / 2.0}]
 vwire 7 $loop_x $loop_y $jog_y
 hwire 7 $loop_x $tail_x $jog_y
 vwire 7 $tail_x $jog_y [py XBIAS ITAIL]
-drop $tail_x [py XBIAS ITAIL] 2 7
+drop $tail_x [py XBIAS ITAIL] [level XBIAS ITAIL] 7
 
 # TRIM
 # The amplifier's trim gate line is 0.16 um wide and its label sits on a finger strip, so the
@@ -480,10 +490,11 @@ foreach {net x} [list VDD $vdd_x VSS $vss_x] {
 # bias block: VDD from its west side, VSS from its east side
 set y [py XBIAS VDD]
 hline m1 [px XBIAS VDD] $vdd_x $y 0.3
+drop [px XBIAS VDD] $y 1 [level XBIAS VDD]
 drop $vdd_x $y 1 5
 set rail_x [expr {$macro_width - 0.5}]
 set y [py XBIAS VSS]
-hline m1 [px XBIAS VSS] $rail_x $y 0.3
+hline [metal [level XBIAS VSS]] [px XBIAS VSS] $rail_x $y 0.3
 drop $rail_x $y 1 3
 set y [expr {[edge XCMFB VSS north] - 1.0}]
 hline m1 [expr {[edge XCMFB VSS east] - 0.2}] $rail_x $y 0.3
