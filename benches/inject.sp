@@ -13,13 +13,14 @@ XBIAS vdd 0 ibias iinj nbias ref satrel_bias
 XINJ vdd 0 test tsel iinj_switch inp inn ref satrel_injsw
 VSOURCE iinj iinj_switch dc 0
 XCWI inp 0 cparasitic c=10f
-XCWJ inn 0 cparasitic c=10f
-XCWP outp 0 cparasitic c=20f
-XCWN outn 0 cparasitic c=20f
-XCWT trim 0 cparasitic c=10f
-XCWB nbias 0 cparasitic c=20f
-XCWR ref 0 cparasitic c=10f
-XCWS ibias 0 cparasitic c=5f
+XCWJ inn 0 cparasitic c=9.4f
+XCWP outp 0 cparasitic c=24f
+XCWN outn 0 cparasitic c=21.6f
+XCWT trim 0 cparasitic c=9.1f
+XCWB nbias 0 cparasitic c=16.8f
+XCWR ref 0 cparasitic c=30.4f
+XCWS ibias 0 cparasitic c=1.3f
+XCWX iinj 0 cparasitic c=23.7f
 
 * KNOWN PULSE
 * 100 nA into the input that TSEL selects, once TEST is low again, so that no two currents are

@@ -9,14 +9,16 @@ XBIAS VDD VSS IBIAS IINJ NBIAS REF satrel_bias
 XINJ VDD VSS TEST TSEL IINJ INP INN REF satrel_injsw
 
 * WIRE LOADS
-* Estimates of the straps between the leaves. A leaf's own wiring comes from its extraction.
-XCWI INP VSS cparasitic c=10f ; input pins to the pair and network
-XCWJ INN VSS cparasitic c=10f
-XCWP OUTP VSS cparasitic c=20f ; outputs to the network, common-mode sense and pins
-XCWN OUTN VSS cparasitic c=20f
-XCWT TRIM VSS cparasitic c=10f
-XCWB NBIAS VSS cparasitic c=20f ; tail bias to the amplifier and error amplifier
-XCWR REF VSS cparasitic c=10f ; common-mode reference to the bias block and injector
-XCWS IBIAS VSS cparasitic c=5f
+* The straps' share of each net in the macro's extraction, from make straps on db860e8. A leaf's
+* own wiring comes from its extraction.
+XCWI INP VSS cparasitic c=10f
+XCWJ INN VSS cparasitic c=9.4f
+XCWP OUTP VSS cparasitic c=24f
+XCWN OUTN VSS cparasitic c=21.6f
+XCWT TRIM VSS cparasitic c=9.1f
+XCWB NBIAS VSS cparasitic c=16.8f
+XCWR REF VSS cparasitic c=30.4f
+XCWS IBIAS VSS cparasitic c=1.3f
+XCWX IINJ VSS cparasitic c=23.7f ; bias block to the injector switches
 
 .ends satrel
