@@ -208,7 +208,7 @@ plots: setup layout
 		apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox; \
 	}
 	tclsh scripts/plots.tcl
-	@for cell in $(DRAWN); do \
+	@for cell in $(DRAWN) satrel; do \
 		$(PYTHON_EXE) layout/picture.py build/gds/$$cell.gds doc/$$cell.png || exit 1; \
 		echo "doc/$$cell.png: $$(stat -c %s doc/$$cell.png) bytes"; \
 	done

@@ -49,3 +49,23 @@ proc stack {x y low high {pad 0.4}} {
         via $level $x $y
     }
 }
+
+# Links between neighbouring units of the P and N resistor chains: each pair (i, i+1) is joined
+# at the top head or the bottom head by a metal2 track, and the script's unit_x places unit i.
+proc chain_links {top_pairs bottom_pairs top_track bottom_track head} {
+    foreach side {p n} {
+        foreach {end pairs tracks} [list 1 $top_pairs $top_track -1 $bottom_pairs $bottom_track] {
+            set track [dict get $tracks $side]
+            set y [expr {$end * $head}]
+            foreach first $pairs {
+                set x1 [unit_x $side $first]
+                set x2 [unit_x $side [expr {$first + 1}]]
+                foreach x [list $x1 $x2] {
+                    vline m1 $x [expr {$y - $end * 0.15}] [expr {$track + $end * 0.15}] 0.3
+                    stack $x $track 1 2
+                }
+                hline m2 [expr {$x1 - 0.15}] [expr {$x2 + 0.15}] $track 0.3
+            }
+        }
+    }
+}

@@ -82,21 +82,7 @@ place cmfb_resistors [expr {$pitch * ($units - 1) / 2.0}] 0
 set top_pairs {0 2 4 6 8}
 set bottom_pairs {1 3 5 7 9}
 
-foreach side {p n} {
-    foreach {end pairs tracks} [list 1 $top_pairs $top_track -1 $bottom_pairs $bottom_track] {
-        set track [dict get $tracks $side]
-        set y [expr {$end * $head}]
-        foreach first $pairs {
-            set x1 [unit_x $side $first]
-            set x2 [unit_x $side [expr {$first + 1}]]
-            foreach x [list $x1 $x2] {
-                vline m1 $x [expr {$y - $end * 0.15}] [expr {$track + $end * 0.15}] 0.3
-                stack $x $track 1 2
-            }
-            hline m2 [expr {$x1 - 0.15}] [expr {$x2 + 0.15}] $track 0.3
-        }
-    }
-}
+chain_links $top_pairs $bottom_pairs $top_track $bottom_track $head
 
 # output ends at the bottom, SENSE ends at the top
 foreach side {p n} {
