@@ -74,13 +74,13 @@ proc leaves_netlist {} {
     return $netlist
 }
 
-test devices-schematic {the leaves' schematics with the levels above give all 31 devices} -body {
+test devices-schematic {the leaves' schematics with the levels above give all 49 devices} -body {
     set root [file normalize [file join [file dirname [info script]] ..]]
     set netlist [leaves_netlist]
     lassign [headroom::devices $root $netlist] cells devices
     file delete $netlist
     list [llength $devices] [dict exists $cells satrel] [lindex $devices 0]
-} -result {31 1 {xdut.xpair.xa1 nsg13_lv_nmos}}
+} -result {49 1 {xdut.xpair.xa1 nsg13_lv_nmos}}
 
 test devices-no-netlist {a missing netlist is an error} -body {
     headroom::devices [file normalize [file join [file dirname [info script]] ..]] [file join [temporaryDirectory] none.spice]

@@ -74,9 +74,9 @@ test count-short {a device lost in extraction is an error} -body {
     headroom::check_count $cells [lrange $found 1 end] [headroom::finger_count $cells $found]
 } -returnCodes error -match glob -result "found * active amplifier fingers, but the schematic has *"
 
-test schematic-count {the project's schematic gives 99 amplifier fingers in its 31 transistors} -body {
+test schematic-count {the project's schematic gives 101 amplifier fingers in its 49 transistors} -body {
     headroom::schematic_count [file normalize [file join [file dirname [info script]] ..]]
-} -result 99
+} -result 101
 
 test fingers-per-device {an extracted cell's fingers count as the schematic's ng} -body {
     set cells [headroom::parse_netlist ".subckt satrel A\nXAMP A satrel_amp\n.ends

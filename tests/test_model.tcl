@@ -313,7 +313,7 @@ test block-devices {the swing deck's devices are the channel's, without the xdut
     set devices [model::block_devices [dict create root $root netlist $netlist]]
     file delete $netlist
     list [llength $devices] [lindex $devices 0] [llength [lsearch -all $devices xdut.*]]
-} -result {31 {xpair.xa1 nsg13_lv_nmos} 0}
+} -result {49 {xpair.xa1 nsg13_lv_nmos} 0}
 
 test block-devices-missing {a missing netlist fails} -body {
     set root [file normalize [file join [file dirname [info script]] ..]]
