@@ -554,5 +554,5 @@ foreach instance {XPAIR XAMP XCMFB XFB XBIAS XINJ} {
 
 gds write build/gds/satrel.gds
 file mkdir build/lef
-lef write build/lef/satrel.lef
+lef write build/lef/satrel.lef -hide
 quit -noprompt

@@ -4,7 +4,7 @@ Satrel is a microwatt photodiode receiver channel for wrist-worn PPG chips on IH
 
 The channel has no clocked logic. The gain and test pins drive transistor-level gates inside the drawn blocks, so there is no RTL bench, no OpenROAD flow and no logic fault.
 
-The channel is built on sg13_lv devices, the kit's rhigh and cap_cmim. The top level places six leaves, none holding another: the input pair (satrel_pair), the loads, trim sources and tail mirror (satrel_amp), the common-mode loop (satrel_cmfb), the feedback network with its switches (satrel_fbnet), the reference and injector source (satrel_bias) and the injector switches (satrel_injsw). Five of them are drawn in Magic from the kit's device generators and signed off in their own configurations. The channel's rows simulate satrel_pair, satrel_amp, satrel_fbnet and satrel_injsw as extracted from their layout, and satrel_cmfb (not drawn yet) and satrel_bias (drawn, but read by name in the inject bench) from their schematics, with estimated wire loads at the top level. signoff/pending gives the reasons, and the whole-channel macro is not built yet.
+The channel is built on sg13_lv devices, the kit's rhigh and cap_cmim. The top level places six leaves, none holding another: the input pair (satrel_pair), the loads, trim sources and tail mirror (satrel_amp), the common-mode loop (satrel_cmfb), the feedback network with its switches (satrel_fbnet), the reference and injector source (satrel_bias) and the injector switches (satrel_injsw). All six are drawn in Magic from the kit's device generators and signed off in their own configurations, and the channel's rows simulate each of them as extracted from its layout, with the straps between them as wire loads at the top level. layout/satrel.tcl places the six leaves as one macro, satrel, with a LEF abstract, and the flat macro is extracted whole and signed off in its own configuration (signoff/satrel_macro.toml).
 
 ## Block diagram
 
@@ -129,7 +129,8 @@ make test               # what CI runs: layout, the script tests, then signoff r
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws the six leaves into build/gds/ (never committed) |
+| `make layout` | draws the six leaves and the macro into build/gds/, the macro's LEF into build/lef/ and its LVS schematic into build/macro/ (never committed) |
+| `make straps` | the straps' share of each top-level net, from the macro's extraction less the leaves' own, which sizes the top level's wire loads |
 | `make lvs` | DRC and the LVS match of each drawn block, through signoff |
 | `make pex` | the extracted netlists, build/extracted/CELL.spice, through signoff |
 | `make mc` | the test-current ratio into INP and INN, read through the channel and where it enters the input, over 300 fixed-seed mismatch samples at tt, slow and fast, summarised in doc/mismatch.md |
@@ -154,10 +155,10 @@ The project needs these tools:
 | Folder | Contents |
 |---|---|
 | ip/ | one block per SPICE file |
-| layout/ | one Magic Tcl script per drawn block, and the rhigh layer fix |
+| layout/ | one Magic Tcl script per drawn block, the macro's script, the shared drawing helpers and the rhigh layer fix |
 | benches/ | ngspice decks, the bench fixture and photodiode |
 | model/ | the Verilog-A model of the channel |
 | scripts/ | the command benches (headroom, ambient limit, model fit, PPG record, error budget), the loop-gain arithmetic, the tester's procedure and defect table, and the writers of the mismatch summary, the results table, the datasheet tables and the plots |
-| signoff/ | the channel's configuration, one analog configuration per drawn block, the locked limits and the pending list; signoff/datasheet/ holds the datasheet's and the tester's configurations, which CI does not run |
+| signoff/ | the channel's configuration, one analog configuration per drawn block and one for the macro, the locked limits and the pending list; signoff/datasheet/ holds the datasheet's and the tester's configurations, which CI does not run |
 | tests/ | tests of scripts/, their inputs in tests/cases/, the planted faults in tests/faults/ and the tester's defect patches in tests/defects/ |
 | doc/ | the datasheet with its plots, the error budget, the design review table, the mismatch record, the defect table and notes on design failures |
