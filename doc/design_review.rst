@@ -421,7 +421,8 @@ Six leaves at the top level
 
 The plan's revision 3 draws the whole channel. Its review (findings 24 to 27) turned on one
 choice, and we took its fix: the channel's configuration keeps listing the leaves, and no drawn
-cell holds another. The macro itself is not built yet (signoff/pending).
+cell holds another. All six leaves are now drawn and simulated as extracted in every channel
+row, and the macro that places them is signed off flat in its own configuration (below).
 
 .. list-table::
    :header-rows: 1
@@ -445,7 +446,7 @@ cell holds another. The macro itself is not built yet (signoff/pending).
      - The model bench wires blocks in ten decks per corner.
      - serious
      - As above: its decks wire the six leaves, and its command bench lists all six cells.
-     - Rows model_bw, model_ambient_dc and model_ambient_zt, with satrel_amp extracted.
+     - Rows model_bw, model_ambient_dc and model_ambient_zt, with all six leaves extracted.
    * - The headroom search would find nothing in a flat netlist (finding 26)
      - It keeps transistors by their parent block and probed the trim sources by name.
      - serious
@@ -463,30 +464,56 @@ cell holds another. The macro itself is not built yet (signoff/pending).
    * - A drawn block's SPICE patch reaches nothing simulated
      - Once a block is drawn, a fault patched into its schematic alone is not extracted.
      - moderate
-     - The tail fault is now a slip in satrel_amp's layout script and schematic together (two of
-       twelve tail fingers reach TAIL), rebuilt by make layout in the fault's copy. satrel_cmfb
-       is not drawn yet (doc/failures/cmfb-chain-model.rst), so its fault still patches its
-       schematic.
+     - The tail fault is a slip in satrel_amp's layout script and schematic together (two of
+       twelve tail fingers reach TAIL), and the swapped error-amplifier inputs are a slip in
+       satrel_cmfb's layout script and schematic together. The fault's copy rebuilds the layout
+       with make layout.
      - The faults check: tail_two_units and cmfb_inputs_swapped, both caught by row saturation.
+
+The macro
+~~~~~~~~~
+
+layout/satrel.tcl places the six leaves from their own GDS and draws the straps at fixed
+places, with no router. Each leaf's size and port places are read from its GDS, so the
+redrawn satrel_bias (48.3 um tall, its copies as twenty units) dropped in with two changes to
+the straps: each strap now starts on the metal of the port's own label. The macro is
+122.2 x 123.8 um (15,144 um2 against the plan's 14,400 um2). Its LVS schematic is the top level
+without the wire loads, which LVS would count as ideal elements, and make writes it into
+build/macro.
+
+- The straps add 10.0 fF to INP and 9.4 fF to INN, 24.0 and 21.6 fF to OUTP and OUTN, and
+  30.4 fF to REF, whose strap crosses the bias block on TopMetal1 (make straps on db860e8).
+  These are now the top level's wire loads, in place of the estimates, and IINJ got one
+  (23.7 fF).
+- In the clean-clone CI run of a827a39, the flat macro passed DRC, LVS and the LEF check, and
+  met Zt at code 0 (worst 115.61 dBOhm at fast), the bandwidth at every code (worst 85.6 kHz at
+  slow, code 0) and the noise (worst 55.50 pA at fast). The channel's own rows, with the six
+  leaves extracted and the straps as wire loads, agree with these within 0.03% in the same run
+  (115.61 dBOhm, 85.578 kHz and 55.502 pA).
+- The first cut of the macro was not tied to its leaves everywhere: labels that Magic stretches
+  over their shape, and vias off the 5 nm grid, left opens that DRC could not see
+  (doc/failures/macro-straps.rst).
 
 Planted faults
 --------------
 
-Three faults are planted in copies of the project by the faults check, each a patch in
-tests/faults. Their figures come from the faults check of the clean-clone CI run of c348f30
-unless a line names another run.
+Four faults are planted in copies of the project by the faults check, each a patch in
+tests/faults. Their figures come from the faults check of the clean-clone CI run of a827a39.
 
 - pair_gate_on_inn: a slip in the pair's layout script puts one INP finger's gate on INN, and
   LVS of satrel_pair refuses it.
-- cmfb_inputs_swapped: the error amplifier's two inputs exchanged in satrel_cmfb make the
-  common-mode loop positive, and the saturation row fails at every corner (-210 mV at
-  fast_wcs). satrel_cmfb is not drawn, so the patch to its schematic reaches the simulation.
+- cmfb_inputs_swapped: the error amplifier's two inputs are exchanged in satrel_cmfb's layout
+  script and schematic alike, so LVS still matches, and the fault's copy rebuilds the layout.
+  The common-mode loop turns positive and the saturation row fails at every corner (worst
+  -207.2 mV at fast).
 - tail_two_units: all but two of the twelve tail fingers have their drains on VSS, in satrel_amp's
-  layout script and its schematic alike, and the fault's copy rebuilds the layout with make
-  layout. The saturation row fails at every corner (-197.5 mV at tt and -218.7 mV at fast_wcs,
-  in the common-mode error amplifier; CI run of c348f30). It replaces tail_one_unit, a patch to
-  satrel_amp's schematic alone, which reaches nothing simulated once the block is drawn. With
-  the 8 uA channel (faf259f) that fault still let the model bench close a model, whose Zt at
-  code 0 fell from 928 to 824 kOhm; on the 12 uA channel the model bench stopped on it
-  (-129.7 mV, a transistor out of saturation with no ambient), so no planted fault moves a model
-  figure today.
+  layout script and its schematic alike, rebuilt with make layout. The saturation row fails at
+  every corner (worst -236.1 mV at slow, in the common-mode error amplifier). It replaces
+  tail_one_unit, a patch to satrel_amp's schematic alone, which reaches nothing simulated once
+  the block is drawn.
+- model_damping_inverted: the model's code-0 damping term multiplies by q0 where it must divide.
+  No circuit fault moves a figure of the model without moving the transistors' figure with it,
+  because the model is fitted from the same blocks, and tail_two_units stops the model bench on
+  a transistor out of saturation. A slip in the model's own equations does move it: the
+  code-0 pole pair is far less damped than the fitted one, and model_bw fails at every corner
+  (289.5 to 374.7%, worst at slow).

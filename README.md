@@ -30,46 +30,51 @@ The INP device drives OUTN, and each side's network returns from the output to i
 
 ## Results
 
-Every row of the specification at its corners (tt, slow, fast and the two crossings fast_wcs and slow_bcs), then the rows of our own configuration and the one row of each drawn block. "Where" is the corner (and gain code) of the worst figure. "Extracted core" means that satrel_pair, satrel_amp, satrel_fbnet and satrel_injsw were simulated from their extracted layout and satrel_cmfb and satrel_bias from their SPICE netlists, with estimated wire loads at the top level. Signoff's status says "on the schematic" for those rows, because two leaves run as schematics.
+Every row of the specification at its corners (tt, slow, fast and the two crossings fast_wcs and slow_bcs), then the rows of our own configuration, the closed-loop rows of the flat macro and the rows of each drawn block. "Where" is the corner (and gain code) of the worst figure. "Six leaves extracted" means that every leaf was simulated from its extracted layout, with the straps' capacitance from the macro's extraction as wire loads at the top level. "Flat macro extracted" means the whole macro extracted as one netlist (signoff/satrel_macro.toml).
 
 <!-- results -->
-Written by scripts/results.tcl from `signoff run` (signoff 1.6c) on each configuration, run by .ci/run on a clean clone of commit c348f30 on 2026-12-23 (CI wall time 440 s).
+Written by scripts/results.tcl from `signoff run` (signoff 1.6c) on each configuration, run by .ci/run on a clean clone of commit a827a39 on 2026-12-23 (CI wall time 1104 s).
 
 | Row | Worst figure | Limit | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| Transimpedance from a 100 nA photocurrent pulse, code 0, typical corner | 119.26 dBOhm | at least 114, at most 126 dBOhm | tt | extracted core | met on the schematic |
-| Transimpedance from a 100 nA photocurrent pulse, code 0 | 115.61 dBOhm | at least 114, at most 126 dBOhm | fast | extracted core | met on the schematic |
-| Transimpedance at 1 kHz, maximum gain code | 115.61 dBOhm | at least 114, at most 126 dBOhm | fast code=0 | extracted core | met on the schematic |
-| -3 dB bandwidth with the 10 pF photodiode, every gain code | 85.547 kHz | at least 40 kHz | slow code=0 | extracted core | met on the schematic |
-| -3 dB bandwidth, stretch | 85.547 kHz | at least 80 kHz | slow code=0 | extracted core | met on the schematic (stretch) |
-| Minimum gain code below maximum | 28.474 dB | at least 20 dB | slow | extracted core | met on the schematic |
-| Input-referred current noise, 10 Hz to 40 kHz, code 0, no ambient, noiseless photodiode | 55.502 pA | at most 80 pA | fast | extracted core | met on the schematic |
-| Input-referred current noise, stretch | 55.502 pA | at most 50 pA | fast | extracted core | missed on the schematic (stretch) |
-| Settling to 1% after a 2 uA ambient step, minimum gain code | 1.4972 us | at most 50 us | fast | extracted core | met on the schematic |
-| Least Vds - Vdsat of any amplifier transistor, minimum gain code, with no ambient and with 2 uA | 31.28 mV | at least 0 mV | fast | extracted core | met on the schematic |
-| Largest closed gain-switch resistance as a share of the smallest branch, minimum gain code, with no ambient and with 2 uA | 2.4225 % | at most 5 % | slow_bcs | extracted core | met on the schematic |
-| Phase margin of the transimpedance loop, every gain code | 81.651 deg | at least 45 deg | slow code=2 | extracted core | met on the schematic |
-| Phase margin of the common-mode loop, every gain code | 63.606 deg | at least 45 deg | slow_bcs code=0 | extracted core | met on the schematic |
-| Outputs settled after the supply ramp | 28.078 us | at most 100 us | slow | extracted core | met on the schematic |
-| Test current against one tenth of the reference, under mismatch | 1.4899 % | at least -5, at most 5 % | slow sample 1 | extracted core | met on the schematic |
-| Injector leakage into the input at 70 C, TEST low, no ambient | 0.68561 pA | at most 100 pA | fast temp=70 | extracted core | met on the schematic |
-| Power at 1.2 V, reference branch included | 21.743 uW | at most 30 uW | tt | extracted core | met on the schematic |
-| Model -3 dB bandwidth against the transistors, every gain code | 1.583 % | at most 15 % | slow | model, fitted on the extracted core | met on the schematic |
-| Pulse amplitude after an ambient-light step against before, long synthetic PPG record on the model | 0.6008 % | at most 1 % | fast | model, fitted on the extracted core | met on the schematic (stretch) |
-| Least Vds - Vdsat of any amplifier transistor through a 2 uA ambient step and back, minimum gain code | 31.28 mV | at least 0 mV | fast | extracted core | met on the schematic |
-| Current of the weaker trim source with 2 uA of ambient, minimum gain code | 1.969 uA | at least 0 uA | fast | extracted core | met on the schematic |
-| Least Vds - Vdsat of the INP devices at code 0 with TEST high and the dark current | 18.57 mV | at least 0 mV | fast_wcs | extracted core | met on the schematic |
-| Injector leakage into INN at 70 C, TEST low, no ambient | 0.68567 pA | at most 100 pA | fast temp=70 | extracted core | met on the schematic |
-| Test current into INN against one tenth of the reference, under mismatch, read through the channel | 1.5034 % | at least -5, at most 5 % | slow tsel=1 sample 1 | extracted core | met on the schematic |
-| Test current into INP against one tenth of the reference, under mismatch, read at the injector cascode in the channel's own sample | 1.5057 % | at least -5, at most 5 % | slow sample 1 | extracted core | met on the schematic |
-| Test current into INN against one tenth of the reference, under mismatch, read at the injector cascode in the channel's own sample | 1.5056 % | at least -5, at most 5 % | slow tsel=1 sample 1 | extracted core | met on the schematic |
-| Test current against one tenth of the reference, under mismatch, read where it enters INP (tsel 0) or INN (tsel 1) | 1.5921 % | at least -5, at most 5 % | slow tsel=0 sample 15 | extracted core | met on the schematic |
-| Model DC output at half of each code's ambient limit against the transistors, every gain code | 0.008904 % | at most 15 % | slow_bcs | model, fitted on the extracted core | met on the schematic |
-| Model Zt at 1 kHz at half of each code's ambient limit against the transistors, every gain code | 0.01272 % | at most 15 % | slow_bcs | model, fitted on the extracted core | met on the schematic |
+| Transimpedance from a 100 nA photocurrent pulse, code 0, typical corner | 119.26 dBOhm | at least 114, at most 126 dBOhm | tt | six leaves extracted | met |
+| Transimpedance from a 100 nA photocurrent pulse, code 0 | 115.61 dBOhm | at least 114, at most 126 dBOhm | fast | six leaves extracted | met |
+| Transimpedance at 1 kHz, maximum gain code | 115.61 dBOhm | at least 114, at most 126 dBOhm | fast code=0 | six leaves extracted | met |
+| -3 dB bandwidth with the 10 pF photodiode, every gain code | 85.578 kHz | at least 40 kHz | slow code=0 | six leaves extracted | met |
+| -3 dB bandwidth, stretch | 85.578 kHz | at least 80 kHz | slow code=0 | six leaves extracted | met (stretch) |
+| Minimum gain code below maximum | 28.475 dB | at least 20 dB | slow | six leaves extracted | met |
+| Input-referred current noise, 10 Hz to 40 kHz, code 0, no ambient, noiseless photodiode | 55.502 pA | at most 80 pA | fast | six leaves extracted | met |
+| Input-referred current noise, stretch | 55.502 pA | at most 50 pA | fast | six leaves extracted | missed (stretch) |
+| Settling to 1% after a 2 uA ambient step, minimum gain code | 1.4961 us | at most 50 us | fast | six leaves extracted | met |
+| Least Vds - Vdsat of any amplifier transistor, minimum gain code, with no ambient and with 2 uA | 31.27 mV | at least 0 mV | fast | six leaves extracted | met |
+| Largest closed gain-switch resistance as a share of the smallest branch, minimum gain code, with no ambient and with 2 uA | 2.423 % | at most 5 % | slow_bcs | six leaves extracted | met |
+| Phase margin of the transimpedance loop, every gain code | 81.613 deg | at least 45 deg | slow code=2 | six leaves extracted | met |
+| Phase margin of the common-mode loop, every gain code | 63.296 deg | at least 45 deg | slow_bcs code=0 | six leaves extracted | met |
+| Outputs settled after the supply ramp | 28.08 us | at most 100 us | slow | six leaves extracted | met |
+| Test current against one tenth of the reference, under mismatch | -1.3655 % | at least -5, at most 5 % | slow sample 7 | six leaves extracted | met |
+| Injector leakage into the input at 70 C, TEST low, no ambient | 0.68561 pA | at most 100 pA | fast temp=70 | six leaves extracted | met |
+| Power at 1.2 V, reference branch included | 21.728 uW | at most 30 uW | tt | six leaves extracted | met |
+| Model -3 dB bandwidth against the transistors, every gain code | 1.564 % | at most 15 % | slow | model, fitted on the six leaves extracted | met |
+| Pulse amplitude after an ambient-light step against before, long synthetic PPG record on the model | 0.6008 % | at most 1 % | fast | model, fitted on the six leaves extracted | met (stretch) |
+| Least Vds - Vdsat of any amplifier transistor through a 2 uA ambient step and back, minimum gain code | 31.27 mV | at least 0 mV | fast | six leaves extracted | met |
+| Current of the weaker trim source with 2 uA of ambient, minimum gain code | 1.969 uA | at least 0 uA | fast | six leaves extracted | met |
+| Least Vds - Vdsat of the INP devices at code 0 with TEST high and the dark current | 18.56 mV | at least 0 mV | fast_wcs | six leaves extracted | met |
+| Injector leakage into INN at 70 C, TEST low, no ambient | 0.68567 pA | at most 100 pA | fast temp=70 | six leaves extracted | met |
+| Test current into INN against one tenth of the reference, under mismatch, read through the channel | -1.3972 % | at least -5, at most 5 % | slow tsel=1 sample 7 | six leaves extracted | met |
+| Test current into INP against one tenth of the reference, under mismatch, read where it leaves the bias block, in the channel's own sample | -1.3714 % | at least -5, at most 5 % | slow sample 7 | six leaves extracted | met |
+| Test current into INN against one tenth of the reference, under mismatch, read where it leaves the bias block, in the channel's own sample | -1.3714 % | at least -5, at most 5 % | slow tsel=1 sample 7 | six leaves extracted | met |
+| Test current against one tenth of the reference, under mismatch, read where it enters INP (tsel 0) or INN (tsel 1) | -1.4003 % | at least -5, at most 5 % | slow tsel=0 sample 14 | six leaves extracted | met |
+| Model DC output at half of each code's ambient limit against the transistors, every gain code | 0.008955 % | at most 15 % | slow_bcs | model, fitted on the six leaves extracted | met |
+| Model Zt at 1 kHz at half of each code's ambient limit against the transistors, every gain code | 0.01286 % | at most 15 % | slow_bcs | model, fitted on the six leaves extracted | met |
+| Transimpedance at 1 kHz, gain code 0, the whole channel as extracted | 115.61 dBOhm | at least 114, at most 126 dBOhm | fast code=0 | flat macro extracted | met |
+| -3 dB bandwidth with the 10 pF photodiode, every gain code, the whole channel as extracted | 85.6 kHz | at least 40 kHz | slow code=0 | flat macro extracted | met |
+| Input-referred current noise, 10 Hz to 40 kHz, code 0, no ambient, noiseless photodiode, the whole channel as extracted | 55.503 pA | at most 80 pA | fast | flat macro extracted | met |
 | Transconductance of the INP devices, OUTN drain current over their gate-source voltage at 1 kHz | 58.004 uS | at least 50 uS | fast | extracted satrel_pair | met |
 | Tail current against twelve times the 1 uA forced into the diode, TAIL and the outputs at the channel's operating point | -8.4243 % | at least -10, at most 10 % | slow_bcs | extracted satrel_amp | met |
+| Output common mode at which TRIM equals the side diode's gate, less REF, with 1.1 uA into REF and 200 mV differential on the outputs | -0.0092109 mV | at least -5, at most 5 mV | fast | extracted satrel_cmfb | met |
 | Largest closed gain-switch resistance as a share of the 55.6 kOhm branch, code 3, input common mode of the corner | 1.3515 % | at most 5 % | slow_bcs | extracted satrel_fbnet | met |
-| Injector current into 0.59 V against one tenth of the 1 uA drawn out of IBIAS, in percent | -0.11432 % | at least -0.5, at most 0.5 % | fast_wcs | extracted satrel_bias | met |
+| Injector current into 0.59 V against one tenth of the 1 uA drawn out of IBIAS, in percent | -0.113 % | at least -0.5, at most 0.5 % | fast_wcs | extracted satrel_bias | met |
+| Tail or replica copy current against the 1 uA drawn out of IBIAS, the worse of the two, in percent | -0.113 % | at least -2, at most 2 % | fast_wcs | extracted satrel_bias | met |
 | Current into INP from the injector switches at 70 C, TEST low | 0.56105 pA | at most 100 pA | fast temp=70 | extracted satrel_injsw | met |
 | Current into INN from the injector switches at 70 C, TEST low | 0.5611 pA | at most 100 pA | fast temp=70 | extracted satrel_injsw | met |
 <!-- /results -->
@@ -78,23 +83,26 @@ The test-current rows ran 30 mismatch samples at tt, slow and fast, and doc/mism
 
 ## Drawn blocks
 
-Each block is drawn by its Magic Tcl script under layout/ and signed off in its own configuration. The figures of satrel_pair, satrel_fbnet and satrel_injsw come from the same CI run of 6800edb, and those of satrel_amp and satrel_bias from the CI run of c348f30.
+Each leaf is drawn by its Magic Tcl script under layout/ and signed off in its own configuration, and layout/satrel.tcl places the six as one macro. Every figure below comes from the clean-clone CI run of a827a39.
 
 | Block | Layout | Size | DRC | LVS | Wiring capacitance |
 |---|---|---|---|---|---|
 | satrel_pair | ABBA row of 3.6/3.3 um fingers with a dummy at each end, in a substrate ring | 28.8 x 14.5 um (416 um2) | no violation | match, dummies dropped | 27.7 fF |
-| satrel_fbnet | 50 rhigh units with P and N interleaved and two dummies at each end, both 0.75 pF cmim below, switches in 4 um fingers | 60.3 x 62.3 um (3755 um2) | no violation | match, dummies dropped | 266 fF |
-| satrel_injsw | the three steering switches in one n-well on IINJ, the TSEL inverter and two NAND gates below them | 5.8 x 6.2 um (36 um2) | no violation | match | 6.8 fF |
 | satrel_amp | loads as two interleaved chains of six network units in a 14-unit array with end dummies, trim sources in two n-well rows with their fingers interleaved, the tail diode in the middle of its twelve copies with an end dummy each side | 41.8 x 31.4 um (1314 um2) | no violation | match, dummies dropped | 90.8 fF |
-| satrel_bias | the ten reference units and the injector unit in one column with the injector in the middle and a dummy at each end, the tail and replica copies beside them, the four cascodes in one row below | 39.2 x 39.0 um (1529 um2) | no violation | match, dummies dropped | 122 fF |
+| satrel_cmfb | the two 2 MOhm averaging resistors as eleven-unit chains interleaved in one array with two dummies at each end, the error amplifier's inputs in an ABBA row with end dummies, both bypass cmim alike | 49.6 x 69.5 um (3448 um2) | no violation | match, dummies dropped | 265 fF |
+| satrel_fbnet | 50 rhigh units with P and N interleaved and two dummies at each end, both 0.75 pF cmim below, switches in 4 um fingers | 60.3 x 62.3 um (3755 um2) | no violation | match, dummies dropped | 266 fF |
+| satrel_bias | the ten reference units and the injector unit in one column with the injector in the middle, the tail and replica copies as ten units each in a T R R T column beside it on the same centroid, dummies at every column end, the four cascodes in one row below | 39.2 x 48.3 um (1894 um2) | no violation | match, dummies dropped | 134 fF |
+| satrel_injsw | the three steering switches in one n-well on IINJ, the TSEL inverter and two NAND gates below them | 5.8 x 6.2 um (36 um2) | no violation | match | 6.8 fF |
+| satrel (macro) | the six leaves from their own GDS in two columns with a strap channel between them, INP and INN side by side between VSS shields, every pin on the west or south edge, LEF abstract in build/lef | 122.2 x 123.8 um (15144 um2) | no violation | match, flat | 932 fF, with the straps' share of each net in the datasheet |
 
-Three faults are planted in copies of the project and must be caught. Each is a patch in tests/faults, and the design review keeps their figures (design review, planted faults).
+Four faults are planted in copies of the project and must be caught. Each is a patch in tests/faults, and the design review keeps their figures (design review, planted faults).
 
 | Fault | Patch | Caught by |
 |---|---|---|
 | One INP finger's gate on INN in the pair's layout script | pair_gate_on_inn | LVS of satrel_pair |
-| The error amplifier's two inputs exchanged in satrel_cmfb | cmfb_inputs_swapped | row saturation |
+| The error amplifier's two inputs exchanged in satrel_cmfb's layout script and schematic alike (rebuilt by make layout in the fault's copy) | cmfb_inputs_swapped | row saturation |
 | All but two of the twelve tail fingers' drains on VSS, in satrel_amp's layout script and schematic alike (rebuilt by make layout in the fault's copy) | tail_two_units | row saturation |
+| The model's code-0 damping term multiplied by q0 where it must be divided (rebuilt by make osdi) | model_damping_inverted | row model_bw |
 
 ## Ports
 

@@ -4,7 +4,7 @@ Satrel is a fully differential shunt-feedback transimpedance channel for wrist-w
 
 An NMOS pair with rhigh loads amplifies the difference of the two inputs, and its load nodes are the outputs. Each side is closed by 1 MOhm of rhigh with a cap_cmim in parallel. Two more rhigh branches, each behind a transmission gate at the virtual-ground end, lower the gain. A common-mode loop holds the outputs at a replica of the input device's Vgs plus the tail's headroom, and a bias mirror fed by the reference current carries a test current of one tenth of it, which TEST and TSEL steer into either input. The channel has no clocked logic.
 
-This note is written for the chip team. Each table says which run made it. "Extracted core" means that satrel_pair, satrel_fbnet and satrel_injsw were simulated from their extracted layout and the rest of the channel from its SPICE netlist with estimated wire loads. "Model" means the Verilog-A model.
+This note is written for the chip team. Each table says which run made it. "Extracted" means that all six leaves were simulated from their extracted layout, with the straps' capacitance from the macro's extraction as wire loads at the top level. "Extracted core" marks a table from an earlier run, in which only some leaves were extracted and the rest ran from their SPICE netlists with estimated wire loads. "Model" means the Verilog-A model.
 
 ## Block diagram
 
@@ -314,3 +314,37 @@ The windows span the passive corners, and the bcs passives alone take the code-0
 | satrel_bias | 39.2 x 48.3 um | ![satrel_bias](satrel_bias.png) |
 
 The pictures were drawn by layout/picture.py (`make plots` on commit 76e0ba1; satrel_amp by layout/picture.py on 80f07d4, satrel_cmfb and satrel_bias on 2f61784) from the GDS that `make layout` writes, with the kit's layer colours. Each block passes DRC and LVS in its own configuration (README, drawn blocks).
+
+### Macro
+
+The channel is delivered as one macro, satrel, of 122.2 x 123.8 um (15,144 um2), drawn by layout/satrel.tcl from the six leaves' own GDS. The network and the input pair sit in the west column with the amplifier above them, and the bias block and the common-mode loop in the east column. A 10.5 um channel between the columns carries the outputs, the supply trunks and the bias nets. INP and INN run side by side on TopMetal2 over the network, between VSS shields, and leave the macro on the west edge. `make layout` writes its GDS and its LEF abstract (build/lef/satrel.lef), in which every pin is the metal that reaches the macro's edge and the rest of the macro is an obstruction.
+
+![satrel](satrel.png)
+
+| Pin | Edge | Layer | Place (um) |
+|---|---|---|---|
+| INP | west | Metal4 | y = 75.03 to 75.43 |
+| INN | west | Metal4 | y = 73.73 to 74.13 |
+| TEST | west | Metal3 | y = 67.82 to 68.22 |
+| TSEL | west | Metal3 | y = 65.20 to 65.60 |
+| GAIN1 | south | TopMetal2 | x = 52.77 to 54.77 |
+| GAIN0 | south | TopMetal2 | x = 57.77 to 59.77 |
+| OUTN | south | Metal4 | x = 62.07 to 62.57 |
+| OUTP | south | Metal4 | x = 63.27 to 63.77 |
+| VDD | south | Metal5 | x = 65.37 to 66.87 |
+| VSS | south | Metal5 | x = 68.37 to 69.87 |
+| IBIAS | south | Metal2 | x = 80.63 to 81.03 |
+
+The straps between the leaves add the capacitance below to each net (`make straps` on db860e8: the macro's extraction less the leaves' own on the ports that the net joins). The top level's wire loads are these values, so every channel row sees them.
+
+| Net | Macro | Leaves' own | Straps |
+|---|---|---|---|
+| INP | 37.2 fF | 27.1 fF | 10.0 fF |
+| INN | 36.6 fF | 27.3 fF | 9.4 fF |
+| OUTP | 67.8 fF | 43.9 fF | 24.0 fF |
+| OUTN | 69.2 fF | 47.6 fF | 21.6 fF |
+| TRIM | 36.6 fF | 27.5 fF | 9.1 fF |
+| NBIAS | 49.4 fF | 32.5 fF | 16.8 fF |
+| REF | 40.8 fF | 10.4 fF | 30.4 fF |
+| IINJ | 25.6 fF | 1.8 fF | 23.7 fF |
+| IBIAS | 23.9 fF | 22.6 fF | 1.3 fF |
