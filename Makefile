@@ -196,7 +196,7 @@ datasheet: setup layout $(OSDI)
 	-signoff sim $(DATASHEET) ambient_limit -j $(JOBS) --out build/datasheet/ambient_limit >build/datasheet/ambient_limit.log 2>&1
 	-signoff sim $(DATASHEET) offset --samples 100 -j $(JOBS) --out build/datasheet/offset >build/datasheet/offset.log 2>&1
 	tclsh scripts/datasheet.tcl build/datasheet doc/datasheet.md \
-		"make datasheet on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip benches layout scripts model 'signoff/*.toml' || echo ' with uncommitted changes'), $$(date -u +%Y-%m-%d); signoff printed '$$(grep -o -m 1 'Schematic of [^;]*' build/datasheet/codes.log)', so every other leaf ran extracted"
+		"make datasheet on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip benches layout scripts model 'signoff/*.toml' || echo ' with uncommitted changes'), $$(date -u +%Y-%m-%d); $$(schematic=$$(grep -o -m 1 'Schematic of [^;]*' build/datasheet/codes.log); if [ -n "$$schematic" ]; then echo "signoff printed '$$schematic', so every other leaf ran extracted"; else echo "every leaf ran extracted"; fi)"
 
 # DATASHEET PLOTS
 # The curves come from the ac, noise and ambient benches through signoff sim, Zt against

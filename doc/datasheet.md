@@ -46,30 +46,30 @@ All figures are taken with the bench of the specification: a 10 pF photodiode wi
 Every branch is a chain of one 55.6 kOhm rhigh unit, so the networks are 18, 18 || 6, 18 || 1 and 18 || 6 || 1 units (1 MOhm, 250 kOhm, 52.6 kOhm and 45.5 kOhm nominal). "Step less ratio" is how far each code's step from code 0 lies from the step of its network ratio (-12.04, -25.58 and -26.85 dB). At codes 2 and 3 the network feeds signal current forward into the outputs, and Zt is close to Rf - 1/gm, so the step there is set by gm about as much as by the ratio. Phase margin is that of the transimpedance loop, broken between the amplifier and the network.
 
 <!-- codes -->
-Written by scripts/datasheet.tcl from make datasheet on commit 3d7c174, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
+Written by scripts/datasheet.tcl from make datasheet on commit b245c78, 2026-12-23; every leaf ran extracted.
 
 | Code | Corner | Zt (dBOhm) | Step (dB) | Step less ratio (dB) | Bandwidth (kHz) | Phase margin (deg) |
 | --- | --- | --- | --- | --- | --- | --- |
-| 0 | tt | 119.27 | 0.00 | +0.00 | 110.3 | 117.3 |
-| 0 | slow | 122.09 | 0.00 | +0.00 | 85.51 | 122.2 |
-| 0 | fast | 115.61 | 0.00 | +0.00 | 141.3 | 109.6 |
-| 0 | fast_wcs | 120.31 | 0.00 | +0.00 | 91.6 | 120.7 |
-| 0 | slow_bcs | 117.46 | 0.00 | +0.00 | 137.7 | 112.6 |
-| 1 | tt | 106.89 | -12.37 | -0.33 | 403.7 | 92.3 |
-| 1 | slow | 109.83 | -12.25 | -0.21 | 332.7 | 95.4 |
-| 1 | fast | 103.02 | -12.60 | -0.56 | 472.8 | 92.0 |
-| 1 | fast_wcs | 107.95 | -12.36 | -0.32 | 340.3 | 94.6 |
-| 1 | slow_bcs | 105.05 | -12.41 | -0.37 | 485.6 | 90.4 |
-| 2 | tt | 91.49 | -27.77 | -2.20 | 979.4 | 84.0 |
-| 2 | slow | 95.17 | -26.92 | -1.35 | 952.4 | 81.6 |
-| 2 | fast | 86.04 | -29.57 | -3.99 | 969.7 | 88.3 |
-| 2 | fast_wcs | 92.63 | -27.68 | -2.10 | 869.8 | 84.5 |
-| 2 | slow_bcs | 89.43 | -28.03 | -2.46 | 1081 | 84.7 |
+| 0 | tt | 119.27 | 0.00 | +0.00 | 110.4 | 117.3 |
+| 0 | slow | 122.09 | 0.00 | +0.00 | 85.58 | 122.2 |
+| 0 | fast | 115.61 | 0.00 | +0.00 | 141.5 | 109.6 |
+| 0 | fast_wcs | 120.31 | 0.00 | +0.00 | 91.68 | 120.7 |
+| 0 | slow_bcs | 117.46 | 0.00 | +0.00 | 137.8 | 112.5 |
+| 1 | tt | 106.89 | -12.37 | -0.33 | 404.2 | 92.3 |
+| 1 | slow | 109.83 | -12.25 | -0.21 | 333.1 | 95.4 |
+| 1 | fast | 103.02 | -12.60 | -0.56 | 473.5 | 91.9 |
+| 1 | fast_wcs | 107.95 | -12.36 | -0.32 | 340.7 | 94.7 |
+| 1 | slow_bcs | 105.05 | -12.41 | -0.37 | 486.2 | 90.4 |
+| 2 | tt | 91.49 | -27.77 | -2.20 | 979.1 | 84.0 |
+| 2 | slow | 95.17 | -26.92 | -1.35 | 951.7 | 81.6 |
+| 2 | fast | 86.04 | -29.57 | -4.00 | 969.7 | 88.3 |
+| 2 | fast_wcs | 92.63 | -27.68 | -2.10 | 869.7 | 84.5 |
+| 2 | slow_bcs | 89.43 | -28.03 | -2.46 | 1080 | 84.7 |
 | 3 | tt | 89.76 | -29.50 | -2.65 | 1005 | 84.7 |
-| 3 | slow | 93.62 | -28.47 | -1.63 | 999.3 | 82.0 |
-| 3 | fast | 83.84 | -31.77 | -4.92 | 980.4 | 89.0 |
-| 3 | fast_wcs | 90.93 | -29.38 | -2.54 | 897.1 | 85.1 |
-| 3 | slow_bcs | 87.59 | -29.87 | -3.02 | 1102 | 85.5 |
+| 3 | slow | 93.62 | -28.47 | -1.63 | 998.6 | 82.0 |
+| 3 | fast | 83.84 | -31.77 | -4.92 | 980.5 | 89.0 |
+| 3 | fast_wcs | 90.93 | -29.38 | -2.54 | 897 | 85.1 |
+| 3 | slow_bcs | 87.59 | -29.87 | -3.03 | 1102 | 85.5 |
 <!-- /codes -->
 
 ![Zt against frequency](satrel_zt.png)
@@ -83,20 +83,20 @@ The tables give Zt at 1 kHz for every code at tt, over the temperature range at 
 Code 0 falls 19.0% from -10 to 70 C, close to the 18.4% that rhigh's -2300 ppm/K gives over 80 K. Code 3 falls 30.9%, because its Zt is close to Rf - 1/gm and the pair's gm falls as it warms. The steps between codes therefore widen with temperature. Before the stretch-row change (8 uA tail, 3/2 um pair; make datasheet on 4c842c8) code 0 fell 18.6% and code 3 33.2%. The supply moves Zt by 0.2% or less over 1.08 to 1.32 V.
 
 <!-- temperature -->
-Written by scripts/datasheet.tcl from make datasheet on commit 3d7c174, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
+Written by scripts/datasheet.tcl from make datasheet on commit b245c78, 2026-12-23; every leaf ran extracted.
 
 | Code | -10 C (dBOhm) | 27 C (dBOhm) | 70 C (dBOhm) | Change, -10 to 70 C (%) |
 | --- | --- | --- | --- | --- |
 | 0 | 120.10 | 119.27 | 118.26 | -19.0 |
 | 1 | 107.78 | 106.89 | 105.80 | -20.4 |
-| 2 | 92.77 | 91.49 | 89.83 | -28.7 |
+| 2 | 92.77 | 91.49 | 89.82 | -28.7 |
 | 3 | 91.14 | 89.76 | 87.93 | -30.9 |
 <!-- /temperature -->
 
 ![Zt against temperature](satrel_zt_temperature.png)
 
 <!-- supply -->
-Written by scripts/datasheet.tcl from make datasheet on commit 3d7c174, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
+Written by scripts/datasheet.tcl from make datasheet on commit b245c78, 2026-12-23; every leaf ran extracted.
 
 | Code | 1.08 V (dBOhm) | 1.2 V (dBOhm) | 1.32 V (dBOhm) | Change, 1.08 to 1.32 V (%) |
 | --- | --- | --- | --- | --- |
@@ -115,15 +115,15 @@ Both plots were made by `make plots` on commit 76e0ba1 from the ac bench at tt, 
 Noise is integrated from 10 Hz to 40 kHz at code 0 with no ambient and the photodiode noiseless. The two feedback resistors give 36.9 pA of the 42.4 pA at tt, and the input pair and the trim sources the rest, about a fifth of the power in 1/f (`make budget` on commit 5f28565). The error budget (doc/error_budget.md) gives the expression and compares it with .noise term by term. Power includes the reference branch.
 
 <!-- corners -->
-Written by scripts/datasheet.tcl from make datasheet on commit 3d7c174, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
+Written by scripts/datasheet.tcl from make datasheet on commit b245c78, 2026-12-23; every leaf ran extracted.
 
 | Corner | Noise, 10 Hz to 40 kHz (pA) | Density at 100 Hz, 1 kHz, 10 kHz (fA/rtHz) | Power (uW) | Output common mode (mV) | Input common mode (mV) |
 | --- | --- | --- | --- | --- | --- |
-| tt | 42.36 | 566, 252, 198 | 21.74 | 580.7 | 581.2 |
-| slow | 34.13 | 413, 192, 159 | 19.4 | 689 | 689.7 |
-| fast | 55.5 | 822, 349, 260 | 24.66 | 508.5 | 508.9 |
-| fast_wcs | 42.88 | 546, 248, 200 | 20.48 | 536.9 | 537.6 |
-| slow_bcs | 44.23 | 647, 275, 207 | 18.29 | 591.9 | 592.3 |
+| tt | 42.36 | 566, 252, 198 | 21.73 | 580.3 | 580.8 |
+| slow | 34.13 | 413, 192, 159 | 19.37 | 688.2 | 688.9 |
+| fast | 55.5 | 822, 349, 260 | 24.66 | 508.4 | 508.8 |
+| fast_wcs | 42.88 | 546, 248, 200 | 20.47 | 536.9 | 537.5 |
+| slow_bcs | 44.23 | 647, 275, 207 | 18.26 | 591.3 | 591.7 |
 <!-- /corners -->
 
 ![Input noise density](satrel_noise.png)
@@ -135,7 +135,7 @@ The noise density plot was made by the same `make plots` run from the noise benc
 The same noise bench was run at every code (`--at code=0,1,2,3`). The table gives the noise integrated from 10 Hz to 40 kHz and the density at 10 kHz. The noise rises as the code lowers Zt, from 42.4 pA at code 0 to 103 pA at code 1 and 538 pA at code 3 at tt. Fast is the worst corner at every code and slow the best. The 80 pA limit of the specification applies to code 0.
 
 <!-- noise -->
-Written by scripts/datasheet.tcl from make datasheet on commit 3d7c174, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
+Written by scripts/datasheet.tcl from make datasheet on commit b245c78, 2026-12-23; every leaf ran extracted.
 
 | Code | tt (pA) | slow (pA) | fast (pA) | fast_wcs (pA) | slow_bcs (pA) | tt (fA/rtHz) | slow (fA/rtHz) | fast (fA/rtHz) | fast_wcs (fA/rtHz) | slow_bcs (fA/rtHz) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -153,19 +153,19 @@ The psrr bench gives the fixture's supply source an AC magnitude of 1 V and read
 
 so a more negative figure is a better rejection, and the worst sample is the highest. The gain, TEST and TSEL pins and the reference sink are driven from quiet sources.
 
-The bench photodiode has its cathode on VDD, so its 10 pF turns the ripple into a current of 2 pi f x 10 pF per volt into INP, which the channel amplifies as it does the photocurrent. At code 0 and 1 kHz this is 2 pi x 1 kHz x 10 pF x 919 kOhm, or -24.8 dB, within 0.2 dB of the figure. A second reading in the same run moves the 10 pF from VDD to VSS, as if the cathode sat on a quiet node, and leaves the ripple that passes the channel itself. The channel is symmetric, so that share comes mostly from mismatch, and its worst sample lies at least 6.6 dB below the median of the first reading (code 3, 1 kHz). The photodiode's path therefore makes at least 53% of the output ripple in every row, and all but 1.6% at code 0. A photodiode whose cathode is on a filtered node brings the figure down towards the second reading.
+The bench photodiode has its cathode on VDD, so its 10 pF turns the ripple into a current of 2 pi f x 10 pF per volt into INP, which the channel amplifies as it does the photocurrent. At code 0 and 1 kHz this is 2 pi x 1 kHz x 10 pF x 919 kOhm, or -24.8 dB, within 0.2 dB of the figure. A second reading in the same run moves the 10 pF from VDD to VSS, as if the cathode sat on a quiet node, and leaves the ripple that passes the channel itself. The channel is symmetric, so that share comes mostly from mismatch, and its worst sample lies at least 9.7 dB below the median of the first reading (code 3, 1 kHz). The photodiode's path therefore makes at least 67% of the output ripple in every row, and all but 1.1% at code 0. A photodiode whose cathode is on a filtered node brings the figure down towards the second reading.
 
 The table gives the median and the worst of 30 fixed-seed mismatch samples at tt for codes 0 and 3.
 
 <!-- psrr -->
-Written by scripts/datasheet.tcl from make datasheet on commit 3d7c174, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
+Written by scripts/datasheet.tcl from make datasheet on commit b245c78, 2026-12-23; every leaf ran extracted.
 
 | Code | Frequency | Samples | Cathode on VDD, median (dB) | Cathode on VDD, worst (dB) | Cathode quiet, median (dB) | Cathode quiet, worst (dB) |
 | --- | --- | --- | --- | --- | --- | --- |
-| 0 | 1 kHz | 30 | -24.6 | -24.6 | -75.1 | -60.6 |
-| 0 | 100 kHz | 30 | 12.7 | 12.8 | -60.5 | -45.5 |
-| 3 | 1 kHz | 30 | -54.1 | -53.2 | -75.4 | -60.7 |
-| 3 | 100 kHz | 30 | -14.2 | -13.8 | -65.5 | -58.1 |
+| 0 | 1 kHz | 30 | -24.7 | -24.6 | -72.6 | -63.7 |
+| 0 | 100 kHz | 30 | 12.7 | 12.8 | -58.1 | -49.8 |
+| 3 | 1 kHz | 30 | -53.9 | -53.4 | -72.7 | -63.6 |
+| 3 | 100 kHz | 30 | -14.1 | -13.7 | -67.5 | -59.3 |
 <!-- /psrr -->
 
 ## Overload
@@ -177,15 +177,15 @@ During the pulse the output clips and INP leaves its virtual ground. In the benc
 A real photodiode is forward-biased once INP rises above its cathode at VDD, which the bench photodiode (a capacitor and current sources) never is. The overload_junction bench repeats the run with a diode from INP to VDD in parallel with the bench photodiode. Its saturation current is the bench's 1 nA dark current at every temperature, and it replaces the dark current source. A photodiode with 1 nA of dark current can have no larger saturation current, so this run gives the lowest clamp that such a photodiode sets. With the junction INP stops 0.21 to 0.23 V above VDD at every corner, the junction takes 1.2 to 9.4 uA of the pulse (least at fast, where the switches conduct from 0.22 V), and recovery is up to 2.2 us shorter. A photodiode with a smaller saturation current clamps higher, up to the level that the switches set.
 
 <!-- overload -->
-Written by scripts/datasheet.tcl from make datasheet on commit 3d7c174, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
+Written by scripts/datasheet.tcl from make datasheet on commit b245c78, 2026-12-23; every leaf ran extracted.
 
 | Corner | Recovery (us) | Output peak (mV) | INP rise above rest (mV) | INP above VDD (mV) | Network current through the off switches (%) | With junction, INP above VDD (mV) | With junction, junction current (uA) | With junction, recovery (us) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 17.8 | 685 | 922 | 303 | 91 | 231 | 7.56 | 17.0 |
-| slow | 19.1 | 631 | 765 | 374 | 94 | 208 | 9.37 | 16.9 |
-| fast | 14.3 | 771 | 1030 | 218 | 86 | 209 | 1.17 | 14.3 |
-| fast_wcs | 21.1 | 570 | 786 | 244 | 94 | 227 | 2.15 | 20.9 |
-| slow_bcs | 12.6 | 646 | 848 | 360 | 90 | 206 | 8.87 | 11.4 |
+| tt | 17.8 | 683 | 922 | 303 | 91 | 231 | 7.55 | 17.0 |
+| slow | 19.1 | 631 | 766 | 374 | 94 | 208 | 9.37 | 17.0 |
+| fast | 14.3 | 772 | 1030 | 218 | 86 | 209 | 1.17 | 14.3 |
+| fast_wcs | 21.1 | 569 | 786 | 244 | 94 | 227 | 2.15 | 20.9 |
+| slow_bcs | 12.6 | 645 | 848 | 360 | 90 | 206 | 8.87 | 11.4 |
 <!-- /overload -->
 
 ## Offset
@@ -193,22 +193,22 @@ Written by scripts/datasheet.tcl from make datasheet on commit 3d7c174, 2026-12-
 The untrimmed differential output offset at rest is given from 100 fixed-seed mismatch samples at tt. The offset bench cancels the photodiode's 1 nA dark current before it reads the output, and its share of the output is given beside. With a capacitive source the DC noise gain is one, so the pair's input offset reaches the output unscaled and the offset does not depend on the code.
 
 <!-- offset -->
-Written by scripts/datasheet.tcl from make datasheet on commit 3d7c174, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
+Written by scripts/datasheet.tcl from make datasheet on commit b245c78, 2026-12-23; every leaf ran extracted.
 
 | Code | Samples | Mean (mV) | Sigma (mV) | Dark-current share (mV) |
 | --- | --- | --- | --- | --- |
-| 0 | 100 | -0.191 | 1.235 | 0.932 |
-| 1 | 100 | -0.191 | 1.235 | 0.224 |
-| 2 | 100 | -0.191 | 1.235 | 0.038 |
-| 3 | 100 | -0.191 | 1.235 | 0.031 |
+| 0 | 100 | -0.148 | 1.240 | 0.931 |
+| 1 | 100 | -0.148 | 1.240 | 0.224 |
+| 2 | 100 | -0.148 | 1.240 | 0.038 |
+| 3 | 100 | -0.148 | 1.240 | 0.031 |
 <!-- /offset -->
 
 ## Ambient light
 
-An ambient current lowers the INP device's Vds by the network drop. The table gives the largest ambient current at which every one of the 31 amplifier transistors stays saturated, from a 4 ms ramp (the ambient_limit bench). At every corner and code the INP device limits. At code 3 the channel accepts the 2 uA of the specification with 47% to spare at fast_wcs, where the input Vgs is least and the network largest.
+An ambient current lowers the INP device's Vds by the network drop. The table gives the largest ambient current at which every one of the 49 amplifier transistors stays saturated, from a 4 ms ramp (the ambient_limit bench). At every corner and code the INP device limits. At code 3 the channel accepts the 2 uA of the specification with 47% to spare at fast_wcs, where the input Vgs is least and the network largest.
 
 <!-- ambient -->
-Written by scripts/datasheet.tcl from make datasheet on commit 3d7c174, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
+Written by scripts/datasheet.tcl from make datasheet on commit b245c78, 2026-12-23; every leaf ran extracted.
 
 | Code | tt (uA) | slow (uA) | fast (uA) | fast_wcs (uA) | slow_bcs (uA) |
 | --- | --- | --- | --- | --- | --- |
@@ -241,15 +241,15 @@ The swing v of each code solves zt I = v (1 + k1 x + ... + k6 x^6), where x is v
 The PPG bench fits again at its corner, then runs an 8 s record on the model: 1 uA of LED photocurrent with a 1% pulse at 1.1 beats per second, 2% rms of baseline wander from a seeded PWL with a value every 2 s, and a 1 uA ambient-light step at 4 s. It takes the highest-gain code whose ambient limit holds the record's largest current, 2.07 uA with the wander at three sigma. The pulse amplitude is fitted over three beats before the step and three beats after it, on the record less the same record without its pulse, so that wander and the step cancel. The amplitude error is the change of the model's small-signal Zt between the two operating points, and is zero for a linear model. The record runs at code 2 at every corner and meets the 1% stretch row, with 0.02% at slow to 0.60% at fast (the table below). With the 12 uA tail built from 1 um long units it read 1.07% at fast (doc/failures/tail-length-ppg.rst).
 
 <!-- model -->
-Written by scripts/datasheet.tcl from make datasheet on commit 3d7c174, 2026-12-23; signoff printed 'Schematic of satrel_cmfb', so every other leaf ran extracted.
+Written by scripts/datasheet.tcl from make datasheet on commit b245c78, 2026-12-23; every leaf ran extracted.
 
 | Corner | Code 0, model/channel (kHz) | Code 1, model/channel (kHz) | Code 2, model/channel (kHz) | Code 3, model/channel (kHz) | Worst error (%) | Model noise (pA) | PPG code | PPG amplitude error (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 110.6 / 110.5 | 403.2 / 404.4 | 970.2 / 981.1 | 993.9 / 1007 | 1.32 | 41.5 | 2 | 0.37 |
-| slow | 85.7 / 85.69 | 333 / 333.3 | 939 / 953.9 | 987.9 / 1001 | 1.55 | 33.5 | 2 | 0.02 |
-| fast | 141.7 / 141.7 | 472.8 / 473.8 | 961.9 / 971.6 | 980.5 / 982.4 | 1.00 | 54.1 | 2 | 0.60 |
-| fast_wcs | 91.8 / 91.79 | 340.4 / 340.9 | 862.2 / 871.3 | 887.1 / 898.7 | 1.29 | 41.9 | 2 | 0.51 |
-| slow_bcs | 138 / 137.9 | 485.1 / 486.5 | 1072 / 1082 | 1091 / 1104 | 1.19 | 43.4 | 2 | 0.47 |
+| tt | 110.6 / 110.6 | 403.1 / 404.9 | 969.6 / 980.9 | 993.4 / 1007 | 1.35 | 41.5 | 2 | 0.37 |
+| slow | 85.7 / 85.75 | 332.8 / 333.8 | 938.2 / 953.2 | 987 / 1000 | 1.56 | 33.5 | 2 | 0.02 |
+| fast | 141.7 / 141.8 | 472.8 / 474.4 | 961.8 / 971.6 | 980.4 / 982.5 | 1.01 | 54.1 | 2 | 0.60 |
+| fast_wcs | 91.8 / 91.86 | 340.2 / 341.4 | 861.8 / 871.2 | 886.7 / 898.6 | 1.33 | 41.9 | 2 | 0.51 |
+| slow_bcs | 138 / 138.1 | 485.1 / 487.1 | 1071 / 1082 | 1090 / 1104 | 1.22 | 43.4 | 2 | 0.47 |
 <!-- /model -->
 
 ## Tester's procedure
