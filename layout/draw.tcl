@@ -69,3 +69,9 @@ proc chain_links {top_pairs bottom_pairs top_track bottom_track head} {
         }
     }
 }
+
+# one kit device drawn by its generator into a fresh cell of its own
+proc device {cell kind parameters} {
+    fresh $cell
+    sg13g2::${kind}_draw [dict merge [sg13g2::${kind}_defaults] $parameters]
+}

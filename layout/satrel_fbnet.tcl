@@ -1,11 +1,6 @@
 source [file join [file dirname [info script]] draw.tcl]
 
 # HELPERS
-proc device {cell kind parameters} {
-    fresh $cell
-    sg13g2::${kind}_draw [dict merge [sg13g2::${kind}_defaults] $parameters]
-}
-
 proc place {cell x y} {
     getcell $cell child 0 0 parent [um $x] [um $y]
 }
