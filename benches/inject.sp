@@ -49,9 +49,9 @@ let ratio_err_pct = 100*(10*injected/reference - 1)
 print ratio_err_pct
 
 * SAME PART, AT THE SOURCE
-* The injector's current where it leaves the bias block, while TEST is high, in the same sample. The direct bench
-* reads the current where it enters the input, but its netlist differs, so its sample n is
-* another draw of mismatch.
+* The injector's current where it leaves the bias block, while TEST is high, in the same
+* sample. The direct bench reads the current where it enters the input, but its netlist
+* differs, so its sample n is another draw of mismatch.
 meas tran sourced avg i(VSOURCE) from=90u to=100u
 let source_err_pct = 100*(10*abs(sourced)/reference - 1)
 print source_err_pct
